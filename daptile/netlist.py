@@ -6,7 +6,7 @@ import os
 import re
 import tempfile
 
-from daptile.circuit import CircuitError, element_name
+from daptile.circuit import TERMINALS, CircuitError, element_name
 from daptile.values import spice
 
 # ----------------------------------------------------------------------------
@@ -96,7 +96,7 @@ def _subckt(circuit, lvs):
     lines = [" ".join([".subckt", circuit.name] + circuit.ports)]
 
     for device in circuit.devices:
-        terminals = [net(device.terminals[key]) for key in ("d", "g", "s", "b")]
+        terminals = [net(device.terminals[key]) for key in TERMINALS]
         params = [f"{key.upper()}={spice(value)}"
                   for key, value in device.params.items()]
         lines.append(" ".join([element_name("X", device.name)] + terminals

@@ -5,8 +5,6 @@
 import importlib
 from pathlib import Path
 
-import pytest
-
 from daptile.netlist import milli_tokens, write_netlists
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,8 +32,8 @@ def test_block_netlists_have_no_milli(tmp_path):
 def test_repository_netlists_have_no_milli():
     paths = sorted(path for folder in FOLDERS if folder.is_dir()
                    for path in folder.rglob("*.spice"))
-    if not paths:
-        pytest.skip("no *.spice file under build/netlist or netlist")
+    # the committed netlists are always there, so an empty list is a fault
+    assert paths, "no *.spice file under build/netlist or netlist"
     found = {}
     for path in paths:
         tokens = milli_tokens(path.read_text())
