@@ -9,7 +9,7 @@ import sys
 import tempfile
 
 from daptile.arrays.mos_array import ArrayDevice, MosArray
-from daptile.netlist import write_netlists
+from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
 from blocks.vref.units import UNITS
 
 SOURCE = "blocks/vref/cells.py"
@@ -71,8 +71,15 @@ def circuits():
 # ----------------------------------------------------------------------------
 
 def build(name, gds_folder, netlist_folder):
+    """Draw and netlist one cell, then write its files.
+
+    Both netlists are made before any file is written, so a refused circuit
+    leaves every file of an earlier build as it was.
+    """
     array = CELLS[name]()
     drawing = array.draw()
+    sim_netlist(array.circuit, SOURCE)
+    lvs_netlist(array.circuit, SOURCE)
     drawing.write(os.path.join(gds_folder, f"{name}.gds"))
     _write_json(os.path.join(gds_folder, f"{name}.json"), array.record)
     write_netlists(array.circuit,
