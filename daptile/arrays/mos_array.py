@@ -193,13 +193,7 @@ class MosArray:
                 stop = x + high - TRUNK_CLEAR - TRUNK // 2
                 zones.append([start + k * TRUNK_PITCH
                               for k in range((stop - start) // TRUNK_PITCH + 1)])
-        # take one slot from each zone in turn, so the trunks spread out
-        order = []
-        depth = 0
-        while any(depth < len(zone) for zone in zones):
-            order += [zone[depth] for zone in zones if depth < len(zone)]
-            depth += 1
-        return order
+        return sorted(x for zone in zones for x in zone)
 
     def _trunks(self, drawing, track_y, y1):
         nets = [net for net in self.nets if net != self.bulk]
@@ -208,7 +202,10 @@ class MosArray:
             raise PatternError(f"{self.name}: {len(nets)} trunks but only "
                                f"{len(slots)} trunk slots")
         half = TRUNK // 2
-        for net, x in zip(nets, sorted(slots[:len(nets)])):
+        # evenly spaced slots, so the trunks spread over the whole array
+        chosen = [slots[(2 * k + 1) * len(slots) // (2 * len(nets))]
+                  for k in range(len(nets))]
+        for net, x in zip(nets, chosen):
             ys = [tracks[net] for tracks in track_y.values()]
             for y in ys:
                 via_at(drawing, x, y)

@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# test_pattern.py: common-centroid unit patterns and their refusals
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from daptile.arrays.pattern import PatternError, centroid, common_centroid
+
+CORE = ({"mn1": 1, "mn2": 8}, 3, 3)
+MIRROR = ({name: 2 for name in ("mp1", "mp2", "mpo", "mpb0", "mpb1",
+                                "mpsf", "mpnc", "mppc", "mpbf")}, 3, 6)
+
+
+def centre(rows, columns):
+    return ((rows - 1) / 2, (columns - 1) / 2)
+
+
+def counts(grid):
+    found = {}
+    for line in grid:
+        for name in line:
+            if name is not None:
+                found[name] = found.get(name, 0) + 1
+    return found
+
+
+def twinned(grid):
+    rows, columns = len(grid), len(grid[0])
+    return all(grid[r][c] == grid[rows - 1 - r][columns - 1 - c]
+               for r in range(rows) for c in range(columns))
+
+
+def side_by_side(grid):
+    return [(r, c) for r, line in enumerate(grid) for c in range(len(line) - 1)
+            if line[c] is not None and line[c] == line[c + 1]]
+
+
+# ----------------------------------------------------------------------------
+# Centroid
+# ----------------------------------------------------------------------------
+
+def test_centroid_of_hand_grids():
+    assert centroid([["a", "b"], ["b", "a"]], "a") == (0.5, 0.5)
+    assert centroid([["a", "a"], [None, "b"]], "a") == (0.0, 0.5)
+    assert centroid([["a", "a"], [None, "b"]], "b") == (1.0, 1.0)
+
+
+def test_centroid_of_absent_device():
+    with pytest.raises(PatternError, match="mn3"):
+        centroid([["mn1", "mn2"]], "mn3")
+
+
+# ----------------------------------------------------------------------------
+# vref patterns
+# ----------------------------------------------------------------------------
+
+def test_core_pattern():
+    units, rows, columns = CORE
+    grid = common_centroid(units, rows, columns)
+    assert grid[1][1] == "mn1"
+    assert counts(grid) == units
+    assert twinned(grid)
+    for device in units:
+        assert centroid(grid, device) == centre(rows, columns)
+
+
+def test_mirror_pattern():
+    units, rows, columns = MIRROR
+    grid = common_centroid(units, rows, columns)
+    assert counts(grid) == units
+    assert twinned(grid)
+    for device in units:
+        assert centroid(grid, device) == centre(rows, columns)
+
+
+def test_mirror_interleaving():
+    # Point symmetry makes (1, 2) and (1, 3) of a 3 by 6 grid twins, so that
+    # centre pair is the one side-by-side pair that any pattern must have.
+    units, rows, columns = MIRROR
+    grid = common_centroid(units, rows, columns)
+    assert side_by_side(grid) == [(1, 2)]
+
+
+# ----------------------------------------------------------------------------
+# Grid shapes
+# ----------------------------------------------------------------------------
+
+SHAPES = [
+    ({"a": 2, "b": 2},                   2, 2),
+    ({"a": 4, "b": 2, "c": 2},           2, 4),
+    ({"a": 1, "b": 2, "c": 2},           1, 5),
+    ({"a": 2},                           1, 4),
+    ({"a": 1},                           1, 1),
+    ({"a": 8, "b": 4, "c": 4},           4, 4),
+    ({"a": 1, "b": 8, "c": 16},          5, 5),
+    ({"a": 6, "b": 6},                   4, 6),
+    ({"a": 1, "b": 4},                   3, 3),
+    ({"a": 2, "b": 2, "c": 2, "d": 2},   2, 5),
+]
+
+
+@pytest.mark.parametrize("units, rows, columns", SHAPES)
+def test_shape_is_common_centroid(units, rows, columns):
+    grid = common_centroid(units, rows, columns)
+    assert len(grid) == rows and all(len(line) == columns for line in grid)
+    assert counts(grid) == units
+    assert twinned(grid)
+    for device in units:
+        assert centroid(grid, device) == centre(rows, columns)
+
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+REFUSED = [
+    ({"a": 3},                 3, 3, "odd count of 3"),
+    ({"a": 2, "b": 5},         3, 3, "odd count of 5"),
+    ({"a": 1, "b": 2},         2, 3, "no centre cell"),
+    ({"a": 1, "b": 2},         3, 2, "no centre cell"),
+    ({"a": 1, "b": 1},         3, 3, "both need the centre"),
+    ({"a": 10},                3, 3, "10 units do not fit"),
+    ({"a": 0},                 3, 3, "has 0 units"),
+    ({"a": 2, "b": -2},        3, 3, "has -2 units"),
+    ({"a": 2},                 0, 3, "no cells"),
+    ({"a": 2},                 3, 0, "no cells"),
+    ({"a": 2},                 -1, 3, "no cells"),
+]
+
+
+@pytest.mark.parametrize("units, rows, columns, reason", REFUSED)
+def test_refused(units, rows, columns, reason):
+    with pytest.raises(PatternError, match=reason):
+        common_centroid(units, rows, columns)
+
+
+def test_pattern_error_is_value_error():
+    assert issubclass(PatternError, ValueError)
+
+
+@pytest.mark.parametrize("full, over, rows, columns", [
+    ({"a": 1, "b": 8},          {"a": 1, "b": 8, "c": 1},   3, 3),
+    ({"a": 4, "b": 4},          {"a": 4, "b": 4, "c": 1},   2, 4),
+    ({"a": 6},                  {"a": 6, "b": 1},           1, 6),
+])
+def test_full_grid_fits_one_more_does_not(full, over, rows, columns):
+    grid = common_centroid(full, rows, columns)
+    assert all(name is not None for line in grid for name in line)
+    with pytest.raises(PatternError, match="do not fit"):
+        common_centroid(over, rows, columns)
