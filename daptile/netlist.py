@@ -2,10 +2,9 @@
 # netlist.py: simulation and LVS netlists of a circuit
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import tempfile
 
+from daptile.files import write_text
 from daptile.circuit import TERMINALS, CircuitError, element_name
 from daptile.values import spice
 
@@ -136,26 +135,12 @@ def lvs_netlist(circuit, source):
     return _netlist(circuit, source, lvs=True)
 
 
-def _write(path, text):
-    folder = os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(
-        dir=folder, prefix=f".{os.path.basename(path)}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
-
 def write_netlists(circuit, sim_path, lvs_path, source):
     """Write both netlists, each replacing its file only once complete."""
     sim = sim_netlist(circuit, source)
     lvs = lvs_netlist(circuit, source)
-    _write(sim_path, sim)
-    _write(lvs_path, lvs)
+    write_text(sim_path, sim)
+    write_text(lvs_path, lvs)
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from daptile import netlist
+from daptile import files, netlist
 from daptile.circuit import Circuit, CircuitError
 from daptile.netlist import (lvs_netlist, milli_tokens, sim_netlist,
                              write_netlists)
@@ -220,7 +220,7 @@ def test_failed_replace_leaves_old_file(tmp_path, monkeypatch):
     def fail(source, target):
         raise OSError("disk full")
 
-    monkeypatch.setattr(netlist.os, "replace", fail)
+    monkeypatch.setattr(files.os, "replace", fail)
     with pytest.raises(OSError, match="disk full"):
         write_netlists(top(), sim, lvs, SOURCE)
     assert sim.read_text() == "old sim\n"
@@ -232,7 +232,7 @@ def test_failed_write_leaves_old_file(tmp_path, monkeypatch):
     sim, lvs = tmp_path / "vref.sim.spice", tmp_path / "vref.lvs.spice"
     sim.write_text("old sim\n")
 
-    real = netlist.os.fdopen
+    real = open
 
     class Failing:
         def __init__(self, stream):
@@ -248,8 +248,8 @@ def test_failed_write_leaves_old_file(tmp_path, monkeypatch):
             self.stream.write(text[:10])
             raise OSError("write failed")
 
-    monkeypatch.setattr(netlist.os, "fdopen",
-                        lambda *args: Failing(real(*args)))
+    monkeypatch.setattr(files, "open", lambda *args: Failing(real(*args)),
+                        raising=False)
     with pytest.raises(OSError, match="write failed"):
         write_netlists(top(), sim, lvs, SOURCE)
     assert sim.read_text() == "old sim\n"

@@ -148,3 +148,8 @@ def test_full_grid_fits_one_more_does_not(full, over, rows, columns):
     assert all(name is not None for line in grid for name in line)
     with pytest.raises(PatternError, match="do not fit"):
         common_centroid(over, rows, columns)
+
+
+def test_no_device_is_refused():
+    with pytest.raises(PatternError, match="no device"):
+        common_centroid({}, 3, 3)

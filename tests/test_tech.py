@@ -126,3 +126,8 @@ def test_rule_keeps_larger_value_and_bound():
 def test_snap(value, snapped):
     assert snap(value) == snapped
     assert isinstance(snap(value), int)
+
+
+@pytest.mark.parametrize("value, expected", [(12.5, 15), (17.5, 20), (12.4, 10), (-2.5, 0)])
+def test_snap_rounds_half_up(value, expected):
+    assert sky130.snap(value) == expected

@@ -6,9 +6,9 @@ import argparse
 import json
 import os
 import sys
-import tempfile
 
 from daptile.arrays.mos_array import ArrayDevice, MosArray
+from daptile.files import write_text
 from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
 from blocks.vref.units import UNITS
 
@@ -88,13 +88,7 @@ def build(name, gds_folder, netlist_folder):
 
 
 def _write_json(path, data):
-    folder = os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(suffix=".json", dir=folder)
-    with os.fdopen(handle, "w") as stream:
-        json.dump(data, stream, indent=1)
-        stream.write("\n")
-    os.replace(temporary, path)
+    write_text(path, json.dumps(data, indent=1) + "\n")
 
 
 def main(argv=None):

@@ -16,6 +16,8 @@ def common_centroid(units, rows, columns):
     both axes. A device with one unit may take the centre cell of an odd by odd
     grid; any other odd count is refused. Cells left over are None.
     """
+    if not units:
+        raise PatternError("no device to place")
     if rows < 1 or columns < 1:
         raise PatternError(f"grid of {rows} by {columns} has no cells")
     total = sum(units.values())

@@ -2,11 +2,9 @@
 # drawing.py: one GDS cell drawn in nanometre boxes
 # ----------------------------------------------------------------------------
 
-import os
-import tempfile
-
 import klayout.db as kdb
 
+from daptile.files import replacing
 from daptile.tech import sky130
 
 
@@ -55,14 +53,5 @@ class Drawing:
         return box.left, box.bottom, box.right, box.top
 
     def write(self, path):
-        """Write the GDS through a temporary file, so no half file is left."""
-        folder = os.path.dirname(os.path.abspath(path))
-        os.makedirs(folder, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(suffix=".gds", dir=folder)
-        os.close(handle)
-        try:
+        with replacing(path) as temporary:
             self.layout.write(temporary)
-            os.replace(temporary, path)
-        except BaseException:
-            os.unlink(temporary)
-            raise

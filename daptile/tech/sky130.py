@@ -9,6 +9,7 @@ that it satisfies. Where a value is larger than the rule it is the value that
 the generators use, and the rule is the lower bound that it keeps.
 """
 
+import math
 import os
 
 # ----------------------------------------------------------------------------
@@ -153,7 +154,7 @@ def rule(name):
 
 def snap(value):
     """Round a length in nm to the manufacturing grid."""
-    return int(round(value / GRID)) * GRID
+    return int(math.floor(value / GRID + 0.5)) * GRID
 
 
 # ----------------------------------------------------------------------------

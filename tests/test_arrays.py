@@ -1,0 +1,363 @@
+# ----------------------------------------------------------------------------
+# test_arrays.py: vref array cells read back from their GDS and record
+# ----------------------------------------------------------------------------
+
+import json
+import os
+
+import klayout.db as kdb
+import pytest
+
+from blocks.vref import cells
+from daptile.arrays.mos_array import ArrayDevice, MosArray
+from daptile.arrays.pattern import PatternError
+from daptile.netlist import lvs_netlist
+from daptile.primitives.ring import TAP_WIDTH
+from daptile.tech.sky130 import LAYERS, METALS, PIN_PURPOSE
+
+NAMES = list(cells.CELLS)
+BULK = {"vref_core": "vss", "vref_mirror": "vdd"}
+RING_IMPLANT = {"vref_core": "psdm", "vref_mirror": "nsdm"}
+ROUTING = ("li1", "mcon", "met1", "via", "met2")
+
+
+# ----------------------------------------------------------------------------
+# Build in a scratch folder and read back
+# ----------------------------------------------------------------------------
+
+class Built:
+    """One cell as built: its circuit, and its GDS and record read from disk."""
+
+    def __init__(self, name, folder):
+        self.folder = folder
+        gds, netlist = folder / "gds", folder / "netlist"
+        cells.build(name, str(gds), str(netlist))
+        self.array = cells.CELLS[name]()
+        self.array.draw()
+        self.circuit = self.array.circuit
+        self.bulk = BULK[name]
+        self.record = json.loads((gds / f"{name}.json").read_text())
+        self.lvs = (netlist / f"{name}.spice").read_text()
+        self.layout = kdb.Layout()
+        self.layout.read(str(gds / f"{name}.gds"))
+        self.top = self.layout.top_cell()
+        self.nets = self._extract()
+
+    def region(self, layer):
+        index = self.layout.find_layer(*LAYERS[layer])
+        assert index is not None, f"{self.top.name} draws no {layer}"
+        return kdb.Region(self.top.begin_shapes_rec(index))
+
+    def _extract(self):
+        # Connect li1 up to met2 only, so nets meet through metal and never
+        # through a transistor's diffusion.
+        extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, self.top, []))
+        layers = {key: extractor.make_layer(self.layout.layer(*LAYERS[key]), key)
+                  for key in ROUTING}
+        for lower, upper in zip(ROUTING, ROUTING[1:]):
+            extractor.connect(layers[lower])
+            extractor.connect(layers[lower], layers[upper])
+        extractor.connect(layers[ROUTING[-1]])
+        for metal in ("met1", "met2"):
+            pins = extractor.make_text_layer(
+                self.layout.layer(LAYERS[metal][0], PIN_PURPOSE), f"{metal}_pin")
+            extractor.connect(layers[metal], pins)
+        extractor.extract_netlist()
+        self.extractor, self.routing = extractor, layers
+        return extractor.netlist().circuit_by_name(self.top.name)
+
+    def net_at(self, layer, x, y):
+        net = self.extractor.probe_net(self.routing[layer], kdb.Point(x, y))
+        return None if net is None else net.name
+
+    def devices(self, group=None):
+        return [device for device in self.circuit.devices
+                if group is None or device.group == group]
+
+
+@pytest.fixture(scope="module")
+def builds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vref")
+    return {name: Built(name, folder) for name in NAMES}
+
+
+def places(built):
+    return built.record["units"] + built.record["dummies"]
+
+
+def centre(span):
+    return sum(span) // 2
+
+
+# ----------------------------------------------------------------------------
+# Circuit and record
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", NAMES)
+def test_top_cell_and_record(builds, name):
+    built = builds[name]
+    assert built.top.name == name
+    assert built.record["cell"] == name
+    assert built.record["ring"]["net"] == built.bulk
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_device_is_one_record_unit(builds, name):
+    built = builds[name]
+    real = [device for device in built.circuit.devices if device.group != "dummy"]
+    units = built.record["units"]
+    assert sorted(device.name for device in real) == sorted(unit["name"] for unit in units)
+    assert len({unit["name"] for unit in units}) == len(units)
+    groups = {device.name: device.group for device in real}
+    assert all(groups[unit["name"]] == unit["device"] for unit in units)
+
+    dummies = built.devices("dummy")
+    assert len(dummies) == len(built.record["dummies"])
+    assert sorted(device.name for device in dummies) == sorted(
+        dummy["name"] for dummy in built.record["dummies"])
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_dummies_and_bulk_on_bulk_net(builds, name):
+    built = builds[name]
+    for device in built.devices("dummy"):
+        assert list(device.terminals.values()) == [built.bulk] * 4, device.name
+    assert all(device.terminals["b"] == built.bulk for device in built.circuit.devices)
+
+
+def test_core_own_source_nets(builds):
+    built = builds["vref_core"]
+    mn2 = built.devices("mn2")
+    assert len(mn2) == 8
+    for device in mn2:
+        assert device.terminals["s"] == "r1top"
+        assert device.terminals["b"] == "vss"
+    [mn1] = built.devices("mn1")
+    assert mn1.terminals == {"d": "ng", "g": "ng", "s": "vss", "b": "vss"}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_sources_keep_their_device_nets(builds, name):
+    built = builds[name]
+    for device in built.circuit.devices:
+        if device.group == "dummy":
+            continue
+        spec = built.array.devices[device.group]
+        assert device.terminals["d"] == spec.drain
+        assert device.terminals["g"] == spec.gate
+        assert device.terminals["s"] == spec.source
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", NAMES)
+def test_dummies_close_the_array(builds, name):
+    built = builds[name]
+    rows, columns = built.record["rows"], built.record["columns"]
+    cells_taken = [(place["row"], place["column"]) for place in places(built)]
+    assert sorted(cells_taken) == [(r, c) for r in range(rows + 2) for c in range(columns + 2)]
+
+    for dummy in built.record["dummies"]:
+        inside = 1 <= dummy["row"] <= rows and 1 <= dummy["column"] <= columns
+        assert not inside, dummy["name"]
+    for unit in built.record["units"]:
+        assert 1 <= unit["row"] <= rows and 1 <= unit["column"] <= columns, unit["name"]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_exact_centroid(builds, name):
+    units = builds[name].record["units"]
+    xs = [unit["x_um"] for unit in units]
+    ys = [unit["y_um"] for unit in units]
+    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+    for device in {unit["device"] for unit in units}:
+        mine = [unit for unit in units if unit["device"] == device]
+        x = sum(unit["x_um"] for unit in mine) / len(mine)
+        y = sum(unit["y_um"] for unit in mine) / len(mine)
+        assert abs(x - centre[0]) <= 0.001 and abs(y - centre[1]) <= 0.001, device
+
+
+def test_core_mn1_at_centre(builds):
+    record = builds["vref_core"].record
+    [mn1] = [unit for unit in record["units"] if unit["device"] == "mn1"]
+    assert (mn1["row"], mn1["column"]) == (2, 2)
+    xs = [unit["x_um"] for unit in record["units"]]
+    ys = [unit["y_um"] for unit in record["units"]]
+    assert abs(mn1["x_um"] - (min(xs) + max(xs)) / 2) <= 0.001
+    assert abs(mn1["y_um"] - (min(ys) + max(ys)) / 2) <= 0.001
+
+
+# ----------------------------------------------------------------------------
+# GDS
+# ----------------------------------------------------------------------------
+
+def pin_texts(built):
+    found = []
+    for metal in METALS:
+        index = built.layout.find_layer(LAYERS[metal][0], PIN_PURPOSE)
+        if index is None:
+            continue
+        for text in kdb.Texts(built.top.shapes(index)).each():
+            found.append((metal, text))
+    return found
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_port_has_a_pin_over_its_metal(builds, name):
+    built = builds[name]
+    texts = pin_texts(built)
+    assert sorted({text.string for _, text in texts}) == sorted(built.circuit.ports)
+    for metal, text in texts:
+        over = kdb.Texts(text).interacting(built.region(metal))
+        assert over.count() == 1, f"{text.string} on {metal}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_gate_count(builds, name):
+    built = builds[name]
+    gates = (built.region("diff") & built.region("poly")).merged()
+    assert gates.count() == len(built.circuit.devices)
+    assert gates.count() == len(places(built))
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_guard_ring_closed(builds, name):
+    built = builds[name]
+    tap = built.region("tap").merged()
+    assert tap.count() == 1
+    ring = next(tap.each())
+
+    # The tap strips between rows split the inside of the ring into one
+    # hole a row, so the holes together must hold every diffusion.
+    holes = kdb.Region()
+    for hole in range(ring.holes()):
+        holes.insert(kdb.Polygon(list(ring.each_point_hole(hole))))
+    assert ring.holes() == built.record["rows"] + 2
+    diff = built.region("diff")
+    assert not diff.is_empty()
+    assert (diff - holes).is_empty()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_ring_implant(builds, name):
+    built = builds[name]
+    tap = built.region("tap")
+    assert not tap.is_empty()
+    assert (tap - built.region(RING_IMPLANT[name])).is_empty()
+    other = "nsdm" if RING_IMPLANT[name] == "psdm" else "psdm"
+    assert (tap & built.region(other)).is_empty()
+
+
+def test_mirror_nwell_encloses_ring(builds):
+    built = builds["vref_mirror"]
+    ring = next(built.region("tap").merged().each())
+    hull = kdb.Region(kdb.Polygon(list(ring.each_point_hull())))
+    assert (hull - built.region("nwell")).is_empty()
+    assert built.region("nwell").merged().count() == 1
+
+
+def test_core_has_no_nwell(builds):
+    assert builds["vref_core"].layout.find_layer(*LAYERS["nwell"]) is None
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_no_two_ports_joined_in_metal(builds, name):
+    built = builds[name]
+    names = [net.name for net in built.nets.each_net()]
+    assert sorted(names) == sorted(built.circuit.ports)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_fingers_reach_their_nets(builds, name):
+    built = builds[name]
+    finger = built.array.finger
+    terminals = {device.name: device.terminals for device in built.circuit.devices}
+    for place in places(built):
+        left = round(place["x_um"] * 1000) - finger.width // 2
+        middle = round(place["y_um"] * 1000)
+        pad = middle - finger.height // 2 + centre(finger.pad_y())
+        found = {"s": built.net_at("li1", left + centre(finger.source_x()), middle),
+                 "d": built.net_at("li1", left + centre(finger.drain_x()), middle),
+                 "g": built.net_at("li1", left + centre(finger.pad_x()), pad)}
+        wanted = terminals[place["name"]]
+        assert found == {key: wanted[key] for key in found}, place["name"]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_ring_on_bulk_net(builds, name):
+    built = builds[name]
+    x0, y0, x1, y1 = (round(value * 1000) for value in built.record["ring"]["box_um"])
+    half = TAP_WIDTH // 2
+    assert built.net_at("li1", x0 + half, (y0 + y1) // 2) == built.bulk
+    assert built.net_at("li1", x1 - half, (y0 + y1) // 2) == built.bulk
+    assert built.net_at("met1", (x0 + x1) // 2, y0 + half) == built.bulk
+
+
+# ----------------------------------------------------------------------------
+# LVS netlist
+# ----------------------------------------------------------------------------
+
+def test_core_lvs_netlist(builds):
+    built = builds["vref_core"]
+    text = lvs_netlist(built.circuit, cells.SOURCE)
+    assert text == built.lvs
+
+    elements = [line.split() for line in text.splitlines() if line.startswith("X")]
+    mn2 = [tokens for tokens in elements if tokens[0].startswith("Xmn2_")]
+    assert len(mn2) == 8
+    assert all(tokens[1:5] == ["d2", "ng", "r1top", "vss"] for tokens in mn2)
+    [mn1] = [tokens for tokens in elements if tokens[0].startswith("Xmn1_")]
+    assert mn1[1:5] == ["ng", "ng", "vss", "vss"]
+    for tokens in elements:
+        assert not any(token.lower().startswith(("m=", "mult=")) for token in tokens)
+    assert len(elements) == len(built.circuit.devices)
+
+
+# ----------------------------------------------------------------------------
+# Build files
+# ----------------------------------------------------------------------------
+
+def umask_mode():
+    mask = os.umask(0)
+    os.umask(mask)
+    return 0o666 & ~mask
+
+
+@pytest.mark.parametrize("path", ["gds/vref_core.gds", "gds/vref_core.json",
+                                  "netlist/vref_core.spice",
+                                  "netlist/vref_core.sim.spice"])
+def test_build_file_mode_follows_umask(builds, path):
+    mode = (builds["vref_core"].folder / path).stat().st_mode & 0o777
+    assert oct(mode) == oct(umask_mode())
+
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+def array(devices, l=10.0, rows=3, columns=3):
+    return MosArray("vref_test", "nfet_01v8", 10.0, l, devices, rows=rows,
+                    columns=columns, bulk="vss", ports=["vss", "ng", "d2", "r1top"])
+
+
+def test_device_listed_twice():
+    devices = [ArrayDevice("mn2", "d2", "ng", "r1top", 4)] * 2
+    with pytest.raises(PatternError, match="vref_test: a device is listed twice"):
+        array(devices)
+
+
+def test_three_units_refused():
+    devices = [ArrayDevice("mn1", "ng", "ng", "vss", 1),
+               ArrayDevice("mn3", "d2", "ng", "r1top", 3)]
+    with pytest.raises(PatternError, match="device mn3 has an odd count of 3"):
+        array(devices)
+
+
+def test_gate_length_past_the_models():
+    devices = [ArrayDevice("mn1", "ng", "ng", "vss", 1),
+               ArrayDevice("mn2", "d2", "ng", "r1top", 8)]
+    assert array(devices, l=20.0).finger.l == 20000
+    with pytest.raises(ValueError, match="L=25 um is outside the kit models"):
+        array(devices, l=25.0)
