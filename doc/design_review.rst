@@ -1,5 +1,5 @@
 vref design review
-=================
+==================
 
 1 Scope
 -------
@@ -169,3 +169,197 @@ a requirement fails at one corner or in one case.
        resistor-segment check on Magic's extracted netlist catches the R1
        case.
      - Not built yet (``resistor_short`` and ``r1_segment_short`` faults).
+
+3 Cases of the second plan review
+---------------------------------
+
+A second reading of the plan and the specification raised four cases. Each
+was checked against the plan by reading or by hand calculation, and all four
+held. Cases 16 and 17 were also shown by runs of the later review
+(section 4). None of the parts they concern is built yet, so each rule is carried in
+the description of its row in the pending list until the part and its bench
+exist. The cases are listed in the order in which they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 15
+     - ``loop`` cannot open the buffer loop after extraction
+     - high
+     - The feedback from the buffer output to its inverting gates is metal
+       inside the extracted ``vref``, and a deck that instantiates the block
+       can only attach parts to its nets. It cannot put a series source into
+       one. Injecting between the ``vref`` pin and ``cload`` leaves the loop
+       closed, and the bench then compares impedances and can report a good
+       margin for a poor buffer.
+     - ``loop`` is a command bench. In a copy of the extracted netlist only
+       the gates of the inverting-input devices move to a new node, and the
+       two injection sources sit between that node and the output.
+     - Not built yet (buffer, ``loop`` bench). The rule is in the ``phase``
+       row of the pending list.
+   * - 16
+     - Phase margin is measured without load current
+     - high
+     - The output stage is class A, so current sourced into the load is taken
+       from its NMOS, whose weak-inversion gm falls in proportion. With 2 pF
+       of compensation, 10 pF of load and a second-stage gm six times the
+       input gm, a hand calculation of the two-pole loop with its right-half
+       plane zero gives 47.4° of margin. With the second-stage gm halved by
+       100 nA of sourced load it gives 28.7°, against the limit of 45°. The
+       stand-in buffer of section 4 at ss, −40 °C, 1.8 V confirmed the trend
+       with 50.6° unloaded and 32.2° at +100 nA into 10 pF with 2 pF of
+       compensation (``loop_ss_cold_1.8.sp``).
+     - ``loop`` measures at load currents of −100, 0 and +100 nA for each
+       ``cload`` and reports the least margin as ``pm_deg``.
+     - Not built yet (buffer, ``loop`` bench). The rule is in the ``phase``
+       row of the pending list.
+   * - 17
+     - Start-up leaves the PMOS cascodes off
+     - high
+     - While the core is off, ``mnst`` holds ``pg`` low, but ``vpc`` comes
+       from a PMOS diode to vdd whose only sink is an NMOS unit biased by the
+       core. ``vpc`` stays near vdd, the PMOS cascodes have almost no
+       gate-source voltage and no current reaches ``mn1``. Only leakage, least
+       at −40 °C, can leave this state, and a DC solution can look started
+       because gmin draws a small current from ``vpc``.
+     - A second start-up device ``mnst2`` from ``vpc`` to vss, gated by
+       ``nst``. ``start_off_na`` counts the off currents of both devices.
+     - Not built yet (start-up, ``startup`` bench, ``startup_deleted``
+       fault). The rule is in the ``startup`` and ``startoff`` rows of the
+       pending list.
+   * - 18
+     - ``startup`` runs without the 10 pF the output must drive
+     - medium
+     - The start-up budget rests on slewing 10 pF with 3 · I_U, about 35 µs at
+       ss, −40 °C, yet the bench puts no load on ``vref``. A block that
+       settles in 180 µs unloaded passes the 200 µs limit and by the plan's
+       own slew figure needs about 215 µs with the allowed load. No other row
+       measures settling.
+     - ``startup`` runs with no load and with 10 pF on ``vref`` and reports
+       the longer time as ``settle_us``.
+     - Not built yet (``startup`` bench). The rule is in the ``startup`` row
+       of the pending list.
+
+4 Findings of the review of the changed plan
+--------------------------------------------
+
+The fixes of section 3 changed the plan, and the changed plan was reviewed
+again from the requirements and the plan alone. The runs used a stand-in
+buffer and a small cascoded core drawn from kit devices with sizes of the
+review's own, not the project's circuit, at ss, −40 °C and at ff, 85 °C. No
+layout was extracted and no other corner was run. The decks of these runs are
+kept in the review folder beside this document, and each figure below names
+its deck. They run with ``ngspice -b`` from that folder. The units of the
+kit devices were checked first (``units_tt.sp``, a 1/1 µm nfet_01v8 passes
+125 µA at a gate-source voltage of 1.8 V).
+
+The review also found the second start-up device sound at ss, −40 °C, 1.62 V
+in a 1 ms start-up transient of the small core (``core_start_ss_cold.sp``).
+Without it ``vpc`` sat at 1.54 V and the core carried 1.1 pA, which confirms
+case 17, and with it the core ran at 36.6 nA with ``nst`` at 21 µV. With the
+second device alone, as the ``startup_deleted`` fault leaves the circuit, the
+core stayed off at 2.7 pA, so the fault is still caught at that corner. At
+ff, 85 °C, 1.98 V the small core started even with no start-up device
+(``core_start_ff_hot.sp``), so that corner cannot catch the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 19
+     - ``loop`` reports a false margin when not every inverting gate moves
+     - high
+     - Magic names devices generically, RC extraction splits the feedback net
+       and parallel units can be merged, so a move by net name can catch only
+       some of the inverting-input units. With one of two units moved at ss,
+       −40 °C the loop gain was −0.001 dB at 1 Hz, five of six cases had no
+       unity crossing, and one reported 78.8° where the true margin was
+       32.2° (``loop_half_ss_cold.sp`` against ``loop_ss_cold_1.8.sp``).
+     - The bench flattens the netlist, moves every gate on the feedback net
+       and on each node of its extracted resistor tree, and fails unless the
+       moved gate width equals the total width of the inverting-input device
+       in the sizing record. A run with under 40 dB of loop gain at low
+       frequency or with no unity crossing fails.
+     - Not built yet (buffer, ``loop`` bench). The rule is in the ``phase``
+       row of the pending list.
+   * - 20
+     - PMOS input pair has no headroom at ss, −40 °C, 1.62 V
+     - high
+     - A pfet_01v8 at 31 nA with its body on its source needs a source-gate
+       voltage of 1.056 V at 4/2 µm, 0.944 V at 20/1 µm and 0.857 V at
+       40/0.5 µm (1.075 V with its body on vdd) in ``vsg_ss_cold.sp``. With
+       the gates at V_R of
+       0.72 V the tail keeps at most 43 mV, below the 50 mV margin of the
+       headroom rule, so the sizing code must refuse the buffer as planned.
+       In the stand-in buffer at 1.62 V the tail sat 21 mV below the supply
+       (``loop_ss_cold_1.62.sp``).
+     - The input stage of the buffer is chosen again before the buffer is
+       designed, and that change of the plan is reviewed like this one.
+     - Still open. The ``headroom`` study row of the pending list names it.
+   * - 21
+     - Start-up settling into 10 pF comes close to the limit
+     - medium
+     - The stand-in buffer alone, with V_R ramping ideally with the supply,
+       settled in 169 µs at I_U of 62 nA and in 198 µs at 47 nA into 10 pF
+       with 5 pF of compensation at ss, −40 °C, 1.62 V
+       (``settle_ss_cold.sp``, ``settle_ss_cold_47n.sp``). The output slews at
+       3 · I_U / (C_L + C_c), overshoots to about 1.05 V while the first
+       stage is still held low, and then decays slowly through the starved
+       input pair. The plan's 35 µs slew estimate leaves out C_c and the
+       overshoot.
+     - The start-up budget takes the slower of I_tail / C_c and
+       3 · I_U / (C_L + C_c), and the headroom study includes the start-up
+       into 10 pF at ss, −40 °C, 1.62 V.
+     - Not built yet (sizing code, ``startup`` bench). The rule is in the
+       ``startup`` row of the pending list.
+   * - 22
+     - ``loop`` does not check that the buffer still regulates under load
+     - medium
+     - With the output starved (I_U of 30 nA, below the planned range) a
+       +100 nA load pulled ``vref`` to −0.35 V, the loop gain at 1 Hz was
+       −145 dB and no margin existed, so "the least of three" is undefined
+       (``loop_starved_ss_cold.sp``).
+       Inside the planned range the buffer regulated (0.7202 V at +100 nA
+       with 86 nA left in its NMOS).
+     - The load is a DC current source with no AC value. Before the AC run
+       the bench checks that ``vref`` stays within 1 % of its unloaded value,
+       and a run with no unity crossing fails.
+     - Not built yet (``loop`` bench). The rule is in the ``phase`` row of
+       the pending list.
+   * - 23
+     - A weak pull-down of ``nst`` doubles the start-up off current
+     - medium
+     - In the small core at ff, 85 °C, 1.98 V an unsized pull-up stack held
+       ``nst`` at 0.284 V, so ``mnst`` passed 2.17 nA and ``mnst2`` 2.08 nA,
+       4.25 nA against the 1 nA limit (``core_start_ff_hot.sp``). With
+       ``nst`` low both devices passed 3 to 60 pA over sizes from 0.42/0.15
+       to 10/0.5 µm (``startoff_ff_hot.sp``).
+     - The sizing code sizes the pull-up stack at ff, 85 °C, 1.98 V so that
+       ``nst`` is pulled low and the sum of both off currents meets the
+       ``startoff`` row.
+     - Not built yet (sizing code, start-up). The rule is in the
+       ``startoff`` row of the pending list.
+   * - 24
+     - Load currents and the loaded start-up lengthen the sign-off
+     - low
+     - By hand calculation, three load currents per ``cload`` add 60 loop
+       runs and the loaded start-up adds 30 transients, about 11 minutes on
+       8 cores at 60 s a run, which takes the sign-off past its own 35 minute
+       budget, though under the 60 minute limit of CI.
+     - The three load currents run in one deck, stepped with ``alterparam``
+       and ``reset`` after one operating point each.
+     - Not built yet (``loop`` bench). ``.ci/run`` prints the sign-off's wall
+       time.

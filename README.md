@@ -15,6 +15,8 @@ Two cells of `vref` are drawn, and both pass DRC, LVS and extraction in `signoff
 
 Each unit is one finger of W = 10 um and L = 10 um, from the table in `blocks/vref/units.py`, until the sizing code exists. Both arrays are closed by a dummy finger at every row end and a dummy row at the top and the bottom.
 
+The findings of both reviews of the plan are kept in the vref design review, each with its failing case, its fix and the test or run that covers it. Most of those parts are not built yet, and their rules are carried in the descriptions of the pending rows.
+
 ## 2 Required tools
 
 The sign-off needs `magic`, `netgen`, `ngspice` and `signoff` on PATH, and the sky130A kit under `$PDK_ROOT`. `make tools` fails with the name of any tool that is missing.
