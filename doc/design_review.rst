@@ -256,9 +256,10 @@ buffer and a small cascoded core drawn from kit devices with sizes of the
 review's own, not the project's circuit, at ss, −40 °C and at ff, 85 °C. No
 layout was extracted and no other corner was run. The decks of these runs are
 kept in the review folder beside this document, and each figure below names
-its deck. They run with ``ngspice -b`` from that folder. The units of the
-kit devices were checked first (``units_tt.sp``, a 1/1 µm nfet_01v8 passes
-125 µA at a gate-source voltage of 1.8 V).
+its deck. They run with ``ngspice -b`` from that folder, with ``PDK_ROOT``
+set to the kit's root. The units of the kit devices were checked first
+(``units_tt.sp``, a 1/1 µm nfet_01v8 passes 125 µA at a gate-source voltage
+of 1.8 V).
 
 The review also found the second start-up device sound at ss, −40 °C, 1.62 V
 in a 1 ms start-up transient of the small core (``core_start_ss_cold.sp``).

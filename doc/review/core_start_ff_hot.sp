@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * core_start_ff_hot.sp: small core start-up variants, ff 85 C
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include core.inc
 .temp 85
 vdd vdd 0 pwl(0 0 10u 1.98)

@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * core_start_ss_cold.sp: small core start-up variants, ss -40 C
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include core.inc
 .temp -40
 vdd vdd 0 pwl(0 0 10u 1.62)

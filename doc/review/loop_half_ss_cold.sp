@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * loop_half_ss_cold.sp: loop gain with half the inverting units moved
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include buffer.inc
 .temp -40
 .param iu=62n cc=5p cl=10p il=0 vsup=1.8

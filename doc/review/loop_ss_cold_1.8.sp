@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * loop_ss_cold_1.8.sp: stand-in buffer loop gain at 1.8 V
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include buffer.inc
 .temp -40
 .param iu=62n cc=5p cl=10p il=0 vsup=1.8

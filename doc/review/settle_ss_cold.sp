@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * settle_ss_cold.sp: stand-in buffer settling into 10 pF
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include buffer.inc
 .temp -40
 .param iu=62n cc=5p cl=10p

@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * settle_ss_cold_47n.sp: stand-in buffer settling at low bias
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include buffer.inc
 .temp -40
 .param iu=47n cc=5p cl=10p

@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * startoff_ff_hot.sp: start-up device off current, ff 85 C
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 85
 .param vgate=0
 vpg  pg  0 1.5

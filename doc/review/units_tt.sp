@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * units_tt.sp: nfet_01v8 unit check at tt
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 vd d 0 1.8
 vg g 0 0.5

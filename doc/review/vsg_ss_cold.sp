@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * vsg_ss_cold.sp: pfet_01v8 source-gate voltage at 31 nA
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 I1 0 s 31n
 vg g 0 0
