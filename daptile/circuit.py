@@ -52,7 +52,8 @@ def element_name(letter, name):
     return name if name[0].lower() == letter.lower() else letter + name
 
 
-def _size(device, key, value):
+def size(device, key, value):
+    """Return a positive size in um from a number or a SPICE value string."""
     try:
         if isinstance(value, str):
             number = values.parse(value)
@@ -138,8 +139,8 @@ class Circuit:
                                    f"allowed, repeat the device instead")
         if w is None or l is None:
             raise CircuitError(f"device {name}: w and l must be given")
-        sizes = {"w": _size(name, "w", w), "l": _size(name, "l", l)}
-        sizes.update({key: _size(name, key, value)
+        sizes = {"w": size(name, "w", w), "l": size(name, "l", l)}
+        sizes.update({key: size(name, key, value)
                       for key, value in params.items()})
         try:
             sky130.check_mos(model, sizes["w"], sizes["l"])

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from daptile.arrays.pattern import PatternError, common_centroid
-from daptile.circuit import Circuit
+from daptile.circuit import Circuit, size
 from daptile.primitives.contacts import mcon_at, via_at
 from daptile.primitives.drawing import Drawing
 from daptile.primitives.mos import MosFinger
@@ -51,6 +51,7 @@ class MosArray:
 
     def __init__(self, name, model, w, l, devices, rows, columns, bulk, ports):
         self.name = name
+        w, l = size(name, "w", w), size(name, "l", l)
         self.finger = MosFinger(model, w, l)
         self.devices = {device.name: device for device in devices}
         if len(self.devices) != len(devices):

@@ -5,7 +5,6 @@
 from dataclasses import dataclass
 
 from daptile.primitives.contacts import licon_array
-from daptile import values
 from daptile.tech import sky130
 from daptile.tech.sky130 import rule
 
@@ -35,7 +34,6 @@ class MosFinger:
     """A finger of W by L um: diffusion, poly gate, licon rows and li1 strips."""
 
     def __init__(self, model, w, l):
-        w, l = (values.parse(v) if isinstance(v, str) else v for v in (w, l))
         self.model = sky130.check_mos(model, w, l)
         self.polarity = "p" if "pfet" in self.model else "n"
         self.w = sky130.snap(w * 1000)
