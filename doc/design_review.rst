@@ -17,7 +17,8 @@ yet.
 The findings are listed in order of severity, as in the review of the
 architecture (Design review of vref, section 2). Severity is high where a
 binding row, a named fault or the sign-off fails, and medium where a margin or
-a requirement fails at one corner or in one case.
+a requirement fails at one corner or in one case. The figures of this
+section are those of that review, and none of its runs was repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +175,7 @@ a requirement fails at one corner or in one case.
 ---------------------------------
 
 A second reading of the plan and the specification raised four cases. Each
-was checked against the plan by reading or by hand calculation, and all four
+was checked against the plan by reading or by calculation, and all four
 held. Cases 16 and 17 were also shown by runs of the later review
 (section 4). None of the parts they concern is built yet, so each rule is carried in
 the description of its row in the pending list until the part and its bench
@@ -210,8 +211,9 @@ exist. The cases are listed in the order in which they were raised.
      - The output stage is class A, so current sourced into the load is taken
        from its NMOS, whose weak-inversion gm falls in proportion. With 2 pF
        of compensation, 10 pF of load and a second-stage gm six times the
-       input gm, a hand calculation of the two-pole loop with its right-half
-       plane zero gives 47.4° of margin. With the second-stage gm halved by
+       input gm, the two-pole loop with its right-half plane zero gives
+       47.4° of margin (``two_pole_margin.py`` in the review folder of
+       section 4). With the second-stage gm halved by
        100 nA of sourced load it gives 28.7°, against the limit of 45°. The
        stand-in buffer of section 4 at ss, −40 °C, 1.8 V confirmed the trend
        with 50.6° unloaded and 32.2° at +100 nA into 10 pF with 2 pF of
@@ -251,7 +253,8 @@ exist. The cases are listed in the order in which they were raised.
 --------------------------------------------
 
 The fixes of section 3 changed the plan, and the changed plan was reviewed
-again from the requirements and the plan alone. The runs used a stand-in
+again from the requirements, the plan and the fixes of sections 2 and 3
+alone. The runs used a stand-in
 buffer and a small cascoded core drawn from kit devices with sizes of the
 review's own, not the project's circuit, at ss, −40 °C and at ff, 85 °C. No
 layout was extracted and no other corner was run. The decks of these runs are
@@ -356,7 +359,7 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
    * - 24
      - Load currents and the loaded start-up lengthen the sign-off
      - low
-     - By hand calculation, three load currents per ``cload`` add 60 loop
+     - Counted from the plan, three load currents per ``cload`` add 60 loop
        runs and the loaded start-up adds 30 transients, about 11 minutes on
        8 cores at 60 s a run, which takes the sign-off past its own 35 minute
        budget, though under the 60 minute limit of CI.
