@@ -36,4 +36,4 @@ The generated LVS and simulation netlists of the cells are committed under `netl
 
 ## 4 Build time
 
-`make bench` times three clean builds of both cells. On the 8-core x86_64 machine of this project, one `make bench` run gave 0.80 s, 0.67 s and 0.68 s of wall time for `make cells`.
+`make bench` times three clean builds of both cells. On the 8-core x86_64 machine of this project, one `make bench` run in a fresh clone, after its `.ci/run`, gave 0.30 s, 0.29 s and 0.29 s of wall time for `make cells`. Earlier runs on a busier machine gave up to 0.8 s.
