@@ -152,6 +152,42 @@ class Circuit:
         self.devices.append(device)
         return device
 
+    def resistor(self, name, kind, *, r0=None, r1=None, b=None, l=None,
+                 group=None):
+        """Add one resistor segment of a kit resistor, body on net b."""
+        return self._passive(name, "res", kind, {"r0": r0, "r1": r1, "b": b},
+                             {"l": l}, group)
+
+    def capacitor(self, name, kind, *, top=None, bottom=None, w=None, l=None,
+                  group=None):
+        """Add one kit capacitor; the top plate is the model's first port."""
+        return self._passive(name, "cap", kind, {"c0": top, "c1": bottom},
+                             {"w": w, "l": l}, group)
+
+    def _passive(self, name, kind, model_kind, terminals, sizes, group):
+        self._element("X", name)
+        try:
+            model = sky130.passive_name(model_kind)
+        except ValueError as error:
+            raise CircuitError(f"device {name}: {error}") from None
+        for key, net in terminals.items():
+            if net is None or net == "":
+                raise CircuitError(f"device {name}: terminal {key} is not "
+                                   f"connected")
+            self._net(f"device {name} terminal {key}", net)
+        for key, value in sizes.items():
+            if value is None:
+                raise CircuitError(f"device {name}: {key} must be given")
+        params = {key: size(name, key, value) for key, value in sizes.items()}
+        try:
+            sky130.check_passive(model, **params)
+        except ValueError as error:
+            raise CircuitError(f"device {name}: {error}") from None
+        device = Device(name, kind, model, terminals, params,
+                        name if group is None else group)
+        self.devices.append(device)
+        return device
+
     def ammeter(self, name, plus, minus):
         self._element("V", name)
         self._net(f"ammeter {name}", plus)

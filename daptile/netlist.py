@@ -5,7 +5,8 @@
 import re
 
 from daptile.files import write_text
-from daptile.circuit import TERMINALS, CircuitError, element_name
+from daptile.circuit import CircuitError, element_name
+from daptile.tech.sky130 import PORTS
 from daptile.values import spice
 
 # ----------------------------------------------------------------------------
@@ -95,7 +96,7 @@ def _subckt(circuit, lvs):
     lines = [" ".join([".subckt", circuit.name] + circuit.ports)]
 
     for device in circuit.devices:
-        terminals = [net(device.terminals[key]) for key in TERMINALS]
+        terminals = [net(device.terminals[key]) for key in PORTS[device.model]]
         params = [f"{key.upper()}={spice(value)}"
                   for key, value in device.params.items()]
         lines.append(" ".join([element_name("X", device.name)] + terminals

@@ -174,11 +174,57 @@ SHORT_NAMES = {
 }
 
 
+# Passive devices: the drawn sizes that the project uses, each inside what the
+# kit model describes (the xhigh voltage coefficient assumes leff above 0.5 um,
+# and a MIM plate is from 1 um to 30 um on a side by capm.1 and capm.2a).
+PASSIVE_MODELS = {
+    "sky130_fd_pr__res_xhigh_po_0p35": {"l": (1.0, 1000.0)},
+    "sky130_fd_pr__cap_mim_m3_1":      {"w": (1.0, 30.0), "l": (1.0, 30.0)},
+}
+
+# Port order of each kit subcircuit, as the model file declares it.
+PORTS = {
+    "sky130_fd_pr__nfet_01v8":         ("d", "g", "s", "b"),
+    "sky130_fd_pr__pfet_01v8":         ("d", "g", "s", "b"),
+    "sky130_fd_pr__res_xhigh_po_0p35": ("r0", "r1", "b"),
+    "sky130_fd_pr__cap_mim_m3_1":      ("c0", "c1"),
+}
+
+SHORT_NAMES.update({
+    "res_xhigh_po_0p35": "sky130_fd_pr__res_xhigh_po_0p35",
+    "cap_mim_m3_1":      "sky130_fd_pr__cap_mim_m3_1",
+})
+
+
 def model_name(kind):
-    """Return the kit model of a short or full device name, or raise."""
+    """Return the kit model of a short or full MOS device name, or raise."""
     name = SHORT_NAMES.get(kind, kind)
     if name not in MOS_MODELS:
         raise ValueError(f"unknown device type {kind!r}")
+    return name
+
+
+def passive_name(kind):
+    """Return the kit model of a short or full passive device name, or raise."""
+    name = SHORT_NAMES.get(kind, kind)
+    if name not in PASSIVE_MODELS:
+        raise ValueError(f"unknown passive device type {kind!r}")
+    return name
+
+
+def check_passive(model, **sizes):
+    """Raise ValueError when a passive size (um) is outside the project's range."""
+    name = passive_name(model)
+    ranges = PASSIVE_MODELS[name]
+    if set(sizes) != set(ranges):
+        raise ValueError(f"{name} takes {', '.join(sorted(ranges))}, "
+                         f"not {', '.join(sorted(sizes))}")
+    for key, value in sizes.items():
+        low, high = ranges[key]
+        if not low <= value <= high:
+            raise ValueError(
+                f"{name} {key.upper()}={value:g} um is outside the kit model "
+                f"range that the project uses ({low:g} to {high:g} um)")
     return name
 
 
