@@ -173,3 +173,51 @@ def test_bad_names_and_ports():
     circuit.probe("ng")
     with pytest.raises(CircuitError, match="ng"):
         circuit.probe("ng")
+
+
+# ----------------------------------------------------------------------------
+# Passive devices
+# ----------------------------------------------------------------------------
+
+def test_resistor_and_capacitor():
+    circuit = core()
+    segment = circuit.resistor("r1_s0", "res_xhigh_po_0p35", r0="r1top",
+                               r1="vss", b="vss", l=4.8, group="r1")
+    assert segment.model == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert list(segment.terminals.items()) == [("r0", "r1top"), ("r1", "vss"),
+                                               ("b", "vss")]
+    assert segment.params == {"l": 4.8} and segment.group == "r1"
+    cap = circuit.capacitor("cst", "cap_mim_m3_1", top="ng", bottom="vss",
+                            w=16, l=16)
+    assert list(cap.terminals.items()) == [("c0", "ng"), ("c1", "vss")]
+    assert cap.params == {"w": 16, "l": 16}
+
+
+@pytest.mark.parametrize("l, text", [(0.995, "L=0.995 um.*1 to 1000 um"),
+                                     (1000.5, "L=1000.5 um.*1 to 1000 um"),
+                                     ("4.8M", "4.8M"), (-1, "not a positive")])
+def test_resistor_length_refused(l, text):
+    with pytest.raises(CircuitError, match=text):
+        core().resistor("r1_s0", "res_xhigh_po_0p35", r0="a", r1="b", b="vss", l=l)
+
+
+def test_resistor_limits_pass():
+    for l in (1.0, 1000.0):
+        core().resistor("r1_s0", "res_xhigh_po_0p35", r0="a", r1="b", b="vss", l=l)
+
+
+@pytest.mark.parametrize("w, l, text", [(30.5, 10, "W=30.5 um"), (10, 0.9, "L=0.9 um")])
+def test_capacitor_size_refused(w, l, text):
+    with pytest.raises(CircuitError, match=f"cst.*{text}"):
+        core().capacitor("cst", "cap_mim_m3_1", top="a", bottom="vss", w=w, l=l)
+
+
+def test_passive_refusals():
+    with pytest.raises(CircuitError, match="r9.*unknown passive device type 'res_nokit'"):
+        core().resistor("r9", "res_nokit", r0="a", r1="b", b="vss", l=5)
+    with pytest.raises(CircuitError, match="r9: terminal b is not connected"):
+        core().resistor("r9", "res_xhigh_po_0p35", r0="a", r1="b", l=5)
+    with pytest.raises(CircuitError, match="r9: l must be given"):
+        core().resistor("r9", "res_xhigh_po_0p35", r0="a", r1="b", b="vss")
+    with pytest.raises(CircuitError, match="'mn1_0' is already used"):
+        core().capacitor("mn1_0", "cap_mim_m3_1", top="a", bottom="vss", w=5, l=5)
