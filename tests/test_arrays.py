@@ -133,7 +133,7 @@ def test_core_own_source_nets(builds):
         assert device.terminals["s"] == "r1top"
         assert device.terminals["b"] == "vss"
     [mn1] = built.devices("mn1")
-    assert mn1.terminals == {"d": "ng", "g": "ng", "s": "vss", "b": "vss"}
+    assert mn1.terminals == {"d": "d1", "g": "ng", "s": "vss", "b": "vss"}
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -159,9 +159,12 @@ def test_dummies_close_the_array(builds, name):
     cells_taken = [(place["row"], place["column"]) for place in places(built)]
     assert sorted(cells_taken) == [(r, c) for r in range(rows + 2) for c in range(columns + 2)]
 
+    # inside the border, a dummy stands only where the pattern left a cell empty
     for dummy in built.record["dummies"]:
         inside = 1 <= dummy["row"] <= rows and 1 <= dummy["column"] <= columns
-        assert not inside, dummy["name"]
+        if inside:
+            assert built.array.grid[dummy["row"] - 1][dummy["column"] - 1] is None, \
+                dummy["name"]
     for unit in built.record["units"]:
         assert 1 <= unit["row"] <= rows and 1 <= unit["column"] <= columns, unit["name"]
 
@@ -309,7 +312,7 @@ def test_core_lvs_netlist(builds):
     assert len(mn2) == 8
     assert all(tokens[1:5] == ["d2", "ng", "r1top", "vss"] for tokens in mn2)
     [mn1] = [tokens for tokens in elements if tokens[0].startswith("Xmn1_")]
-    assert mn1[1:5] == ["ng", "ng", "vss", "vss"]
+    assert mn1[1:5] == ["d1", "ng", "vss", "vss"]
     for tokens in elements:
         assert not any(token.lower().startswith(("m=", "mult=")) for token in tokens)
     assert len(elements) == len(built.circuit.devices)

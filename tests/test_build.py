@@ -38,7 +38,7 @@ def run_core(folders, capsys):
 
 
 def core_with(monkeypatch, devices=None, units=None):
-    model, w, l = units or cells.UNITS["vref_core"]
+    model, w, l = units or cells._unit(cells.load_sizes(), "nfet")
     devices = devices or [ArrayDevice("mn1", "ng", "ng", "vss", 1),
                           ArrayDevice("mn2", "d2", "ng", "r1top", 8)]
     monkeypatch.setitem(cells.CELLS, "vref_core", lambda: MosArray(

@@ -10,14 +10,34 @@ import sys
 from daptile.arrays.mos_array import ArrayDevice, MosArray
 from daptile.files import write_text
 from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
-from blocks.vref.units import UNITS
+from blocks.vref import circuit as block
 
 SOURCE = "blocks/vref/cells.py"
+SIZES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sizes.json")
+
+
+def load_sizes(path=SIZES):
+    """Return the committed sizing record, or raise naming the file."""
+    try:
+        with open(path) as stream:
+            return json.load(stream)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"sizes {path}: {error}") from None
+
+
+def _unit(sizes, kind):
+    try:
+        unit = sizes["unit"][kind]
+        return unit["model"], unit["w_um"], unit["l_um"]
+    except (KeyError, TypeError):
+        raise ValueError(f"sizes: unit.{kind} is missing or incomplete") from None
 
 # ----------------------------------------------------------------------------
 # PMOS mirror: every branch on the gate line pg, sources on vdd
 # ----------------------------------------------------------------------------
 
+# Branch drains of the mirror cell, each a device of two units. A branch that
+# the sizing turns into dummies leaves its two grid cells to dummy fingers.
 MIRROR_BRANCHES = [
     # device   drain   role
     ("mp1",    "p1",   "core branch of mn1"),
@@ -32,11 +52,22 @@ MIRROR_BRANCHES = [
 ]
 
 
-def mirror():
-    model, w, l = UNITS["vref_mirror"]
-    devices = [ArrayDevice(name, drain, "pg", "vdd", 2)
-               for name, drain, _ in MIRROR_BRANCHES]
-    ports = ["vdd", "pg"] + [drain for _, drain, _ in MIRROR_BRANCHES]
+def mirror(sizes=None):
+    sizes = load_sizes() if sizes is None else sizes
+    model, w, l = _unit(sizes, "pfet")
+    try:
+        dummies = set(sizes["mirror"]["dummies"])
+        units = sizes["mirror"]["units"]
+    except (KeyError, TypeError):
+        raise ValueError("sizes: mirror.dummies or mirror.units is missing") from None
+    unknown = dummies - {drain for _, drain, _ in MIRROR_BRANCHES}
+    if unknown:
+        raise ValueError(f"sizes: mirror.dummies names no branch: {sorted(unknown)}")
+    branches = [(name, drain) for name, drain, _ in MIRROR_BRANCHES
+                if drain not in dummies]
+    devices = [ArrayDevice(name, drain, "pg", "vdd", units)
+               for name, drain in branches]
+    ports = ["vdd", "pg"] + [drain for _, drain in branches]
     return MosArray("vref_mirror", model, w, l, devices, rows=3, columns=6,
                     bulk="vdd", ports=ports)
 
@@ -45,12 +76,17 @@ def mirror():
 # NMOS core pair: mn1 alone at the centre, mn2 on its own source net r1top
 # ----------------------------------------------------------------------------
 
-def core():
-    model, w, l = UNITS["vref_core"]
-    devices = [ArrayDevice("mn1", "ng", "ng", "vss", 1),
-               ArrayDevice("mn2", "d2", "ng", "r1top", 8)]
+def core(sizes=None):
+    sizes = load_sizes() if sizes is None else sizes
+    model, w, l = _unit(sizes, "nfet")
+    try:
+        k = sizes["core"]["k"]
+    except (KeyError, TypeError):
+        raise ValueError("sizes: core.k is missing") from None
+    devices = [ArrayDevice("mn1", "d1", "ng", "vss", 1),
+               ArrayDevice("mn2", "d2", "ng", "r1top", k)]
     return MosArray("vref_core", model, w, l, devices, rows=3, columns=3,
-                    bulk="vss", ports=["vss", "ng", "d2", "r1top"])
+                    bulk="vss", ports=["vss", "ng", "d1", "d2", "r1top"])
 
 
 CELLS = {"vref_mirror": mirror, "vref_core": core}
@@ -63,7 +99,18 @@ def circuits():
         array = make()
         array.draw()
         result.append(array.circuit)
-    return result
+    return result + [top()]
+
+
+def top(sizes=None):
+    """The vref circuit on freshly drawn array cells."""
+    sizes = load_sizes() if sizes is None else sizes
+    arrays = {}
+    for name, make in CELLS.items():
+        arrays[name] = make(sizes)
+        arrays[name].draw()
+    return block.vref(sizes, arrays["vref_core"].circuit,
+                      arrays["vref_mirror"].circuit)
 
 
 # ----------------------------------------------------------------------------
@@ -76,6 +123,13 @@ def build(name, gds_folder, netlist_folder):
     Both netlists are made before any file is written, so a refused circuit
     leaves every file of an earlier build as it was.
     """
+    if name == "vref":
+        circuit = top()
+        sim_netlist(circuit, SOURCE)
+        lvs_netlist(circuit, SOURCE)
+        write_netlists(circuit, os.path.join(netlist_folder, "vref.sim.spice"),
+                       os.path.join(netlist_folder, "vref.spice"), SOURCE)
+        return
     array = CELLS[name]()
     drawing = array.draw()
     sim_netlist(array.circuit, SOURCE)
@@ -93,12 +147,12 @@ def _write_json(path, data):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="build the vref array cells")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="*", default=list(CELLS) + ["vref"])
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--netlist", default="build/netlist")
     args = parser.parse_args(argv)
     for name in args.cells:
-        if name not in CELLS:
+        if name not in CELLS and name != "vref":
             parser.error(f"unknown cell {name!r}")
         try:
             build(name, args.gds, args.netlist)

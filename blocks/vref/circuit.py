@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# circuit.py: the vref reference as one circuit
+# ----------------------------------------------------------------------------
+
+from daptile.circuit import Circuit, CircuitError
+
+XHIGH = "res_xhigh_po_0p35"
+MIM = "cap_mim_m3_1"
+PORTS = ["vdd", "vss", "vref"]
+
+# Nets that the benches read inside the block.
+PROBES = ["pg", "vpc", "nst", "vnc", "ng", "r1top", "gout"]
+
+
+def _size(sizes, *keys):
+    node = sizes
+    for key in keys:
+        if not isinstance(node, dict) or key not in node:
+            raise CircuitError(f"sizes: {'.'.join(keys)} is missing")
+        node = node[key]
+    return node
+
+
+def _wl(sizes, *keys):
+    entry = _size(sizes, *keys)
+    return {"w": _size(entry, "w_um"), "l": _size(entry, "l_um")}
+
+
+def tap_net(index, total):
+    """Name of the R2 string node above segment index - 1, from mnout up."""
+    if index == 0:
+        return "gout"
+    if index == total:
+        return "vref"
+    return f"r2_{index}"
+
+
+def vref(sizes, core, mirror):
+    """Return the vref circuit on the given core and mirror cells."""
+    circuit = Circuit("vref", PORTS)
+    nunit = _wl(sizes, "unit", "nfet")
+
+    # PMOS mirror cell: every branch on pg, unused branches held at vdd
+    mirror_nets = {"vdd": "vdd", "pg": "pg"}
+    used = set(_size(sizes, "mirror", "used"))
+    for port in mirror.ports:
+        if port not in mirror_nets:
+            mirror_nets[port] = port if port in used else "vdd"
+    circuit.instance("xmirror", mirror, mirror_nets)
+
+    # PMOS cascodes under the mirror
+    pcas = _wl(sizes, "cascode", "pmos")
+    for name, drain, source in (("mpc1", "ng", "p1"), ("mpc2", "pg", "p2"),
+                                ("mpco", "tap", "po"), ("mpcn", "vnc", "pnc")):
+        circuit.mos(name, "pfet_01v8", d=drain, g="vpc", s=source, b="vdd", **pcas)
+
+    # NMOS core pair with its cascodes; vam_core reads the mn1 branch
+    circuit.ammeter("vam_core", "ng", "ngc")
+    ncas = _wl(sizes, "cascode", "nmos")
+    circuit.mos("mnc1", "nfet_01v8", d="ngc", g="vnc", s="d1", b="vss", **ncas)
+    circuit.mos("mnc2", "nfet_01v8", d="pg", g="vnc", s="d2", b="vss", **ncas)
+    circuit.instance("xcore", core, {"vss": "vss", "ng": "ng", "d1": "d1",
+                                     "d2": "d2", "r1top": "r1top"})
+
+    # R1 from the source of mn2 to vss
+    length = _size(sizes, "resistor", "segment_l_um")
+    r1 = _size(sizes, "resistor", "r1_segments")
+    nodes = ["r1top"] + [f"r1_{k}" for k in range(1, r1)] + ["vss"]
+    for k in range(r1):
+        circuit.resistor(f"r1_s{k}", XHIGH, r0=nodes[k], r1=nodes[k + 1],
+                         b="vss", l=length, group="r1")
+
+    # R2 from mnout up to vref, fed at the code-32 tap through vam_out
+    bottom = _size(sizes, "resistor", "r2_fixed_segments")
+    trim = _size(sizes, "resistor", "trim_segments")
+    code = _size(sizes, "resistor", "code")
+    total = bottom + trim
+    for k in range(total):
+        circuit.resistor(f"r2_s{k}", XHIGH, r0=tap_net(k + 1, total),
+                         r1=tap_net(k, total), b="vss", l=length,
+                         group="r2")
+    circuit.ammeter("vam_out", "tap", tap_net(bottom + code, total))
+    circuit.mos("mnout", "nfet_01v8", d="gout", g="gout", s="vss", b="vss",
+                **_wl(sizes, "mnout"))
+
+    # cascode bias lines
+    circuit.mos("mnd", "nfet_01v8", d="vnc", g="vnc", s="vss", b="vss",
+                **_wl(sizes, "bias", "vnc_diode"))
+    circuit.mos("mpd", "pfet_01v8", d="vpc", g="vpc", s="vdd", b="vdd",
+                **_wl(sizes, "bias", "vpc_diode"))
+    circuit.mos("mnv", "nfet_01v8", d="vpc", g="ng", s="vss", b="vss", **nunit)
+
+    # start-up: pull-up stack on vnc, sense mnsd, kick capacitor, mnst, mnst2
+    stack = _size(sizes, "startup", "stack", "count")
+    chain = ["vdd"] + [f"su_{k}" for k in range(1, stack)] + ["nst"]
+    for k in range(stack):
+        circuit.mos(f"mpu_{k}", "pfet_01v8", d=chain[k + 1], g="vnc",
+                    s=chain[k], b="vdd", group="mpu",
+                    **_wl(sizes, "startup", "stack"))
+    circuit.mos("mnsd", "nfet_01v8", d="nst", g="ng", s="vss", b="vss", **nunit)
+    circuit.capacitor("cst", MIM, top="nst", bottom="vdd",
+                      **_wl(sizes, "startup", "cst"))
+    circuit.mos("mnst", "nfet_01v8", d="pg", g="nst", s="vss", b="vss",
+                **_wl(sizes, "startup", "mnst"))
+    circuit.mos("mnst2", "nfet_01v8", d="vpc", g="nst", s="vss", b="vss",
+                **_wl(sizes, "startup", "mnst2"))
+
+    for net in PROBES:
+        circuit.probe(net)
+    return circuit

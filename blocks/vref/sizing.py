@@ -1,0 +1,337 @@
+# ----------------------------------------------------------------------------
+# sizing.py: vref device sizes from kit facts and budgets
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import sys
+
+from daptile.files import write_text
+
+GENERATOR = "blocks/vref/sizing.py"
+
+# ----------------------------------------------------------------------------
+# Targets and budgets
+# ----------------------------------------------------------------------------
+
+TARGETS = {
+    "current_na":     80.0,     # I_U at tt, 27 C
+    "current_range":  (60.0, 100.0),
+    "k":              8,        # mn2 units around the single mn1
+    "mirror_units":   2,        # units a mirror branch
+    "trim_segments":  63,       # 64 taps, binary offset
+    "code":           32,
+    "trim_step":      0.004,    # one trim segment as a share of V_R
+    "segment_grid":   0.005,    # um
+}
+
+# Budgets of the architecture, section 3.3, and the rules that bound them.
+SUPPLY_LIMIT_UA = 2.0
+SUPPLY_UNITS = 14               # core 2, cascode bias 2, output 1, bias 2,
+                                # sink feed 1, buffer tail 1, output sink 5
+AREA_LIMIT_UM2 = 40000.0
+STACK_SHARE = 1.0 / 3.0         # pull-up below a third of mnsd
+TRIM_RANGE = 0.10               # each side of code 32, as a share of V_R
+
+# Parts not drawn yet, at the estimates of the architecture, section 3.3.
+AREA_ESTIMATES_UM2 = {
+    "cascodes and sink arrays": 3000.0,
+    "trim tree":                1500.0,
+    "buffer pair, load and MIM": 9500.0,
+    "start-up stack":           1500.0,
+    "routing and rings":        2500.0,
+}
+
+# Resistor array pitch for the area estimate: segment width with its spacing,
+# and the length that two heads with their contacts add to a segment.
+SEGMENT_PITCH_UM = 2.0
+SEGMENT_HEADS_UM = 3.0
+
+# Fixed sizes, each chosen for its role only.
+FIXED = {
+    "unit":    {"nfet": {"model": "nfet_01v8", "w_um": 10.0, "l_um": 10.0},
+                "pfet": {"model": "pfet_01v8", "w_um": 10.0, "l_um": 10.0}},
+    # wide and short, so that each cascode needs a small V_GS
+    "cascode": {"nmos": {"w_um": 10.0, "l_um": 1.0},
+                "pmos": {"w_um": 10.0, "l_um": 1.0}},
+    # narrow and long diodes set the cascode lines above the device below
+    "bias":    {"vnc_diode": {"w_um": 0.5, "l_um": 20.0},
+                "vpc_diode": {"w_um": 0.5, "l_um": 20.0}},
+    "mnout":   {"w_um": 10.0, "l_um": 10.0},
+    # long start-up devices limit the kick current; cst couples nst to vdd
+    # during a fast supply ramp, which the stack alone cannot follow
+    "startup": {"mnst":  {"w_um": 0.5, "l_um": 20.0},
+                "mnst2": {"w_um": 0.5, "l_um": 20.0},
+                "cst":   {"w_um": 16.0, "l_um": 16.0},
+                "stack_device": {"w_um": 0.5, "l_um": 20.0}},
+}
+
+MIRROR_USED = ["p1", "p2", "po", "pnc"]
+MIRROR_DUMMIES = ["ppc"]
+
+
+class SizingError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Facts
+# ----------------------------------------------------------------------------
+
+def _get(facts, *keys):
+    node = facts
+    for key in keys:
+        if not isinstance(node, dict) or key not in node:
+            raise SizingError(f"kit facts: {'.'.join(keys)} is missing")
+        node = node[key]
+    return node
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value):
+        raise SizingError(f"kit facts: {where} is not a number: {value!r}")
+    return float(value)
+
+
+def _series(facts, model, key):
+    temps = _get(facts, "pair", "temps_c")
+    values = _get(facts, "pair", model, key)
+    if not isinstance(temps, list) or not isinstance(values, list) \
+            or len(temps) != len(values) or len(temps) < 2:
+        raise SizingError(f"kit facts: pair.{model}.{key} does not match "
+                          f"pair.temps_c")
+    temps = [_number(t, "pair.temps_c") for t in temps]
+    values = [_number(v, f"pair.{model}.{key}") for v in values]
+    if temps != sorted(temps) or len(set(temps)) != len(temps):
+        raise SizingError("kit facts: pair.temps_c is not increasing")
+    return temps, values
+
+
+def at(temps, values, temp):
+    """Linear interpolation of a tabulated series, refusing extrapolation."""
+    if not temps[0] <= temp <= temps[-1]:
+        raise SizingError(f"temperature {temp} C is outside {temps[0]} to "
+                          f"{temps[-1]} C")
+    for (t0, v0), (t1, v1) in zip(zip(temps, values), zip(temps[1:], values[1:])):
+        if t0 <= temp <= t1:
+            return v0 + (v1 - v0) * (temp - t0) / (t1 - t0)
+    raise AssertionError(temp)
+
+
+def zero_slope_ratio(facts, model):
+    """R2/R1 at which V_R is equal at -40 and 85 C for one resistor model.
+
+    V_R = V_GS(mnout) + (R2/R1) * drop, so the chord slope of V_R is zero when
+    the ratio cancels the chord of V_GS(mnout) with that of the R1 drop.
+    """
+    temps, drop = _series(facts, model, "drop_mv")
+    _, vgs = _series(facts, model, "vgs_out_v")
+    rise = (at(temps, drop, 85.0) - at(temps, drop, -40.0)) / 1000.0
+    fall = at(temps, vgs, 85.0) - at(temps, vgs, -40.0)
+    if rise <= 0:
+        raise SizingError(f"kit facts: the R1 drop does not rise with "
+                          f"temperature ({model}), so the core is not PTAT")
+    if fall >= 0:
+        raise SizingError(f"kit facts: V_GS of mnout does not fall with "
+                          f"temperature ({model})")
+    return -fall / rise
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+def segment_length(facts, resistance):
+    """Drawn length (um) of one xhigh segment of the given resistance."""
+    sheet = _number(_get(facts, "xhigh", "sheet_ohm_sq"), "xhigh.sheet_ohm_sq")
+    head = _number(_get(facts, "xhigh", "head_ohm"), "xhigh.head_ohm")
+    dl = _number(_get(facts, "xhigh", "dl_um"), "xhigh.dl_um")
+    weff = _number(_get(facts, "xhigh", "weff_um"), "xhigh.weff_um")
+    body = resistance - 2 * head
+    if body <= 0:
+        raise SizingError(f"segment of {resistance:.0f} ohm is below its two "
+                          f"heads ({2 * head:.0f} ohm)")
+    grid = TARGETS["segment_grid"]
+    length = round((dl + body * weff / sheet) / grid) * grid
+    return round(length, 3), 2 * head + sheet * (length - dl) / weff
+
+
+def stack_count(facts):
+    """Smallest pull-up stack below a third of mnsd at every corner and supply."""
+    corners = _get(facts, "corners")
+    if not isinstance(corners, dict) or not corners:
+        raise SizingError("kit facts: corners is empty")
+    counts = None
+    worst = {}
+    for name, corner in sorted(corners.items()):
+        stack = _get(corner, "stack_na")
+        mnsd = _number(_get(corner, "mnsd_na"), f"corners.{name}.mnsd_na")
+        for supply, currents in sorted(stack.items()):
+            available = {int(n): _number(i, f"corners.{name}.stack_na.{supply}.{n}")
+                         for n, i in currents.items()}
+            counts = set(available) if counts is None else counts & set(available)
+            for n, current in available.items():
+                share = current / mnsd
+                if share > worst.get(n, (-1.0, ""))[0]:
+                    worst[n] = (share, f"{name} at {supply} V")
+    passing = sorted(n for n in counts if worst[n][0] < STACK_SHARE)
+    if not passing:
+        best = min(counts, key=lambda n: worst[n][0])
+        raise SizingError(
+            f"start-up budget: no stack count keeps the pull-up below a third "
+            f"of mnsd; the best, {best} devices, reaches "
+            f"{worst[best][0]:.2f} of mnsd at {worst[best][1]}")
+    count = passing[0]
+    return count, worst[count]
+
+
+def size(facts):
+    """Return the sizing record, or raise SizingError naming the budget missed."""
+    current = _number(_get(facts, "pair", "design_current_na"),
+                      "pair.design_current_na")
+    low, high = TARGETS["current_range"]
+    if not low <= current <= high:
+        raise SizingError(f"current budget: I_U of {current:.1f} nA at tt, "
+                          f"27 C is outside {low:g} to {high:g} nA")
+    if _get(facts, "inputs", "k") != TARGETS["k"]:
+        raise SizingError(f"kit facts were measured for K = "
+                          f"{_get(facts, 'inputs', 'k')}, not {TARGETS['k']}")
+
+    # R2/R1 centred between the two resistor models
+    as_run = zero_slope_ratio(facts, "as_run")
+    restored = zero_slope_ratio(facts, "restored")
+    ratio = (as_run + restored) / 2
+
+    # R1 and the trim segment from the drop at 27 C
+    temps, drop = _series(facts, "as_run", "drop_mv")
+    _, vgs = _series(facts, "as_run", "vgs_out_v")
+    drop27 = at(temps, drop, 27.0) / 1000.0
+    r1 = drop27 / (current * 1e-9)
+    v_r = at(temps, vgs, 27.0) + ratio * drop27
+    segment = TARGETS["trim_step"] * v_r / (current * 1e-9)
+    r1_segments = max(2, round(r1 / segment))
+    length, segment = segment_length(facts, r1 / r1_segments)
+    code = TARGETS["code"]
+    fixed = round(ratio * r1_segments) - code
+    if fixed < 1:
+        raise SizingError(f"trim budget: R2 at code {code} needs "
+                          f"{round(ratio * r1_segments)} segments, fewer than "
+                          f"the code itself")
+    step = segment * current * 1e-9 / v_r
+    reach = min(code, TARGETS["trim_segments"] - code) * step
+    if reach < TRIM_RANGE:
+        raise SizingError(f"trim budget: the trim reaches only ±{reach:.1%} of "
+                          f"V_R, below ±{TRIM_RANGE:.0%}")
+
+    # start-up stack
+    count, (share, where) = stack_count(facts)
+
+    # supply current at the worst corner with the body coefficient restored
+    corners = _get(facts, "corners")
+    worst_name = max(corners, key=lambda name: _number(
+        _get(corners[name], "i_na"), f"corners.{name}.i_na"))
+    worst = _number(_get(corners[worst_name], "i_na"), f"corners.{worst_name}.i_na")
+    _, i_run = _series(facts, "as_run", "i_na")
+    _, i_restored = _series(facts, "restored", "i_na")
+    growth = (at(temps, i_restored, 85.0) / at(temps, i_restored, 27.0)) / \
+        (at(temps, i_run, 85.0) / at(temps, i_run, 27.0))
+    stack_current = max(
+        _number(i, f"corners.{name}.stack_na")
+        for name, corner in corners.items()
+        for currents in _get(corner, "stack_na").values()
+        for n, i in currents.items() if int(n) == count)
+    supply = (SUPPLY_UNITS * worst * growth + stack_current) / 1000.0
+    if supply > SUPPLY_LIMIT_UA:
+        raise SizingError(f"supply budget: {supply:.2f} uA at {worst_name} with "
+                          f"the body coefficient restored exceeds "
+                          f"{SUPPLY_LIMIT_UA:g} uA")
+
+    record = {
+        "generator": GENERATOR,
+        "note": "generated by blocks/vref/sizing.py from build/vref/kit_facts.json, do not edit",
+        "current_na": round(current, 1),
+        "unit": FIXED["unit"],
+        "core": {"k": TARGETS["k"]},
+        "mirror": {"units": TARGETS["mirror_units"], "used": MIRROR_USED,
+                   "dummies": MIRROR_DUMMIES},
+        "cascode": FIXED["cascode"],
+        "bias": FIXED["bias"],
+        "mnout": FIXED["mnout"],
+        "resistor": {
+            "segment_l_um": length,
+            "segment_kohm": round(segment / 1000.0, 2),
+            "r1_segments": r1_segments,
+            "r2_fixed_segments": fixed,
+            "trim_segments": TARGETS["trim_segments"],
+            "code": code,
+            "ratio": round((fixed + code) / r1_segments, 4),
+            "ratio_as_run": round(as_run, 4),
+            "ratio_restored": round(restored, 4),
+        },
+        "startup": {
+            "stack": {"count": count, **FIXED["startup"]["stack_device"]},
+            "mnst": FIXED["startup"]["mnst"],
+            "mnst2": FIXED["startup"]["mnst2"],
+            "cst": FIXED["startup"]["cst"],
+        },
+        "budgets": {
+            "supply_ua": {"estimate": round(supply, 2), "limit": SUPPLY_LIMIT_UA,
+                          "at": worst_name, "restored_growth": round(growth, 3)},
+            "trim": {"step_pct": round(100 * step, 3),
+                     "reach_pct": round(100 * reach, 1)},
+            "startup_stack": {"share_of_mnsd": round(share, 3), "at": where,
+                              "limit": round(STACK_SHARE, 3)},
+            "v_r_estimate_v": round(v_r, 4),
+        },
+    }
+    record["budgets"]["area_um2"] = area(record)
+    return record
+
+
+def area(record):
+    """Estimate of the block area: drawn arrays plus the parts not drawn yet."""
+    from blocks.vref import cells
+
+    drawn = {}
+    for name, make in cells.CELLS.items():
+        array = make(record)
+        array.draw()
+        x0, y0, x1, y1 = array.box
+        drawn[name] = (x1 - x0) * (y1 - y0) / 1e6
+    resistor = record["resistor"]
+    segments = (resistor["r1_segments"] + resistor["r2_fixed_segments"]
+                + resistor["trim_segments"])
+    drawn["resistor array"] = segments * SEGMENT_PITCH_UM * (
+        resistor["segment_l_um"] + SEGMENT_HEADS_UM)
+    total = sum(drawn.values()) + sum(AREA_ESTIMATES_UM2.values())
+    if total > AREA_LIMIT_UM2:
+        raise SizingError(f"area budget: {total:.0f} um2 exceeds "
+                          f"{AREA_LIMIT_UM2:.0f} um2")
+    return {"estimate": round(total), "limit": AREA_LIMIT_UM2,
+            "drawn": {name: round(value) for name, value in sorted(drawn.items())}}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="size the vref reference")
+    parser.add_argument("--facts", default="build/vref/kit_facts.json")
+    parser.add_argument("--out", default="build/vref/sizes.json")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.facts) as stream:
+            facts = json.load(stream)
+        record = size(facts)
+    except (OSError, ValueError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    write_text(args.out, json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

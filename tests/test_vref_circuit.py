@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# test_vref_circuit.py: the vref circuit built from the sizing record
+# ----------------------------------------------------------------------------
+
+import copy
+import re
+
+import pytest
+
+from blocks.vref import cells
+from blocks.vref.circuit import PORTS, PROBES
+from daptile.circuit import CircuitError
+from daptile.netlist import lvs_netlist, sim_netlist
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return cells.load_sizes()
+
+
+@pytest.fixture(scope="module")
+def top(sizes):
+    return cells.top(sizes)
+
+
+def devices(circuit, group):
+    return [device for device in circuit.devices if device.group == group]
+
+
+def one(circuit, name):
+    [device] = [device for device in circuit.devices if device.name == name]
+    return device
+
+
+# ----------------------------------------------------------------------------
+# Structure
+# ----------------------------------------------------------------------------
+
+def test_ports_and_cells(top):
+    assert top.ports == PORTS == ["vdd", "vss", "vref"]
+    assert [(i.name, i.circuit.name) for i in top.instances] == [
+        ("xmirror", "vref_mirror"), ("xcore", "vref_core")]
+    core = top.instances[1]
+    assert core.nets == {"vss": "vss", "ng": "ng", "d1": "d1", "d2": "d2",
+                         "r1top": "r1top"}
+
+
+def test_core_cascodes_keep_the_pair_apart(top):
+    assert one(top, "mnc1").terminals == {"d": "ngc", "g": "vnc", "s": "d1", "b": "vss"}
+    assert one(top, "mnc2").terminals == {"d": "pg", "g": "vnc", "s": "d2", "b": "vss"}
+    assert one(top, "mpc1").terminals["d"] == "ng"
+    assert one(top, "mpc2").terminals["d"] == "pg"
+    [ammeter] = [a for a in top.ammeters if a.name == "vam_core"]
+    assert (ammeter.plus, ammeter.minus) == ("ng", "ngc")
+
+
+def test_resistor_strings(top, sizes):
+    resistor = sizes["resistor"]
+    r1 = devices(top, "r1")
+    r2 = devices(top, "r2")
+    assert len(r1) == resistor["r1_segments"]
+    assert len(r2) == resistor["r2_fixed_segments"] + resistor["trim_segments"]
+    assert {d.params["l"] for d in r1 + r2} == {resistor["segment_l_um"]}
+    assert all(d.terminals["b"] == "vss" for d in r1 + r2)
+
+    # R1 runs from the source of mn2 to vss without a branch
+    assert r1[0].terminals["r0"] == "r1top" and r1[-1].terminals["r1"] == "vss"
+    for upper, lower in zip(r1, r1[1:]):
+        assert upper.terminals["r1"] == lower.terminals["r0"]
+
+    # R2 runs from mnout up to the port, and the output current enters at code 32
+    assert r2[0].terminals["r1"] == "gout" and r2[-1].terminals["r0"] == "vref"
+    for lower, upper in zip(r2, r2[1:]):
+        assert lower.terminals["r0"] == upper.terminals["r1"]
+    [ammeter] = [a for a in top.ammeters if a.name == "vam_out"]
+    index = resistor["r2_fixed_segments"] + resistor["code"]
+    assert ammeter.plus == "tap"
+    assert ammeter.minus == r2[index - 1].terminals["r0"] == f"r2_{index}"
+
+
+def test_startup(top, sizes):
+    stack = devices(top, "mpu")
+    assert len(stack) == sizes["startup"]["stack"]["count"]
+    assert stack[0].terminals["s"] == "vdd" and stack[-1].terminals["d"] == "nst"
+    assert all(d.terminals["g"] == "vnc" and d.terminals["b"] == "vdd" for d in stack)
+    assert one(top, "mnsd").terminals == {"d": "nst", "g": "ng", "s": "vss", "b": "vss"}
+    assert one(top, "mnst").terminals == {"d": "pg", "g": "nst", "s": "vss", "b": "vss"}
+    assert one(top, "mnst2").terminals == {"d": "vpc", "g": "nst", "s": "vss", "b": "vss"}
+    for name in ("mnst", "mnst2"):
+        size = sizes["startup"][name]
+        assert one(top, name).params == {"w": size["w_um"], "l": size["l_um"]}
+    # the top plate on nst, the bottom plate and its parasitic on vdd
+    assert one(top, "cst").terminals == {"c0": "nst", "c1": "vdd"}
+
+
+def test_unused_mirror_branches_are_held_off(top, sizes):
+    mirror = top.instances[0]
+    for port, net in mirror.nets.items():
+        if port in ("vdd", "pg") or port in sizes["mirror"]["used"]:
+            assert net == port
+        else:
+            assert net == "vdd"
+    assert "ppc" not in mirror.circuit.ports
+
+
+def test_probed_nets_exist(top):
+    assert top.probes == PROBES
+    assert set(PROBES) <= set(top.nets())
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def test_netlists(top):
+    sim = sim_netlist(top, cells.SOURCE)
+    lvs = lvs_netlist(top, cells.SOURCE)
+    assert re.search(r"^vam_core ng ngc 0$", sim, re.M)
+    assert re.search(r"^vam_out tap r2_\d+ 0$", sim, re.M)
+    assert not re.search(r"^v", lvs, re.M | re.I)
+    # the shorted ammeters leave their plus net
+    assert " ngc " not in lvs and re.search(r"^Xmnc1 ng vnc d1 vss ", lvs, re.M)
+    assert re.search(r"^Xcst nst vdd sky130_fd_pr__cap_mim_m3_1 W=16 L=16$", lvs, re.M)
+    assert re.search(r"^Xr1_s0 r1top r1_1 vss sky130_fd_pr__res_xhigh_po_0p35 L=",
+                     lvs, re.M)
+    assert not re.search(r"\b(m|mult)\s*=", lvs + sim, re.I)
+
+
+# ----------------------------------------------------------------------------
+# Refused sizing records
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", [
+    ("resistor", "r1_segments"), ("startup", "cst"), ("bias", "vnc_diode"),
+    ("cascode", "pmos"), ("mnout",)])
+def test_missing_size_is_refused(sizes, path):
+    broken = copy.deepcopy(sizes)
+    node = broken
+    for key in path[:-1]:
+        node = node[key]
+    del node[path[-1]]
+    with pytest.raises((CircuitError, ValueError), match=path[-1]):
+        cells.top(broken)
+
+
+def test_size_outside_the_kit_is_refused(sizes):
+    broken = copy.deepcopy(sizes)
+    broken["startup"]["cst"]["w_um"] = 40.0
+    with pytest.raises(CircuitError, match="cst.*W=40 um.*1 to 30 um"):
+        cells.top(broken)
+    broken = copy.deepcopy(sizes)
+    broken["resistor"]["segment_l_um"] = "4.8M"
+    with pytest.raises(CircuitError, match="4.8M"):
+        cells.top(broken)
+
+
+def test_missing_sizes_file(tmp_path):
+    with pytest.raises(ValueError, match="nothing.json"):
+        cells.load_sizes(str(tmp_path / "nothing.json"))
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"unit": ')
+    with pytest.raises(ValueError, match="garbled.json"):
+        cells.load_sizes(str(garbled))
