@@ -4,15 +4,24 @@
 
 SHELL  := bash
 PYTHON ?= python3
-CELLS  := vref_core vref_mirror
+CELLS  := vref_core vref_mirror vref
 TOOLS  := magic netgen ngspice signoff
 
-.PHONY: all cells test bench tools signoff clean
+.PHONY: all sizes cells test bench tools signoff crossings clean
 
-all: cells
+all: sizes cells
 
 # ----------------------------------------------------------------------------
-# Cells: GDS, placement record, simulation and LVS netlists
+# Kit facts and sizing: build/vref/sizes.json, compared with the committed copy
+# ----------------------------------------------------------------------------
+
+sizes:
+	$(PYTHON) -m daptile.characterize --out build/vref/kit_facts.json
+	$(PYTHON) -m blocks.vref.sizing --facts build/vref/kit_facts.json --out build/vref/sizes.json
+
+# ----------------------------------------------------------------------------
+# Cells: GDS, placement record, simulation and LVS netlists, from the
+# committed sizes
 # ----------------------------------------------------------------------------
 
 cells:
@@ -40,6 +49,23 @@ tools:
 
 signoff: tools cells
 	signoff run signoff/vref.toml
+
+# ----------------------------------------------------------------------------
+# Crossings: the startup bench at the corners that cross transistors with the
+# passives, outside CI; the result is recorded in the crossings report
+# ----------------------------------------------------------------------------
+
+CROSSINGS := ss_cold ff_hot ss_cold_rc_high ss_cold_rc_low ff_hot_rc_high \
+             ff_hot_rc_low
+
+crossings: tools cells
+	@mkdir -p build/crossings
+	@set -o pipefail; { status=0; for corner in $(CROSSINGS); do \
+	  for supply in 1.62 1.98; do \
+	    echo "---- $$corner at $$supply V"; \
+	    signoff sim benches/vref/crossings.toml startup --corner $$corner \
+	      --schematic --at vdd=$$supply || status=1; \
+	  done; done; exit $$status; } 2>&1 | tee build/crossings/startup.txt
 
 clean:
 	rm -rf build
