@@ -40,6 +40,8 @@ AREA_ESTIMATES_UM2 = {
     "trim tree":                1500.0,
     "buffer pair, load and MIM": 9500.0,
     "start-up stack":           1500.0,
+    # cst is one cap_mim_m3_1 unit, and a MIM unit is ringed by dummy units
+    "start-up capacitor and its dummy ring": 2500.0,
     "routing and rings":        2500.0,
 }
 
