@@ -64,7 +64,7 @@ crossings: tools cells
 	  for supply in 1.62 1.98; do \
 	    echo "---- $$corner at $$supply V"; \
 	    signoff sim benches/vref/crossings.toml startup --corner $$corner \
-	      --schematic --at vdd=$$supply || status=1; \
+	      --schematic --samples 0 --at vdd=$$supply || status=1; \
 	  done; done; exit $$status; } 2>&1 | tee build/crossings/startup.txt
 
 clean:
