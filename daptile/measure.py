@@ -1,0 +1,323 @@
+# ----------------------------------------------------------------------------
+# measure.py: vref bench figures from ngspice wrdata tables
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+# ----------------------------------------------------------------------------
+# Bench constants
+# ----------------------------------------------------------------------------
+
+RUN_S            = 1e-3
+FINAL_S          = 100e-6
+BAND             = 0.01
+WINDOW_V         = (0.5, 1.0)
+TEMPERATURES     = (-40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85)
+TEMP_TOLERANCE_C = 1e-6
+LINE_SCALES      = (0.9, 1, 1.1)
+SWEEP_S          = 12.5e-3
+SWEEP_STEP_V     = 0.01
+SWEEP_TOP_V      = 1.98
+SWEEP_SPAN_V     = (1.62, 1.98)
+
+STARTUP_COLUMNS = ("time", "v(vref)", "i(vsup)", "i(vst1)", "i(vst2)")
+TEMP_COLUMNS    = ("time", "v(vref)", "v(tsense)")
+LINE_COLUMNS    = ("time", "v(vref)", "v(vdd)")
+SWEEP_COLUMNS   = ("time", "v(vdd)", "v(vref)")
+
+
+class MeasureError(Exception):
+    """An input from which no figure can be measured."""
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_table(path, columns):
+    """Return the columns of a wrdata table written with wr_vecnames and
+    wr_singlescale, as a dict of float lists, or raise MeasureError."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})")
+
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: is empty")
+    header = tuple(lines[0].split())
+    if header != tuple(columns):
+        raise MeasureError(f"{path}: columns {' '.join(header)!r}, "
+                           f"expected {' '.join(columns)!r}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: has {len(lines) - 1} rows of data")
+
+    table = {name: [] for name in columns}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, "
+                               f"expected {len(columns)}")
+        for name, field in zip(columns, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {field!r} is not a number")
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {field!r} is not finite")
+            table[name].append(value)
+    return table
+
+
+def read_transient(path, columns, stop=RUN_S):
+    """Return a transient table that starts at 0 and reaches stop."""
+    table = read_table(path, columns)
+    time = table[columns[0]]
+    if time[0] != 0:
+        raise MeasureError(f"{path}: starts at {time[0]:g} s, not at 0")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not always increase")
+    if abs(time[-1] - stop) > 1e-6 * stop:
+        raise MeasureError(f"{path}: ends at {time[-1]:g} s, "
+                           f"not at {stop:g} s")
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Waveform measures
+# ----------------------------------------------------------------------------
+
+def _interpolate(time, values, at):
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            share = (at - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise MeasureError(f"time {at:g} s is after the end of the run")
+
+
+def final_value(time, values, span=FINAL_S):
+    """Return the time-weighted mean of the last span of a waveform."""
+    start = time[-1] - span
+    if start < time[0]:
+        raise MeasureError(f"run of {time[-1] - time[0]:g} s is shorter "
+                           f"than the {span:g} s final span")
+    points = [(start, _interpolate(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if t > start]
+    area = sum((t1 - t0) * (v0 + v1) / 2
+               for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / span
+
+
+def settle_time(time, values, final, band=BAND):
+    """Return the last time at which a waveform is outside final ± band.
+
+    The crossing into the band is interpolated between the last sample
+    outside and the first inside. A waveform that ends outside gives the
+    end of the run.
+    """
+    high = final + band * abs(final)
+    low = final - band * abs(final)
+    outside = [index for index, value in enumerate(values)
+               if not low <= value <= high]
+    if not outside:
+        return time[0]
+    last = outside[-1]
+    if last == len(values) - 1:
+        return time[-1]
+    edge = high if values[last] > high else low
+    share = (edge - values[last]) / (values[last + 1] - values[last])
+    return time[last] + share * (time[last + 1] - time[last])
+
+
+def in_window(value, window=WINDOW_V):
+    return window[0] <= value <= window[1]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def startup_run(table):
+    """Return the settling time, supply current, start-up device current
+    and final output of one start-up transient."""
+    time = table["time"]
+    final = final_value(time, table["v(vref)"])
+    if in_window(final):
+        settle = settle_time(time, table["v(vref)"], final)
+    else:
+        settle = time[-1]
+    # ngspice counts a source's current into its positive node
+    supply = -final_value(time, table["i(vsup)"])
+    start_off = (abs(final_value(time, table["i(vst1)"]))
+                 + abs(final_value(time, table["i(vst2)"])))
+    return {"settle_s": settle, "idd_a": supply,
+            "start_off_a": start_off, "final_v": final}
+
+
+def startup_figures(noload, load):
+    """Return the startup figures from the no-load and 10 pF runs."""
+    runs = (startup_run(noload), startup_run(load))
+    return {
+        "settle_us":    max(run["settle_s"] for run in runs) * 1e6,
+        "idd_ua":       max(run["idd_a"] for run in runs) * 1e6,
+        "start_off_na": max(run["start_off_a"] for run in runs) * 1e9,
+        "vref_v":       runs[0]["final_v"],
+    }
+
+
+def tc_ppm(temperatures, finals):
+    """Return the box-method temperature coefficient in ppm/C."""
+    if len(finals) != len(temperatures) or len(finals) < 2:
+        raise MeasureError(f"{len(finals)} final values for "
+                           f"{len(temperatures)} temperatures")
+    for temperature, final in zip(temperatures, finals):
+        if not in_window(final):
+            raise MeasureError(f"final value {final:g} V at {temperature:g} C "
+                               f"is outside {WINDOW_V[0]:g} to {WINDOW_V[1]:g} V")
+    span = max(temperatures) - min(temperatures)
+    mean = sum(finals) / len(finals)
+    return (max(finals) - min(finals)) / (mean * span) * 1e6
+
+
+def line_regulation(supplies, finals):
+    """Return the line regulation in %/V from the lowest, middle and
+    highest supply and their final outputs."""
+    if len(supplies) != 3 or len(finals) != 3:
+        raise MeasureError("line regulation needs exactly three supplies")
+    for supply, final in zip(supplies, finals):
+        if not in_window(final):
+            raise MeasureError(f"final value {final:g} V at {supply:g} V "
+                               f"is outside {WINDOW_V[0]:g} to {WINDOW_V[1]:g} V")
+    order = sorted(range(3), key=lambda index: supplies[index])
+    low, middle, high = order
+    step = supplies[high] - supplies[low]
+    if step <= 0:
+        raise MeasureError("line regulation needs distinct supplies")
+    return (finals[high] - finals[low]) / (step * finals[middle]) * 100
+
+
+def _at_supply(supply, output, level):
+    if abs(level - supply[-1]) <= 1e-6 * abs(level):
+        return output[-1]
+    for index in range(1, len(supply)):
+        low, high = supply[index - 1], supply[index]
+        if low <= level <= high and high > low:
+            share = (level - low) / (high - low)
+            return output[index - 1] + share * (output[index] - output[index - 1])
+    raise MeasureError(f"the sweep does not pass {level:g} V")
+
+
+def split_sweep(table, top=SWEEP_TOP_V):
+    """Return the upward and the downward half of a supply ramp, each as
+    rising supply and output lists."""
+    supply, output = table["v(vdd)"], table["v(vref)"]
+    peak = max(range(len(supply)), key=lambda index: supply[index])
+    if abs(supply[peak] - top) > 1e-6 * top:
+        raise MeasureError(f"the sweep peaks at {supply[peak]:g} V, "
+                           f"not at {top:g} V")
+    up = (supply[:peak + 1], output[:peak + 1])
+    down = (supply[peak:][::-1], output[peak:][::-1])
+    for name, (levels, _) in (("upward", up), ("downward", down)):
+        if any(later < earlier for earlier, later in zip(levels, levels[1:])):
+            raise MeasureError(f"the {name} half of the sweep is not monotonic")
+    return up, down
+
+
+def sweep_disagreement(up, down, span=SWEEP_SPAN_V, step=SWEEP_STEP_V):
+    """Return the largest difference in mV between the upward and the
+    downward sweep at every step over span."""
+    count = round((span[1] - span[0]) / step)
+    levels = [span[0] + index * (span[1] - span[0]) / count
+              for index in range(count + 1)]
+    return max(abs(_at_supply(*up, level) - _at_supply(*down, level))
+               for level in levels) * 1e3
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def _label(value):
+    return f"{value:g}"
+
+
+def startup(folder):
+    noload = read_transient(os.path.join(folder, "startup_noload.txt"),
+                            STARTUP_COLUMNS)
+    load = read_transient(os.path.join(folder, "startup_load.txt"),
+                          STARTUP_COLUMNS)
+    return startup_figures(noload, load)
+
+
+def temp(folder):
+    finals = []
+    for temperature in TEMPERATURES:
+        path = os.path.join(folder, f"temp_{_label(temperature)}.txt")
+        table = read_transient(path, TEMP_COLUMNS)
+        # the sense source reads ngspice's own temperature, which a reset
+        # would have returned to that of the circuit
+        simulated = table["v(tsense)"][-1]
+        if abs(simulated - temperature) > TEMP_TOLERANCE_C:
+            raise MeasureError(f"{path}: simulated at {simulated:g} C, "
+                               f"not at {temperature:g} C")
+        finals.append(final_value(table["time"], table["v(vref)"]))
+    return {"tc_ppm": tc_ppm(TEMPERATURES, finals)}
+
+
+def line(folder):
+    supplies, finals = [], []
+    for scale in LINE_SCALES:
+        path = os.path.join(folder, f"line_{_label(scale)}.txt")
+        table = read_transient(path, LINE_COLUMNS)
+        supplies.append(final_value(table["time"], table["v(vdd)"]))
+        finals.append(final_value(table["time"], table["v(vref)"]))
+    return {"reg_pct_per_v": line_regulation(supplies, finals)}
+
+
+def sweep(folder):
+    table = read_transient(os.path.join(folder, "sweep.txt"), SWEEP_COLUMNS,
+                           SWEEP_S)
+    return {"disagree_mv": sweep_disagreement(*split_sweep(table))}
+
+
+BENCHES = {
+    "startup":       startup,
+    "temp":          temp,
+    "temp_restored": temp,
+    "line":          line,
+    "sweep":         sweep,
+}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m daptile.measure "
+              f"{{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get(
+        "SIGNOFF_DIR")
+    if not folder:
+        print("error: no folder given and SIGNOFF_DIR is not set",
+              file=sys.stderr)
+        return 1
+
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

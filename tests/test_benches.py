@@ -1,0 +1,254 @@
+# ----------------------------------------------------------------------------
+# test_benches.py: vref decks, start-up replicas and the restored xhigh body
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from daptile import measure
+from daptile.netlist import milli_tokens
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "vref"
+DECKS = sorted(BENCHES.glob("*.sp"))
+SIZES = ROOT / "blocks" / "vref" / "sizes.json"
+
+COLUMNS = {
+    "startup":       measure.STARTUP_COLUMNS,
+    "temp":          measure.TEMP_COLUMNS,
+    "temp_restored": measure.TEMP_COLUMNS,
+    "line":          measure.LINE_COLUMNS,
+    "sweep":         measure.SWEEP_COLUMNS,
+}
+
+
+def load_restore():
+    spec = importlib.util.spec_from_file_location(
+        "temp_restored", BENCHES / "temp_restored.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def control_lines(text):
+    inside, lines = False, []
+    for line in text.splitlines():
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside:
+            lines.append(line.strip())
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_every_bench_has_a_deck():
+    assert sorted(path.stem for path in DECKS) == sorted(COLUMNS)
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.stem)
+def test_deck_parses(deck):
+    text = deck.read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("* vref "), "the title line must come first"
+    assert lines[-1].strip().lower() == ".end"
+    assert milli_tokens(text) == []
+
+    words = re.findall(r"[^\s=(),]+", text.lower())
+    for banned in (".nodeset", ".ic", "uic"):
+        assert banned not in words
+
+    control = control_lines(text)
+    assert "set num_threads=1" in control
+    assert re.search(r"^xdut\s+vdd\s+0\s+vref\s+vref\s*$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.stem)
+def test_deck_writes_the_columns_that_measure_reads(deck):
+    written = [line.split()[2:] for line in control_lines(deck.read_text())
+               if line.startswith("wrdata")]
+    assert written
+    for vectors in written:
+        assert tuple(vectors) == COLUMNS[deck.stem][1:]
+
+
+@pytest.mark.parametrize("deck", ["temp", "temp_restored"])
+def test_temperature_loop_is_the_measured_one(deck):
+    control = control_lines((BENCHES / f"{deck}.sp").read_text())
+    loop = next(line for line in control if line.startswith("foreach"))
+    assert loop.split()[2:] == [f"{value:g}" for value in measure.TEMPERATURES]
+    # a reset returns to the circuit's temperature, so temp follows it
+    body = control[control.index(loop):]
+    assert body.index("reset") < body.index("set temp=$temperature")
+
+
+def test_line_loop_is_the_measured_one():
+    control = control_lines((BENCHES / "line.sp").read_text())
+    loop = next(line for line in control if line.startswith("foreach"))
+    assert loop.split()[2:] == [f"{value:g}" for value in measure.LINE_SCALES]
+
+
+# ----------------------------------------------------------------------------
+# Start-up device replicas
+# ----------------------------------------------------------------------------
+
+def test_replica_sizes_equal_the_sizing_record():
+    sizes = json.loads(SIZES.read_text())["startup"]
+    text = (BENCHES / "startup.sp").read_text()
+    for device in ("mnst", "mnst2"):
+        line = re.search(rf"^x{device}\s.*$", text, re.MULTILINE)
+        assert line, f"startup.sp has no replica x{device}"
+        pairs = dict(re.findall(r"(\w+)=(\S+)", line.group(0)))
+        assert float(pairs["w"]) == pytest.approx(sizes[device]["w_um"])
+        assert float(pairs["l"]) == pytest.approx(sizes[device]["l_um"])
+
+
+# ----------------------------------------------------------------------------
+# Restored xhigh body coefficient
+# ----------------------------------------------------------------------------
+
+def kit_models():
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    return Path(pdk) / "sky130A" / "libs.tech" / "combined"
+
+
+def test_kit_model_gives_the_length_shortening_and_coefficients():
+    restore = load_restore()
+    text = (kit_models() / "continuous" / "models_resistors.spice").read_text()
+    model = restore.xhigh_model(text)
+    assert model["dl"] == pytest.approx(0.0592)
+    assert model["tc1"] == "-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs"
+    assert float(model["tc2"]) == pytest.approx(2.7e-6)
+    assert float(model["tnom"]) == 25
+
+
+def test_every_xhigh_instance_is_scaled():
+    restore = load_restore()
+    netlist = "\n".join([
+        ".subckt vref vdd vss vref",
+        "XR1_0 r1top r1_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.8",
+        "XR2_0 s1 gout vss sky130_fd_pr__res_xhigh_po_1p41",
+        "+ L=12.5 mult=1",
+        "XR3 a b vss sky130_fd_pr__res_xhigh_po w = 0.69 l = 3",
+        "XRh a b vss sky130_fd_pr__res_high_po_0p35 l=4.8",
+        "Xmn1 d1 ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=10",
+        ".ends vref",
+    ])
+    restored, count = restore.restore_netlist(netlist)
+    assert count == 3
+    scaled = re.findall(r"l=\{restore_dl \+ \((\S+) - restore_dl\)"
+                        r"\*restore_scale\}", restored)
+    assert scaled == ["4.8", "12.5", "3"]
+    assert "res_high_po_0p35 l=4.8" in restored
+    assert "nfet_01v8 w=10 l=10" in restored
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("Xmn1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1", "no sky130_fd_pr__res"),
+    ("XR1 a b vss sky130_fd_pr__res_xhigh_po_0p35", "0 l= values"),
+    ("XR1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l={lr}", "not a plain"),
+    ("XR1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=4.8 l=5", "2 l= values"),
+])
+def test_unreadable_netlist_fails(netlist, message):
+    restore = load_restore()
+    with pytest.raises(restore.RestoreError, match=message):
+        restore.restore_netlist(netlist)
+
+
+def test_model_text_without_the_body_fails():
+    restore = load_restore()
+    with pytest.raises(restore.RestoreError):
+        restore.xhigh_model(".subckt sky130_fd_pr__res_xhigh_po r0 r1 sub\n"
+                            "+ l=1 w=1\nr1 r0 r1 1k\n.ends\n")
+
+
+def test_scaled_resistance_at_85_c_by_hand(tmp_path):
+    restore = load_restore()
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit_models() / 'sky130.lib.spice'} tt\n")
+    model = restore.find_model(str(header))
+    restored, count = restore.restore_netlist(
+        "XR1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=4.8\n")
+    assert count == 1
+
+    (tmp_path / ".spiceinit").write_text(
+        "set num_threads=1\nset ngbehavior=hsa\n")
+    (tmp_path / "scaled.sp").write_text(
+        "* one xhigh segment with its body coefficient restored at 85 C\n"
+        f".include {header}\n"
+        ".option method=gear reltol=1e-4\n"
+        ".temp 85\n"
+        + restore.parameters(model).replace(
+            "restore_temp = 25", "restore_temp = 85")
+        + "vforce a 0 1e-3\n"
+        + restored
+        + ".control\nop\nlet resistance = -1e-3/i(vforce)\n"
+          "print resistance\n.endc\n.end\n")
+    result = subprocess.run(
+        ["ngspice", "-b", "scaled.sp"], cwd=tmp_path, capture_output=True,
+        text=True, timeout=300,
+        env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    printed = re.search(r"^resistance = (\S+)", result.stdout, re.MULTILINE)
+    assert printed, result.stdout
+    resistance = float(printed.group(1))
+
+    # body: rs (l - dl) / weff scaled by 1 + tc1 dT + tc2 dT^2, with rs at
+    # 2000 ohm/sq at tt and the effective width of the 0.35 um segment
+    delta = 85 - 25
+    tc1 = -1.47e-3 - 5e-7 * 2000
+    scale = 1 + tc1 * delta + 2.7e-6 * delta ** 2
+    width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    body = 2000 * (4.8 - 0.0592) * scale / width
+    # heads: 188.2 / (weff + 1.41) each, on their own coefficients
+    head = 188.2 / (width + 1.41) * (1 - 4.3e-4 * delta - 1.3e-5 * delta ** 2)
+    assert resistance == pytest.approx(body + 2 * head, rel=1e-3)
+    assert scale == pytest.approx(0.86152)
+
+
+def restore_environment(tmp_path, monkeypatch, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text(
+        ".subckt sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1\n"
+        "+ w=1 l=1\n"
+        ".param leff = {l-0.0592}\n"
+        "rbody r0 r1 resbody r = {2000*leff}\n"
+        ".model resbody r tc1 = -2.47e-3 tc2 = 2.7e-6 tnom = 25\n"
+        ".ends sky130_fd_pr__res_xhigh_po\n")
+    (tmp_path / "cells.spice").write_text(netlist)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+
+
+def test_restore_command_fails_when_the_simulation_fails(
+        tmp_path, monkeypatch, capsys):
+    # the block's devices have no model here, so ngspice stops at once
+    restore_environment(tmp_path, monkeypatch, "\n".join([
+        ".subckt vref vdd vss vref",
+        "XR1 vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.8",
+        "Xmn1 vref vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10",
+        ".ends vref", ""]))
+    assert load_restore().main() == 1
+    assert "ngspice failed" in capsys.readouterr().err
+    assert not list(tmp_path.glob("temp_*.txt"))
+
+
+def test_restore_command_fails_without_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert load_restore().main() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
