@@ -254,7 +254,7 @@ def test_line_bench_from_files(tmp_path):
 # Sweep disagreement
 # ----------------------------------------------------------------------------
 
-def sweep_table(changes=None, top=1.98, stop=20e-3, slope=0.0):
+def sweep_table(changes=None, top=1.98, stop=10e-3, slope=0.0):
     """A ramp to top and back in 10 mV samples, with the downward output
     moved by changes (mV at a supply level in 10 mV steps) and by slope
     (mV/V above 1.62 V)."""
@@ -327,7 +327,7 @@ def test_sweep_fails_when_the_downward_half_stops_above_the_span():
 
 
 def test_sweep_bench_fails_on_a_short_run(tmp_path):
-    table = sweep_table(stop=10e-3, top=1.98)
+    table = sweep_table(stop=5e-3, top=1.98)
     write_table(tmp_path / "sweep.txt", measure.SWEEP_COLUMNS,
                 list(zip(*(table[name] for name in measure.SWEEP_COLUMNS))))
     with pytest.raises(MeasureError, match="ends at"):

@@ -1,19 +1,20 @@
-* vref supply sweep: slow ramp of vdd up to 1.1 and back to 0.825 times vdd
+* vref supply sweep: slow ramp of vdd up to 1.98 V and back to 0
 
 xdut vdd 0 vref vref
-vsup vdd 0 pwl(0 0 10u {0.05*vdd} 10e-3 {1.1*vdd} 12.5e-3 {0.825*vdd})
+vsup vdd 0 pwl(0 0 5e-3 1.98 10e-3 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* ngspice's .dc under the kit's hs compatibility solves every point from
-* scratch, so it cannot show a second state. A ramp of 0.2 V/ms follows the
-* circuit from point to point, and its own lag parts the halves by 0.03 mV.
-* The first 90 mV take 10 us and the ramp turns back at 1.485 V, because
-* the hot corners take thousands of steps with the supply near 0 V.
-tran 50u 12.5e-3
+* A .dc is replaced by a slow ramp. In the compatibility mode of the
+* sign-off's ngspice, .dc started its points with gmin stepping and ran for
+* minutes a corner, and a downward .dc that starts at 1.98 V can land in a
+* false state of the xhigh body model (vref design review, finding 31). A
+* ramp of 5 ms each way carries the state from point to point and lags the
+* DC values by about 0.06 mV.
+tran 20u 10e-3
 wrdata sweep.txt v(vdd) v(vref)
 .endc
 
