@@ -39,7 +39,12 @@ section are those of that review, and none of its runs was repeated here.
        (2.46 to 2.71 against 3.32) leaves 200 to 290 ppm/°C.
      - Sizing takes the drop and its slope from a characterisation run of the
        sized pair with its body at vss.
-     - Not built yet (sizing code, ``tc`` and ``tc_restored`` rows).
+     - The pair run of the kit characterisation (``mn2`` of eight 10/10 µm
+       units with its body at vss) gave a drop slope of 206.7 µV/K, 0.70 of
+       n·(k/q)·ln K, and the sizing code takes R2/R1 from it
+       (``tests/test_characterize.py``, ``tests/test_sizing.py``: the ratio
+       zeroes the chord of V_R by hand). The ``tc`` and ``tc_restored`` rows
+       on the schematic in ``signoff run``.
    * - 2
      - Drain of ``mn2`` follows the supply
      - high
@@ -47,7 +52,8 @@ section are those of that review, and none of its runs was repeated here.
        1.98 V, a line regulation near 2 %/V.
      - NMOS cascodes over ``mn1`` and ``mn2`` on the vss-referenced line
        ``vnc``, included in the headroom study.
-     - Not built yet (``line`` row, headroom study).
+     - The ``line`` row on the schematic at all 15 corners in ``signoff
+       run``. The headroom study is not made yet.
    * - 3
      - Uncascoded sink outputs
      - high
@@ -102,7 +108,11 @@ section are those of that review, and none of its runs was repeated here.
      - The resistor study records both gaps. The noise bench adds the missing
        thermal noise, and the ``temp_restored`` bench scales every body by the
        model's own tc1 and tc2.
-     - Not built yet (resistor study, ``noise`` and ``tc_restored`` rows).
+     - The resistor study and its tests (``tests/test_characterize.py``
+       compares both gaps with the model's own tc1, tc2 and 4kTR). The
+       ``temp_restored`` bench and its hand calculation at 85 °C
+       (``tests/test_benches.py``), and the ``tc_restored`` row on the
+       schematic. The ``noise`` bench is not built yet.
    * - 8
      - Noise and area budgets did not close together
      - medium
@@ -112,8 +122,11 @@ section are those of that review, and none of its runs was repeated here.
        40 000 µm².
      - Sizing solves K, the unit size and I_U against both budgets. Dummies
        are single fingers of the unit's own finger geometry.
-     - Not built yet (sizing code, ``noise`` and ``area`` rows). The dummy
-       fingers of the arrays are drawn now.
+     - The sizing code refuses an area estimate over 40 000 µm² from the
+       drawn arrays and the estimates of the parts not drawn yet
+       (``tests/test_sizing.py``). The noise sum in the sizing code, the
+       ``noise`` and ``area`` rows are not built yet. The dummy fingers of
+       the arrays are drawn.
    * - 9
      - Dummy check blind to MIM dummies
      - medium
@@ -140,8 +153,8 @@ section are those of that review, and none of its runs was repeated here.
      - One start-up transient a run, then each code as an operating point
        after ``alterparam`` and ``reset``, checked at code 32 against the
        transient within 1 mV.
-     - Not built yet (trim bench). ``.ci/run`` prints the sign-off's wall
-       time.
+     - ``.ci/run`` prints the sign-off's wall time. The trim bench is not
+       built yet.
    * - 12
      - Start-up pull-up far too strong
      - medium
@@ -150,8 +163,12 @@ section are those of that review, and none of its runs was repeated here.
        past L = 20 µm.
      - A series stack of long devices gated by ``vnc``, kept below a third of
        the ``mnsd`` current at every corner.
-     - Not built yet (``startoff`` and ``idd`` rows, ``startup_deleted``
-       fault).
+     - The sizing code keeps the stack below a third of ``mnsd`` at every
+       corner from the characterisation's stack and ``mnsd`` currents (eight
+       0.5/20 µm devices reach 0.27 at ff, 85 °C, 1.98 V), and refuses a stack
+       that cannot (``tests/test_sizing.py``). The ``startoff`` and ``idd``
+       rows on the schematic at 1.62 V and 1.98 V, and the ``startup_deleted``
+       fault, in ``signoff run``.
    * - 13
      - Buffer cannot drive the bench loads
      - medium
@@ -233,9 +250,10 @@ exist. The cases are listed in the order in which they were raised.
        because gmin draws a small current from ``vpc``.
      - A second start-up device ``mnst2`` from ``vpc`` to vss, gated by
        ``nst``. ``start_off_na`` counts the off currents of both devices.
-     - Not built yet (start-up, ``startup`` bench, ``startup_deleted``
-       fault). The rule is in the ``startup`` and ``startoff`` rows of the
-       pending list.
+     - ``mnst2`` in ``blocks/vref/circuit.py`` (``tests/test_vref_circuit.py``).
+       The ``startup`` bench counts both devices in ``start_off_na``, and the
+       ``startoff`` row on the schematic and the ``startup_deleted`` fault
+       run in ``signoff run``.
    * - 18
      - ``startup`` runs without the 10 pF the output must drive
      - medium
@@ -246,8 +264,10 @@ exist. The cases are listed in the order in which they were raised.
        measures settling.
      - ``startup`` runs with no load and with 10 pF on ``vref`` and reports
        the longer time as ``settle_us``.
-     - Not built yet (``startup`` bench). The rule is in the ``startup`` row
-       of the pending list.
+     - The ``startup`` bench runs with no load and with 10 pF and reports the
+       longer time (``tests/test_measure.py`` takes the longer in both
+       orders). The ``startup`` row stays open until the buffered output
+       exists (finding 32).
 
 4 Findings of the review of the changed plan
 --------------------------------------------
@@ -327,8 +347,9 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
      - The start-up budget takes the slower of I_tail / C_c and
        3 · I_U / (C_L + C_c), and the headroom study includes the start-up
        into 10 pF at ss, −40 °C, 1.62 V.
-     - Not built yet (sizing code, ``startup`` bench). The rule is in the
-       ``startup`` row of the pending list.
+     - The ``startup`` bench runs into 10 pF. The start-up budget of the
+       buffer, in the sizing code and the headroom study, is not built yet;
+       the rule is in the ``startup`` row of the pending list.
    * - 22
      - ``loop`` does not check that the buffer still regulates under load
      - medium
@@ -354,8 +375,10 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
      - The sizing code sizes the pull-up stack at ff, 85 °C, 1.98 V so that
        ``nst`` is pulled low and the sum of both off currents meets the
        ``startoff`` row.
-     - Not built yet (sizing code, start-up). The rule is in the
-       ``startoff`` row of the pending list.
+     - The sizing code keeps the stack below a third of ``mnsd`` at every
+       corner and supply (``tests/test_sizing.py``). In the sign-off's
+       schematic runs ``nst`` is pulled low and both devices together pass
+       under 3 pA at every corner (``startoff`` row).
    * - 24
      - Load currents and the loaded start-up lengthen the sign-off
      - low
@@ -367,3 +390,157 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
        and ``reset`` after one operating point each.
      - Not built yet (``loop`` bench). ``.ci/run`` prints the sign-off's wall
        time.
+
+5 Findings of the review of the NMOS-input buffer and of the sign-off budget
+---------------------------------------------------------------------------
+
+The buffer's input stage was changed to an NMOS pair after finding 20, and that
+change was reviewed from the requirements, the changed plan and the earlier
+findings, with a stand-in buffer of kit devices (Design review of vref,
+sections 4 and 5). The figures of this section are those of that review, and
+none of its runs was repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 25
+     - Three sink units lose the margin when the load pushes current into
+       ``vref``
+     - high
+     - At ss, −40 °C, 1.62 V with I_U at 47 nA the PMOS carried 143 nA
+       unloaded and 43 nA with 100 nA pushed in, and the margin was 25.5° to
+       39.6° into 10 pF.
+     - The sink has at least 200 nA ÷ I_U(ss, −40 °C) units, five at the low
+       end of the I_U range. The supply budget carries 14 units.
+     - Not built yet (buffer, ``phase`` and ``load`` rows). The sizing code
+       budgets the supply current with 14 units of I_U.
+   * - 26
+     - A margin read at one unity crossing passes an oscillating buffer
+     - high
+     - With R_z of 850 kΩ the first crossing showed 110.6° and the last
+       −25.2° at 249 kHz, and a 2 mV step grew into a 42 mV oscillation.
+     - ``pm_deg`` is the least margin over every unity crossing, and a loop
+       gain that returns above unity fails the run.
+     - Not built yet (``loop`` bench).
+   * - 27
+     - The nulling resistor's window is narrower than the temperature
+       coefficient that ngspice drops
+     - high
+     - A 700 kΩ xhigh resistor passed with 52.1° but is 815 kΩ at −40 °C by
+       the kit's tc1, which gave −17.3°.
+     - ``loop`` also runs with the body coefficient restored, and an xhigh
+       nulling resistor stays only where that passes.
+     - Not built yet (``loop`` bench, buffer).
+   * - 28
+     - The buffer's noise share needs about 100 times the named pair's area
+     - medium
+     - A 20/1 µm pair gave 21.1 µVrms against a 10 µVrms share, and a
+       200/10 µm pair with a 10/20 µm load gave 8.1 µVrms.
+     - The sizing code sizes the pair and its load for noise first, and the
+       area budget carries 9 500 µm² for the buffer and its capacitor.
+     - The sizing code's area estimate carries the 9 500 µm². The noise sum
+       and the buffer sizing are not built yet.
+   * - 29
+     - The CI budget assumed 8 cores
+     - high
+     - About 300 ngspice runs at up to 60 s each are 150 minutes on 2 cores.
+     - The sign-off is budgeted on 2 cores, with later points of a bench taken
+       as operating points after one transient where the method allows.
+     - ``.ci/run`` prints the sign-off's wall time.
+
+6 Findings of the review of the core start-up change
+----------------------------------------------------
+
+The schematic design of the core changed the plan in six points: a kick
+capacitor ``cst`` of one 16 × 16 µm cap_mim_m3_1 unit from vdd to ``nst``,
+long start-up devices ``mnst`` and ``mnst2`` (0.5/20 µm), the simulator options
+``method=gear reltol=1e-4``, W = 0.5 µm for every 20 µm gate (the kit's
+0.42/20 µm bin fails its parameter check at ss), the PMOS cascode-bias feed of
+the mirror turned into dummies, and ``vref`` as the unbuffered V_R until the
+buffer exists. The capacitor was added because the gate capacitance of the
+pull-up stack couples ``vnc`` up to 0.6 V to 0.7 V during the 10 µs supply ramp,
+and the core then started only after 121 µs to 145 µs at ss, sf and fs,
+−40 °C, 1.62 V. The changed plan was reviewed from the requirements, the
+changed plan and a stand-in schematic of the core alone (ten stack devices,
+before the sizing code chose eight). The review ran 83 start-up transients,
+the supply sweeps at 15 corners, supply dips and slower ramps on kit models.
+
+The review confirmed the capacitor: with it the core settled in 23.3 µs to
+26.4 µs with no load at all 30 corner and supply points, 100 µs and 1 ms ramps
+and 12 supply dips recovered, and with ``mnst`` removed the core stayed off at
+all 30 points. The start-up devices passed at most 0.95 pA after start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 30
+     - Start-up transients can fall into a false state of the kit's xhigh
+       model
+     - high
+     - The body's voltage factor 1 − bp2 + bp2·√(1 + (bq2·|V|·Efac)²) crosses
+       zero near 73 V across a 4.8 µm segment, so the model has solutions
+       with negative resistance. Six of the review's 83 transients ended
+       there with the plan's options (ff, 27 °C, 1.98 V gave vref at
+       −2.9e8 V), and the default options failed other cases. In the case
+       traced here an inner node of the pull-up stack first left the rails
+       during the ramp, and the strings followed.
+     - The project uses the kit models unchanged, so the review's proposal
+       of a project copy of the xhigh model with a clamped voltage argument
+       is not taken. A false state cannot pass a row: ``vref`` then leaves
+       the 0.5 V to 1.0 V window, which voids the settling time and the
+       temperature run, and the supply current reads in the µA range.
+     - Still open as a risk. In the ``signoff run`` of 2026-12-25 no
+       schematic run fell into it (30 start-up points, 30 mismatch samples,
+       15 line and 15 sweep corners, 22 temperatures). During the bench
+       design one ``temp`` run of the stand-in core (at 72.5 °C) and one
+       ``sweep`` run of an earlier, slower ramp (at ss) did, and each failed
+       its run.
+   * - 31
+     - The downward supply sweep can start in the false state
+     - high
+     - A downward ``.dc`` begins with a new operating point at 1.98 V. At sf,
+       −40 °C that point had r1top at 2.3e8 V and the sweeps disagreed by
+       207 mV, and with the default options fs, 85 °C disagreed by 1248 mV.
+     - The ``sweep`` bench ramps vdd from 0 to 1.98 V and back in one
+       transient of 5 ms each way, so each point starts from the one before.
+       The sign-off runs ngspice in a compatibility mode in which ``.dc``
+       started points with gmin stepping, and one ``.dc`` through a rising
+       and falling supply had not finished at most corners after 8 minutes
+       there. The ramp lags the DC values by 0.05 mV to 0.06 mV against the
+       1 mV limit (``signoff sim`` at six corners).
+     - The ``sweep`` row on the schematic at 15 corners.
+   * - 32
+     - The unbuffered V_R cannot settle 10 pF within 200 µs
+     - high
+     - 10 pF sees about 4.3 MΩ of string and ``mnout``, a time constant of
+       about 43 µs, and settles to 1 % in 198 µs to 212 µs.
+     - The ``startup`` row stays open until the buffered port exists.
+     - The ``startup`` row of the pending list.
+   * - 33
+     - ``mnsd`` and ``mnv`` are single units on ``ng``
+     - low
+     - The pattern generator places one odd-count device only, at the centre,
+       so neither fits the core array beside ``mn1``.
+     - Decided with the layout of the start-up and bias devices.
+     - Not built yet (their layout).
+   * - 34
+     - ``cst`` was missing from the area budget
+     - low
+     - One 16 × 16 µm MIM unit with its ring of dummy units takes about
+       2 500 µm².
+     - The sizing code's area estimate carries 2 500 µm² for it.
+     - ``blocks/vref/sizing.py`` (area budget).

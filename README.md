@@ -6,16 +6,21 @@ The first block is `vref`, a self-biased subthreshold CMOS voltage reference wit
 
 ## 1 Status
 
-Two cells of `vref` are drawn, and both pass DRC, LVS and extraction in `signoff run`. The rest of the block is not built yet, and every item that is still open is listed in `signoff/pending`.
+The core of `vref` is designed at schematic level: the beta-multiplier core with PMOS and NMOS cascodes, the output branch into R2, and the DC start-up. Until the buffer exists, the `vref` port is the unbuffered V_R at the top of the R2 string. The bias outputs, the trim selector and the buffer are not built yet. Every item that is still open is listed in `signoff/pending`.
+
+The sizes come from code. `daptile.characterize` measures kit facts with ngspice (`build/vref/kit_facts.json`), and `blocks/vref/sizing.py` turns them into `blocks/vref/sizes.json`, which the sign-off compares with a fresh build. The sizing refuses a result that misses a budget and names the budget.
+
+Two cells of the block are drawn, and both pass DRC, LVS and extraction in `signoff run`. The rest of the circuit is described in `blocks/vref/circuit.py` and has no layout yet.
 
 | cell | contents |
 |---|---|
-| `vref_core` | NMOS core pair in a p+ ring on `vss`: `mn1` (one unit at the centre, diode-connected on `ng`, source on `vss`) and `mn2` (eight units around it, gate on `ng`, drain on `d2`, source on its own net `r1top`) |
-| `vref_mirror` | PMOS mirror in an n+ ring on `vdd`: nine branches of two units each on the gate line `pg`, sources on `vdd` (core branches `p1` and `p2`, output branch `po`, bias sources `pb0` and `pb1`, sink feed `psf`, cascode-bias feeds `pnc` and `ppc`, buffer bias `pbf`) |
+| `vref_core` | NMOS core pair in a p+ ring on `vss`: `mn1` (one unit at the centre, gate on `ng`, drain on `d1` under its cascode, source on `vss`) and `mn2` (eight units around it, gate on `ng`, drain on `d2`, source on its own net `r1top`) |
+| `vref_mirror` | PMOS mirror in an n+ ring on `vdd`: eight branches of two units each on the gate line `pg`, sources on `vdd` (core branches `p1` and `p2`, output branch `po`, bias sources `pb0` and `pb1`, sink feed `psf`, cascode-bias feed `pnc`, buffer bias `pbf`); the PMOS cascode-bias feed is turned into dummies |
+| `vref` | schematic only: the two cells, the cascodes, R1 and R2 as series segments of res_xhigh_po_0p35, `mnout`, the cascode bias lines, and the start-up (pull-up stack on `vnc`, `mnsd`, the kick capacitor `cst`, `mnst` and `mnst2`) |
 
-Each unit is one finger of W = 10 um and L = 10 um, from the table in `blocks/vref/units.py`, until the sizing code exists. Both arrays are closed by a dummy finger at every row end and a dummy row at the top and the bottom.
+Each unit is one finger of W = 10 um and L = 10 um. Both arrays are closed by a dummy finger at every row end and a dummy row at the top and the bottom. The branches `pb0`, `pb1`, `psf` and `pbf` are held at `vdd` until the bias outputs and the buffer use them.
 
-The findings of both reviews of the plan are kept in the vref design review, each with its failing case, its fix and the test or run that covers it. Most of those parts are not built yet, and their rules are carried in the descriptions of the pending rows.
+The findings of the reviews of the plan are kept in the vref design review, each with its failing case, its fix and the test or run that covers it.
 
 ## 2 Required tools
 
@@ -25,15 +30,15 @@ The sign-off needs `magic`, `netgen`, `ngspice` and `signoff` on PATH, and the s
 
 ## 3 Use
 
-The first command builds every layout and netlist into `build/`, and the second runs the tests.
+The first command measures the kit facts and sizes the block (`make sizes`, which runs ngspice), then builds every layout and netlist into `build/` from the committed sizes (`make cells`). The second runs the tests.
 
     make
     make test
 
-`make signoff` checks the tools, builds the cells and runs `signoff run signoff/vref.toml`. `.ci/run` installs what it uses into `build/ci-venv`, builds, tests and signs off, then prints `signoff/pending`.
+`make signoff` checks the tools, builds the cells and runs `signoff run signoff/vref.toml`. `.ci/run` installs what it uses into `build/ci-venv`, builds, tests and signs off, then prints `signoff/pending` and the sign-off's wall time. `make crossings` runs the startup bench at the corners that cross the transistors with the kit's resistor and capacitor corners, outside CI, and its result is recorded in the crossings report under `doc/`.
 
-The generated LVS and simulation netlists of the cells are committed under `netlist/`, and the sign-off compares them with the ones just built.
+The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/vref/`, and `daptile.measure` computes their figures from the tables that the decks write.
 
 ## 4 Build time
 
-`make bench` times three clean builds of both cells. On the 8-core x86_64 machine of this project, one `make bench` run in a fresh clone, after its `.ci/run`, gave 0.30 s, 0.29 s and 0.29 s of wall time for `make cells`. Earlier runs on a busier machine gave up to 0.8 s.
+`make bench` times three clean builds of the cells and netlists (`make cells`, without the sizing). On the 8-core x86_64 machine of this project, one `make bench` run on 2026-12-25, while other simulations shared the machine, gave 0.73 s, 0.41 s and 0.40 s of wall time.
