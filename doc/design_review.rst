@@ -42,9 +42,9 @@ section are those of that review, and none of its runs was repeated here.
      - The pair run of the kit characterisation (``mn2`` of eight 10/10 µm
        units with its body at vss) gave a drop slope of 206.7 µV/K, 0.70 of
        n·(k/q)·ln K, and the sizing code takes R2/R1 from it
-       (``tests/test_characterize.py``, ``tests/test_sizing.py``: the ratio
-       zeroes the chord of V_R by hand). The ``tc`` and ``tc_restored`` rows
-       on the schematic in ``signoff run``.
+       (``tests/test_characterize.py``, and ``tests/test_sizing.py``, in
+       which the ratio zeroes the chord of V_R in a hand calculation). The
+       ``tc`` and ``tc_restored`` rows on the schematic in ``signoff run``.
    * - 2
      - Drain of ``mn2`` follows the supply
      - high
