@@ -43,4 +43,4 @@ The generated LVS and simulation netlists and the sizing record are committed un
 
 `make bench` times three clean builds of the cells and netlists (`make cells`, without the sizing). On the 8-core x86_64 machine of this project, one `make bench` run on 2026-12-25, while other simulations shared the machine, gave 0.73 s, 0.41 s and 0.40 s of wall time.
 
-The sign-off is budgeted on 2 cores, the smallest machine that CI may get. On 2026-12-25, `signoff run signoff/vref.toml -j 2` on a fresh clone of main after its `.ci/run` took 1322 s of wall time (spec 814 s, with the 30 mismatch samples of the startup bench, and the start-up deletion faults on the rest). The `.ci/run` of that clone, with every core, reported a sign-off wall time of 338 s.
+The sign-off is budgeted on 2 cores, the smallest machine that CI may get. On 2026-12-25, `signoff run signoff/vref.toml -j 2` on a fresh clone of main after its `.ci/run` took 1322 s of wall time (spec 814 s with the 30 mismatch samples of the startup bench, faults 507 s). The `.ci/run` of that clone, with every core, reported a sign-off wall time of 338 s.
