@@ -11,7 +11,6 @@ from daptile.tech import sky130
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 NET = re.compile(r"[A-Za-z0-9_\[\]<>]+")
-TERMINALS = ("d", "g", "s", "b")
 MULTIPLIERS = ("m", "mult")
 
 

@@ -169,8 +169,10 @@ MOS_MODELS = {
 }
 
 SHORT_NAMES = {
-    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
-    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+    "nfet_01v8":         "sky130_fd_pr__nfet_01v8",
+    "pfet_01v8":         "sky130_fd_pr__pfet_01v8",
+    "res_xhigh_po_0p35": "sky130_fd_pr__res_xhigh_po_0p35",
+    "cap_mim_m3_1":      "sky130_fd_pr__cap_mim_m3_1",
 }
 
 
@@ -189,11 +191,6 @@ PORTS = {
     "sky130_fd_pr__res_xhigh_po_0p35": ("r0", "r1", "b"),
     "sky130_fd_pr__cap_mim_m3_1":      ("c0", "c1"),
 }
-
-SHORT_NAMES.update({
-    "res_xhigh_po_0p35": "sky130_fd_pr__res_xhigh_po_0p35",
-    "cap_mim_m3_1":      "sky130_fd_pr__cap_mim_m3_1",
-})
 
 
 def model_name(kind):
@@ -219,23 +216,20 @@ def check_passive(model, **sizes):
     if set(sizes) != set(ranges):
         raise ValueError(f"{name} takes {', '.join(sorted(ranges))}, "
                          f"not {', '.join(sorted(sizes))}")
-    for key, value in sizes.items():
-        low, high = ranges[key]
-        if not low <= value <= high:
-            raise ValueError(
-                f"{name} {key.upper()}={value:g} um is outside the kit model "
-                f"range that the project uses ({low:g} to {high:g} um)")
+    _check_ranges(name, ranges, sizes, "the kit model range that the project uses")
     return name
 
 
 def check_mos(model, w, l):
     """Raise ValueError when a MOS size (um) has no bin in the kit models."""
     name = model_name(model)
-    ranges = MOS_MODELS[name]
-    for key, value in (("w", w), ("l", l)):
+    _check_ranges(name, MOS_MODELS[name], {"w": w, "l": l}, "the kit models")
+    return name
+
+
+def _check_ranges(name, ranges, sizes, where):
+    for key, value in sizes.items():
         low, high = ranges[key]
         if not low <= value <= high:
-            raise ValueError(
-                f"{name} {key.upper()}={value:g} um is outside the kit models "
-                f"({low:g} to {high:g} um)")
-    return name
+            raise ValueError(f"{name} {key.upper()}={value:g} um is outside "
+                             f"{where} ({low:g} to {high:g} um)")
