@@ -8,16 +8,17 @@ import os
 import klayout.db as kdb
 import pytest
 
+from blocks.arrays import cells as test_cells
 from blocks.vref import cells
-from daptile.arrays.mos_array import ArrayDevice, MosArray
+from daptile.arrays.mos_array import ArrayDevice, ArrayError, MosArray, build
 from daptile.arrays.pattern import PatternError
 from daptile.netlist import lvs_netlist
+from daptile.primitives.mos import SizeError
 from daptile.primitives.ring import TAP_WIDTH
 from daptile.tech.sky130 import LAYERS, METALS, PIN_PURPOSE
 
-NAMES = list(cells.CELLS)
-BULK = {"vref_core": "vss", "vref_mirror": "vdd"}
-RING_IMPLANT = {"vref_core": "psdm", "vref_mirror": "nsdm"}
+FACTORIES = {**cells.CELLS, **test_cells.CELLS}
+NAMES = list(FACTORIES)
 ROUTING = ("li1", "mcon", "met1", "via", "met2")
 
 
@@ -31,11 +32,14 @@ class Built:
     def __init__(self, name, folder):
         self.folder = folder
         gds, netlist = folder / "gds", folder / "netlist"
-        cells.build(name, str(gds), str(netlist))
-        self.array = cells.CELLS[name]()
+        source = cells.SOURCE if name in cells.CELLS else test_cells.SOURCE
+        build(FACTORIES[name](), str(gds), str(netlist), source)
+        self.array = FACTORIES[name]()
         self.array.draw()
         self.circuit = self.array.circuit
-        self.bulk = BULK[name]
+        self.bulk = self.array.bulk
+        self.polarity = self.array.unit.polarity
+        self.ring_implant = "nsdm" if self.polarity == "p" else "psdm"
         self.record = json.loads((gds / f"{name}.json").read_text())
         self.lvs = (netlist / f"{name}.spice").read_text()
         self.layout = kdb.Layout()
@@ -77,7 +81,7 @@ class Built:
 
 @pytest.fixture(scope="module")
 def builds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("vref")
+    folder = tmp_path_factory.mktemp("arrays")
     return {name: Built(name, folder) for name in NAMES}
 
 
@@ -106,15 +110,19 @@ def test_every_device_is_one_record_unit(builds, name):
     built = builds[name]
     real = [device for device in built.circuit.devices if device.group != "dummy"]
     units = built.record["units"]
-    assert sorted(device.name for device in real) == sorted(unit["name"] for unit in units)
+    fingers = built.array.unit.fingers
+    assert sorted(device.name for device in real) == sorted(
+        finger for unit in units for finger in unit["fingers"])
+    assert all(len(unit["fingers"]) == fingers for unit in places(built))
     assert len({unit["name"] for unit in units}) == len(units)
     groups = {device.name: device.group for device in real}
-    assert all(groups[unit["name"]] == unit["device"] for unit in units)
+    assert all(groups[finger] == unit["device"] for unit in units
+               for finger in unit["fingers"])
 
     dummies = built.devices("dummy")
-    assert len(dummies) == len(built.record["dummies"])
+    assert len(dummies) == len(built.record["dummies"]) * fingers
     assert sorted(device.name for device in dummies) == sorted(
-        dummy["name"] for dummy in built.record["dummies"])
+        finger for dummy in built.record["dummies"] for finger in dummy["fingers"])
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -222,7 +230,7 @@ def test_gate_count(builds, name):
     built = builds[name]
     gates = (built.region("diff") & built.region("poly")).merged()
     assert gates.count() == len(built.circuit.devices)
-    assert gates.count() == len(places(built))
+    assert gates.count() == len(places(built)) * built.array.unit.fingers
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -248,21 +256,27 @@ def test_ring_implant(builds, name):
     built = builds[name]
     tap = built.region("tap")
     assert not tap.is_empty()
-    assert (tap - built.region(RING_IMPLANT[name])).is_empty()
-    other = "nsdm" if RING_IMPLANT[name] == "psdm" else "psdm"
+    assert (tap - built.region(built.ring_implant)).is_empty()
+    other = "nsdm" if built.ring_implant == "psdm" else "psdm"
     assert (tap & built.region(other)).is_empty()
 
 
-def test_mirror_nwell_encloses_ring(builds):
-    built = builds["vref_mirror"]
+@pytest.mark.parametrize("name", [name for name in NAMES if "_p_" in name
+                                  or name == "vref_mirror"])
+def test_pmos_nwell_encloses_ring(builds, name):
+    built = builds[name]
+    assert built.polarity == "p"
     ring = next(built.region("tap").merged().each())
     hull = kdb.Region(kdb.Polygon(list(ring.each_point_hull())))
     assert (hull - built.region("nwell")).is_empty()
     assert built.region("nwell").merged().count() == 1
 
 
-def test_core_has_no_nwell(builds):
-    assert builds["vref_core"].layout.find_layer(*LAYERS["nwell"]) is None
+@pytest.mark.parametrize("name", [name for name in NAMES if "_n_" in name
+                                  or name == "vref_core"])
+def test_nmos_has_no_nwell(builds, name):
+    assert builds[name].polarity == "n"
+    assert builds[name].layout.find_layer(*LAYERS["nwell"]) is None
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -275,17 +289,19 @@ def test_no_two_ports_joined_in_metal(builds, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_fingers_reach_their_nets(builds, name):
     built = builds[name]
-    finger = built.array.finger
+    unit = built.array.unit
     terminals = {device.name: device.terminals for device in built.circuit.devices}
     for place in places(built):
-        left = round(place["x_um"] * 1000) - finger.width // 2
-        middle = round(place["y_um"] * 1000)
-        pad = middle - finger.height // 2 + centre(finger.pad_y())
-        found = {"s": built.net_at("li1", left + centre(finger.source_x()), middle),
-                 "d": built.net_at("li1", left + centre(finger.drain_x()), middle),
-                 "g": built.net_at("li1", left + centre(finger.pad_x()), pad)}
-        wanted = terminals[place["name"]]
-        assert found == {key: wanted[key] for key in found}, place["name"]
+        left = round(place["x_um"] * 1000 - unit.width / 2)
+        bottom = round(place["y_um"] * 1000 - unit.height / 2)
+        middle = bottom + unit.height // 2
+        first = place["name"] if unit.fingers == 1 else place["name"] + "f0"
+        wanted = terminals[first]
+        for column, kind in enumerate(unit.column_kinds()):
+            found = built.net_at("li1", left + unit.column_x(column), middle)
+            assert found == wanted[kind], (place["name"], column)
+        bar = bottom + centre(unit.bar_li_y)
+        assert built.net_at("li1", left + unit.centre, bar) == wanted["g"], place["name"]
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -340,27 +356,168 @@ def test_build_file_mode_follows_umask(builds, path):
 # Refusals
 # ----------------------------------------------------------------------------
 
-def array(devices, l=10.0, rows=3, columns=3):
-    return MosArray("vref_test", "nfet_01v8", 10.0, l, devices, rows=rows,
-                    columns=columns, bulk="vss", ports=["vss", "ng", "d2", "r1top"])
+PAIR = [ArrayDevice("ma", "da", "g", "vss", 2), ArrayDevice("mb", "db", "g", "vss", 2)]
+PAIR_PORTS = ["vss", "g", "da", "db"]
+
+
+def array(devices=PAIR, model="nfet_01v8", w=2.0, l=1.0, ports=PAIR_PORTS,
+          bulk="vss", **options):
+    return MosArray("arr_test", model, w, l, devices, bulk=bulk, ports=ports,
+                    **options)
 
 
 def test_device_listed_twice():
-    devices = [ArrayDevice("mn2", "d2", "ng", "r1top", 4)] * 2
-    with pytest.raises(PatternError, match="vref_test: a device is listed twice"):
-        array(devices)
+    devices = [ArrayDevice("mn2", "d2", "ng", "r1top", 4),
+               ArrayDevice("mn1", "ng", "ng", "vss", 1),
+               ArrayDevice("mn2", "d3", "ng", "r1top", 4)]
+    with pytest.raises(ArrayError, match="cell arr_test: device mn2 is listed twice"):
+        array(devices, ports=["vss", "ng", "d2", "d3", "r1top"])
 
 
 def test_three_units_refused():
     devices = [ArrayDevice("mn1", "ng", "ng", "vss", 1),
                ArrayDevice("mn3", "d2", "ng", "r1top", 3)]
     with pytest.raises(PatternError, match="device mn3 has an odd count of 3"):
-        array(devices)
+        array(devices, ports=["vss", "ng", "d2", "r1top"], rows=3, columns=3)
 
 
-def test_gate_length_past_the_models():
-    devices = [ArrayDevice("mn1", "ng", "ng", "vss", 1),
-               ArrayDevice("mn2", "d2", "ng", "r1top", 8)]
-    assert array(devices, l=20.0).finger.l == 20000
-    with pytest.raises(ValueError, match="L=25 um is outside the kit models"):
-        array(devices, l=25.0)
+@pytest.mark.parametrize("bulk", ["vdd", "vss2"])
+def test_nfet_bulk_must_be_ground(bulk):
+    with pytest.raises(ArrayError, match=f"ground net vss, not {bulk}"):
+        array(ports=[bulk, "vss", "g", "da", "db"], bulk=bulk)
+
+
+def test_nfet_bulk_on_another_ground():
+    built = array(ports=["gnd", "g", "da", "db"], bulk="gnd", ground="gnd",
+                  devices=[ArrayDevice("ma", "da", "g", "gnd", 2),
+                           ArrayDevice("mb", "db", "g", "gnd", 2)])
+    assert built.bulk == "gnd"
+
+
+def test_pfet_bulk_may_be_any_net():
+    devices = [ArrayDevice("ma", "da", "g", "vdd", 2),
+               ArrayDevice("mb", "db", "g", "vdd", 2)]
+    built = array(devices, model="pfet_01v8", bulk="vdd",
+                  ports=["vdd", "g", "da", "db"])
+    assert built.unit.polarity == "p"
+
+
+def test_net_on_a_pin_but_no_port():
+    with pytest.raises(ArrayError, match="net db reaches a pin but is not a port"):
+        array(ports=["vss", "g", "da"])
+
+
+def test_bulk_not_a_port():
+    with pytest.raises(ArrayError, match="net vss reaches a pin but is not a port"):
+        array(ports=["g", "da", "db"])
+
+
+def test_port_that_no_device_uses():
+    with pytest.raises(ArrayError, match="port spare is used by no device"):
+        array(ports=PAIR_PORTS + ["spare"])
+
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("l", [0.15, 0.155, 20.0])
+def test_length_at_the_model_limits(l):
+    assert array(l=l).unit.l == round(l * 1000)
+
+
+@pytest.mark.parametrize("l, limit", [(0.145, "0.15 to 20 um"), (20.005, "0.15 to 20 um"),
+                                      (25.0, "0.15 to 20 um")])
+def test_length_past_the_models(l, limit):
+    with pytest.raises(SizeError) as error:
+        array(l=l)
+    message = str(error.value)
+    assert message.startswith("cell arr_test, devices ma mb: ")
+    assert f"sky130_fd_pr__nfet_01v8 L={l:g} um" in message and limit in message
+
+
+@pytest.mark.parametrize("w", [0.42, 1000.0])
+def test_width_at_the_model_limits(w):
+    assert array(w=w).unit.w == round(w * 1000)
+
+
+@pytest.mark.parametrize("w", [0.415, 1000.005])
+def test_width_past_the_models(w):
+    with pytest.raises(SizeError, match=rf"arr_test.*W={w:g} um.*0.42 to 1000 um"):
+        array(w=w)
+
+
+@pytest.mark.parametrize("key, value", [("l", 0.1525), ("w", 0.4213)])
+def test_size_off_the_grid(key, value):
+    with pytest.raises(SizeError, match=rf"arr_test.*{key.upper()}={value:g} um is "
+                                        r"not on the 5 nm manufacturing grid"):
+        array(**{key: value})
+
+
+@pytest.mark.parametrize("value", ["0.75M", "abc", "", None, True])
+def test_garbled_size(value):
+    with pytest.raises(ValueError, match="arr_test"):
+        array(l=value)
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.5, True, "2"])
+def test_fingers_refused(fingers):
+    with pytest.raises(SizeError, match=rf"arr_test.*fingers={fingers!r}"):
+        array(fingers=fingers)
+
+
+def test_fingers_share_their_columns():
+    unit = array(fingers=3, l=0.5).unit
+    assert unit.column_kinds() == ["s", "d", "s", "d"]
+    assert unit.width == 2 * 350 + 3 * 500 + 2 * 410
+
+
+# ----------------------------------------------------------------------------
+# Grid and trunks
+# ----------------------------------------------------------------------------
+
+def test_rows_and_columns_chosen():
+    assert (array().rows, array().columns) == (2, 2)
+
+
+def test_rows_and_columns_kept():
+    built = array(rows=1, columns=6)
+    assert (built.rows, built.columns) == (1, 6)
+
+
+@pytest.mark.parametrize("options", [{"rows": 2}, {"columns": 2}])
+def test_rows_without_columns_refused(options):
+    with pytest.raises(ArrayError, match="give both rows and columns"):
+        array(**options)
+
+
+def six_drains(l, columns):
+    devices = [ArrayDevice(f"m{k}", f"d{k}", f"g{k}", f"s{k}", 2) for k in range(6)]
+    ports = ["vss"] + [f"{kind}{k}" for k in range(6) for kind in "dgs"]
+    return array(devices, l=l, ports=ports, rows=12, columns=columns)
+
+
+def test_trunks_that_do_not_fit_name_a_size_that_does():
+    built = six_drains(0.15, 1)
+    with pytest.raises(ArrayError) as error:
+        built.draw()
+    message = str(error.value)
+    assert "cell arr_test: 18 trunks" in message
+    columns = int(message.rsplit("12 rows and ", 1)[1].split()[0])
+    six_drains(0.15, columns).draw()
+    with pytest.raises(ArrayError):
+        six_drains(0.15, columns - 1).draw()
+
+
+def test_trunk_room_grows_with_columns_not_length():
+    assert six_drains(0.15, 1)._trunk_room(8)[2] >= 18
+    assert six_drains(20.0, 1)._trunk_room(1)[2] > six_drains(0.15, 1)._trunk_room(1)[2]
+
+
+def test_refused_draw_leaves_earlier_files(tmp_path):
+    good = six_drains(0.15, 8)
+    build(good, str(tmp_path), str(tmp_path), "tests/test_arrays.py")
+    before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
+    with pytest.raises(ArrayError):
+        build(six_drains(0.15, 1), str(tmp_path), str(tmp_path), "tests/test_arrays.py")
+    assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before

@@ -7,8 +7,7 @@ import json
 import os
 import sys
 
-from daptile.arrays.mos_array import ArrayDevice, MosArray
-from daptile.files import write_text
+from daptile.arrays.mos_array import ArrayDevice, MosArray, build as build_array
 from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
 from blocks.vref import circuit as block
 
@@ -130,19 +129,7 @@ def build(name, gds_folder, netlist_folder):
         write_netlists(circuit, os.path.join(netlist_folder, "vref.sim.spice"),
                        os.path.join(netlist_folder, "vref.spice"), SOURCE)
         return
-    array = CELLS[name]()
-    drawing = array.draw()
-    sim_netlist(array.circuit, SOURCE)
-    lvs_netlist(array.circuit, SOURCE)
-    drawing.write(os.path.join(gds_folder, f"{name}.gds"))
-    _write_json(os.path.join(gds_folder, f"{name}.json"), array.record)
-    write_netlists(array.circuit,
-                   os.path.join(netlist_folder, f"{name}.sim.spice"),
-                   os.path.join(netlist_folder, f"{name}.spice"), SOURCE)
-
-
-def _write_json(path, data):
-    write_text(path, json.dumps(data, indent=1) + "\n")
+    build_array(CELLS[name](), gds_folder, netlist_folder, SOURCE)
 
 
 def main(argv=None):

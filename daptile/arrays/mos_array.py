@@ -1,33 +1,60 @@
 # ----------------------------------------------------------------------------
 # mos_array.py: common-centroid MOS mirror and pair arrays
 # ----------------------------------------------------------------------------
+"""A ringed, common-centroid array of identical MOS units.
 
+Each row of units is a band between two tap strips. Below the diffusion lies
+the gate channel, one met1 track for each gate net; above it the source and
+drain channel, one met1 track for each source or drain net. A unit's gate
+leaves downward and its columns upward in li1, each to an mcon on its own
+net's track. Every net but the bulk leaves the array on one met2 trunk that
+crosses all rows and ends in a pin above the ring; the trunks are spread over
+the width of the tracks, so their room grows with the columns and not with
+the gate length. A source on the bulk net goes to a bulk track that joins the
+ring's met1 strap at both sides.
+"""
+
+import json
+import os
 from dataclasses import dataclass
 
-from daptile.arrays.pattern import PatternError, common_centroid
-from daptile.circuit import Circuit, size
+from daptile.arrays.pattern import PatternError, choose_grid, common_centroid
+from daptile.circuit import NET, Circuit, size
+from daptile.files import write_text
+from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
 from daptile.primitives.contacts import mcon_at, via_at
 from daptile.primitives.drawing import Drawing
-from daptile.primitives.mos import MosFinger
+from daptile.primitives.mos import MosUnit
 from daptile.primitives.ring import TAP_WIDTH, STRAP_WIDTH, guard_ring, tap_strip
+from daptile.tech import sky130
 from daptile.tech.sky130 import rule
 
 # ----------------------------------------------------------------------------
 # Array geometry (nm)
 # ----------------------------------------------------------------------------
 
-COLUMN_GAP = 600           # diffusion to diffusion between fingers
+COLUMN_GAP = 600           # diffusion to diffusion between units
 TAP_TO_DIFF = rule("diff_to_tap")
 TRACK = 320                # met1 track width, a via1 landing wide
 TRACK_PITCH = 600
-BELOW_TRACKS = 300         # gate pad to the first track
-ABOVE_TRACKS = 400         # last track to the next tap strip
+GATE_FIRST = 300           # tap strip to the first gate track centre
+GATE_TO_BAR = 340          # last gate track centre to the bar li1 of the units
+SD_FIRST = 400             # diffusion to the first source or drain track centre
+SD_TO_TAP = 460            # last source or drain track centre to the next tap
+DUMMY_BELOW = 1000         # tap strip to the diffusion of a dummy row
 RING_TO_TRACK = 300        # met1 strap to a track of another net
 TRUNK = 320                # met2 trunk width
 TRUNK_PITCH = 640
-TRUNK_CLEAR = 300          # trunk edge to a li1 strip
+LANDING = 160              # half a via1 landing on a track
 PIN_LENGTH = 500
 PIN_GAP = 200
+STRIP_TO_TAP = 110         # a dummy strip overlaps the tap strip's li1 by this
+
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+class ArrayError(PatternError):
+    """A cell that the array compiler refuses to draw."""
 
 
 @dataclass
@@ -42,77 +69,157 @@ class ArrayDevice:
 
 
 class MosArray:
-    """A ringed, common-centroid array of identical MOS fingers.
+    """A ringed, common-centroid array of identical MOS units.
 
-    Each device keeps its own drain and source nets. Fingers connect upward
-    in li1 to met1 tracks in the channel above their row, one track a net,
-    and every net but the bulk leaves the array on one met2 trunk at the top.
+    w and l are the size of one finger in um, fingers the fingers of a unit.
+    rows and columns are chosen when not given (the smallest grid, closest
+    to square, that the pattern fills). An nfet_01v8 array sits on the
+    substrate, so its bulk must be the cell's ground net.
     """
 
-    def __init__(self, name, model, w, l, devices, rows, columns, bulk, ports):
+    def __init__(self, name, model, w, l, devices, *, bulk, ports, rows=None,
+                 columns=None, fingers=1, ground="vss"):
         self.name = name
-        w, l = size(name, "w", w), size(name, "l", l)
-        self.finger = MosFinger(model, w, l)
+        devices = list(devices)
+        names = [device.name for device in devices]
+        for device in names:
+            if names.count(device) > 1:
+                raise ArrayError(f"cell {name}: device {device} is listed twice")
         self.devices = {device.name: device for device in devices}
-        if len(self.devices) != len(devices):
-            raise PatternError(f"{name}: a device is listed twice")
-        self.rows, self.columns = rows, columns
+        w, l = size(name, "w", w), size(name, "l", l)
+        self.unit = MosUnit(model, w, l, fingers,
+                            where=f"cell {name}, devices {' '.join(names)}")
         self.bulk = bulk
-        self.grid = common_centroid({d.name: d.units for d in devices}, rows, columns)
-        self.nets = self._track_nets()
-        self.circuit = Circuit(name, ports=list(ports))
-        self.record = {"cell": name, "model": self.finger.model,
-                       "w_um": w, "l_um": l, "rows": rows, "columns": columns,
+        self.ports = list(ports)
+        self._check_nets(ground)
+
+        counts = {d.name: d.units for d in devices}
+        if (rows is None) != (columns is None):
+            raise ArrayError(f"cell {name}: give both rows and columns, or neither")
+        if rows is None:
+            rows, columns = choose_grid(counts)
+        self.rows, self.columns = rows, columns
+        self.grid = common_centroid(counts, rows, columns)
+        self.gate_nets, self.sd_nets = self._track_nets()
+        self.circuit = Circuit(name, ports=self.ports)
+        self.record = {"cell": name, "model": self.unit.model,
+                       "w_um": w, "l_um": l, "fingers": fingers,
+                       "unit_um": [self.unit.width / 1000, self.unit.height / 1000],
+                       "rows": rows, "columns": columns,
                        "units": [], "dummies": [], "ring": None}
 
+    # ------------------------------------------------------------------------
+    # Checks of the description
+    # ------------------------------------------------------------------------
+
+    def _check_nets(self, ground):
+        name = self.name
+        if self.unit.model == NFET and self.bulk != ground:
+            raise ArrayError(
+                f"cell {name}: the bulk of an nfet_01v8 array is its p+ ring on "
+                f"the substrate, so it must be the ground net {ground}, "
+                f"not {self.bulk}")
+        used = {self.bulk}
+        for device in self.devices.values():
+            for key in ("drain", "gate", "source"):
+                net = getattr(device, key)
+                if not isinstance(net, str) or not NET.fullmatch(net):
+                    raise ArrayError(f"cell {name}: device {device.name}: {key} "
+                                     f"net {net!r} is not a net name")
+            used.update((device.drain, device.gate, device.source))
+        for net in sorted(used):
+            if net not in self.ports:
+                raise ArrayError(f"cell {name}: net {net} reaches a pin but is "
+                                 f"not a port")
+        for port in self.ports:
+            if port not in used:
+                raise ArrayError(f"cell {name}: port {port} is used by no device")
+
     def _track_nets(self):
+        gates, sds = [], []
+        for device in self.devices.values():
+            if device.gate not in gates:
+                gates.append(device.gate)
+        for device in self.devices.values():
+            for net in (device.source, device.drain):
+                if net not in sds:
+                    sds.append(net)
+        # the bulk track runs last, next to the tap strip
+        for nets in (gates, sds):
+            if self.bulk in nets:
+                nets.remove(self.bulk)
+                nets.append(self.bulk)
+        return gates, sds
+
+    def trunk_nets(self):
         nets = []
-        for device in self.devices.values():
-            if device.gate not in nets:
-                nets.append(device.gate)
-        for device in self.devices.values():
-            for net in (device.drain, device.source):
-                if net not in nets and net != self.bulk:
-                    nets.append(net)
-        if any(d.source == self.bulk for d in self.devices.values()):
-            nets.append(self.bulk)
+        for net in self.gate_nets + self.sd_nets:
+            if net != self.bulk and net not in nets:
+                nets.append(net)
         return nets
 
     # ------------------------------------------------------------------------
     # Floorplan
     # ------------------------------------------------------------------------
 
-    def _band_heights(self):
-        finger = self.finger
-        core = TAP_TO_DIFF + TAP_WIDTH + finger.height + finger.head
-        real = core + BELOW_TRACKS + len(self.nets) * TRACK_PITCH - (TRACK_PITCH - TRACK) \
-            + ABOVE_TRACKS
-        dummy = core + ABOVE_TRACKS
-        return [dummy] + [real] * self.rows + [dummy]
+    def pitch(self):
+        return self.unit.width + COLUMN_GAP
+
+    def _inner(self):
+        """Distance of a track's end from the ring's outer edge."""
+        inset = (TAP_WIDTH - STRAP_WIDTH) // 2
+        return TAP_WIDTH - inset + RING_TO_TRACK
+
+    def _width(self, columns):
+        slots = columns + 2
+        return 2 * (TAP_WIDTH + TAP_TO_DIFF) + slots * self.pitch() - COLUMN_GAP
+
+    def _trunk_room(self, columns):
+        """Lowest and highest trunk centre, and how many trunks fit."""
+        low = self._inner() + LANDING
+        high = self._width(columns) - self._inner() - LANDING
+        return low, high, max(0, (high - low) // TRUNK_PITCH + 1)
+
+    def _band(self, real):
+        """Heights of a band: tap to diffusion, diffusion, diffusion to next tap."""
+        unit = self.unit
+        if not real:
+            return DUMMY_BELOW, unit.height, TAP_TO_DIFF
+        below = GATE_FIRST + (len(self.gate_nets) - 1) * TRACK_PITCH + GATE_TO_BAR \
+            + unit.below
+        above = SD_FIRST + (len(self.sd_nets) - 1) * TRACK_PITCH + SD_TO_TAP
+        return max(below, DUMMY_BELOW), unit.height, max(above, TAP_TO_DIFF)
 
     def draw(self):
         drawing = Drawing(self.name)
-        finger = self.finger
-        polarity = finger.polarity
+        unit = self.unit
+        polarity = unit.polarity
         tap_polarity = "n" if polarity == "p" else "p"
-        pitch = finger.width + COLUMN_GAP
+        pitch = self.pitch()
         slots = self.columns + 2
+        nets = self.trunk_nets()
+        low, high, room = self._trunk_room(self.columns)
+        if room < len(nets):
+            raise ArrayError(self._trunk_refusal(len(nets)))
 
         left = TAP_WIDTH + TAP_TO_DIFF
-        x1 = left + slots * pitch - COLUMN_GAP + TAP_TO_DIFF + TAP_WIDTH
-        heights = self._band_heights()
-        bands = [0]
-        for height in heights:
-            bands.append(bands[-1] + height)
-        y1 = bands[-1] + TAP_WIDTH
+        x1 = self._width(self.columns)
+        bands = []                   # (tap strip bottom, diffusion bottom, real row)
+        y = 0
+        for band in range(self.rows + 2):
+            real = 1 <= band <= self.rows
+            below, height, above = self._band(real)
+            bands.append((y, y + TAP_WIDTH + below, band - 1 if real else None))
+            y += TAP_WIDTH + below + height + above
+        y1 = y + TAP_WIDTH
         self.box = (0, 0, x1, y1)
 
-        # strips, ring and well
+        # strips between the bands, ring and well
         breaks = []
-        for y in bands[1:-1]:
-            tap_strip(drawing, tap_polarity, 0, y, x1)
+        for tap_y, _, _ in bands[1:]:
+            tap_strip(drawing, tap_polarity, 0, tap_y, x1)
             edge = rule("tap_over_licon")
-            breaks.append((y + edge, y + TAP_WIDTH - edge))
+            breaks.append((tap_y + edge, tap_y + TAP_WIDTH - edge))
         guard_ring(drawing, tap_polarity, 0, 0, x1, y1, breaks)
         if polarity == "p":
             well = rule("nwell_over_ntap")
@@ -120,97 +227,108 @@ class MosArray:
         self.record["ring"] = {"tap": tap_polarity, "net": self.bulk,
                                "box_um": [v / 1000 for v in self.box]}
 
-        # rows of fingers
-        track_y = {}
+        # rows of units
+        tracks = {}
         implant = rule("implant_over_diff")
         diff_implant = "psdm" if polarity == "p" else "nsdm"
-        for band, y in enumerate(bands[:-1]):
-            diff_y = y + TAP_WIDTH + TAP_TO_DIFF
+        tops = [tap_y for tap_y, _, _ in bands[1:]] + [y1 - TAP_WIDTH]
+        for band, ((tap_y, diff_y, row), next_tap) in enumerate(zip(bands, tops)):
+            right = left + slots * pitch - COLUMN_GAP
             drawing.box(diff_implant, left - implant, diff_y - implant,
-                        left + slots * pitch - COLUMN_GAP + implant,
-                        diff_y + finger.height + implant)
-            real_row = band - 1 if 1 <= band <= self.rows else None
-            if real_row is not None:
-                first = diff_y + finger.height + finger.head + BELOW_TRACKS
-                track_y[real_row] = {net: first + k * TRACK_PITCH + TRACK // 2
-                                     for k, net in enumerate(self.nets)}
+                        right + implant, diff_y + unit.height + implant)
+            unit.npc(drawing, left + unit.bar_x[0] - 20,
+                     right - unit.width + unit.bar_x[1] + 20, diff_y)
+            if row is not None:
+                tracks[row] = self._row_tracks(tap_y, diff_y)
             for slot in range(slots):
                 x = left + slot * pitch
                 device = None
-                if real_row is not None and 1 <= slot <= self.columns:
-                    device = self.grid[real_row][slot - 1]
-                terminals = finger.draw(drawing, x, diff_y)
+                if row is not None and 1 <= slot <= self.columns:
+                    device = self.grid[row][slot - 1]
+                terminals = unit.draw(drawing, x, diff_y)
                 where = {"row": band, "column": slot,
-                         "x_um": (x + finger.width / 2) / 1000,
-                         "y_um": (diff_y + finger.height / 2) / 1000}
+                         "x_um": (x + unit.width / 2) / 1000,
+                         "y_um": (diff_y + unit.height / 2) / 1000}
                 if device is None:
-                    finger.strap_dummy(drawing, x, diff_y, y + TAP_WIDTH - 110)
+                    self._strap_dummy(drawing, terminals, tap_y, next_tap)
                     self._add_dummy(where)
                 else:
-                    self._connect(drawing, terminals, diff_y, track_y[real_row],
-                                  self.devices[device])
+                    self._connect(drawing, terminals, tracks[row], self.devices[device])
                     self._add_unit(device, where)
 
-        self._tracks(drawing, track_y, x1)
-        self._trunks(drawing, track_y, y1)
+        self._tracks(drawing, tracks, x1)
+        self._trunks(drawing, tracks, y1, nets, low, high)
         self._bulk_pin(drawing, x1, y1)
         return drawing
+
+    def _trunk_refusal(self, count):
+        room = self._trunk_room(self.columns)[2]
+        columns = self.columns
+        while self._trunk_room(columns)[2] < count:
+            columns += 1
+        return (f"cell {self.name}: {count} trunks ({', '.join(self.trunk_nets())}) "
+                f"do not fit over {self.columns} columns of "
+                f"{self.pitch() / 1000:g} um, which leave room for {room}; "
+                f"an array of {self.rows} rows and {columns} columns would fit")
+
+    def _row_tracks(self, tap_y, diff_y):
+        """y centres of the tracks of one real row, by channel and net."""
+        first_gate = tap_y + TAP_WIDTH + GATE_FIRST
+        first_sd = diff_y + self.unit.height + SD_FIRST
+        return {"g": {net: first_gate + k * TRACK_PITCH
+                      for k, net in enumerate(self.gate_nets)},
+                "sd": {net: first_sd + k * TRACK_PITCH
+                       for k, net in enumerate(self.sd_nets)}}
 
     # ------------------------------------------------------------------------
     # Routing
     # ------------------------------------------------------------------------
 
-    def _connect(self, drawing, terminals, diff_y, tracks, device):
-        half = self.finger.strip // 2
-        top = diff_y + self.finger.height
-        for x, net, start in ((terminals.source, device.source, top),
-                              (terminals.drain, device.drain, top),
-                              (terminals.gate, device.gate, terminals.top - 10)):
-            y = tracks[net]
-            drawing.box("li1", x - half, start, x + half, y + half)
+    def _connect(self, drawing, terminals, tracks, device):
+        half = rule("licon") // 2 + rule("li_over_licon")
+        nets = {"s": device.source, "d": device.drain}
+        for x, kind in zip(terminals.columns, terminals.kinds):
+            y = tracks["sd"][nets[kind]]
+            drawing.box("li1", x - half, terminals.top - 10, x + half, y)
             mcon_at(drawing, x, y)
+        y = tracks["g"][device.gate]
+        x = terminals.gate
+        drawing.box("li1", x - half, y, x + half, terminals.bottom + 10)
+        mcon_at(drawing, x, y)
 
-    def _tracks(self, drawing, track_y, x1):
+    def _strap_dummy(self, drawing, terminals, tap_y, next_tap):
+        """Every column up to the tap strip above, the gate down to the one below."""
+        half = rule("licon") // 2 + rule("li_over_licon")
+        for x in terminals.columns:
+            drawing.box("li1", x - half, terminals.top - 10, x + half,
+                        next_tap + STRIP_TO_TAP)
+        x = terminals.gate
+        drawing.box("li1", x - half, tap_y + TAP_WIDTH - STRIP_TO_TAP, x + half,
+                    terminals.bottom + 10)
+
+    def _tracks(self, drawing, tracks, x1):
         inset = (TAP_WIDTH - STRAP_WIDTH) // 2
-        inner = TAP_WIDTH - inset + RING_TO_TRACK
-        for tracks in track_y.values():
-            for net, y in tracks.items():
-                if net == self.bulk:
-                    drawing.box("met1", inset, y - TRACK // 2, x1 - inset, y + TRACK // 2)
-                else:
-                    drawing.box("met1", inner, y - TRACK // 2, x1 - inner, y + TRACK // 2)
+        inner = self._inner()
+        for row in tracks.values():
+            for channel in row.values():
+                for net, y in channel.items():
+                    start = inset if net == self.bulk else inner
+                    drawing.box("met1", start, y - TRACK // 2, x1 - start,
+                                y + TRACK // 2)
 
-    def _trunk_slots(self):
-        """x centres that a met2 trunk may take, away from every li1 strip."""
-        finger = self.finger
-        pitch = finger.width + COLUMN_GAP
-        left = TAP_WIDTH + TAP_TO_DIFF
-        zones = []
-        strips = [finger.source_x(), finger.gate_x(), finger.drain_x()]
-        for slot in range(1, self.columns + 1):
-            x = left + slot * pitch
-            for (_, low), (high, _) in zip(strips, strips[1:]):
-                start = x + low + TRUNK_CLEAR + TRUNK // 2
-                stop = x + high - TRUNK_CLEAR - TRUNK // 2
-                zones.append([start + k * TRUNK_PITCH
-                              for k in range((stop - start) // TRUNK_PITCH + 1)])
-        return sorted(x for zone in zones for x in zone)
-
-    def _trunks(self, drawing, track_y, y1):
-        nets = [net for net in self.nets if net != self.bulk]
-        slots = self._trunk_slots()
-        if len(slots) < len(nets):
-            raise PatternError(f"{self.name}: {len(nets)} trunks but only "
-                               f"{len(slots)} trunk slots")
+    def _trunks(self, drawing, tracks, y1, nets, low, high):
         half = TRUNK // 2
-        # evenly spaced slots, so the trunks spread over the whole array
-        chosen = [slots[(2 * k + 1) * len(slots) // (2 * len(nets))]
-                  for k in range(len(nets))]
-        for net, x in zip(nets, chosen):
-            ys = [tracks[net] for tracks in track_y.values()]
+        if len(nets) == 1:
+            places = [sky130.snap_down((low + high) // 2)]
+        else:
+            step = (high - low) // (len(nets) - 1)
+            places = [sky130.snap_down(low + k * step) for k in range(len(nets))]
+        top = y1 + PIN_GAP + PIN_LENGTH
+        for net, x in zip(nets, places):
+            ys = [channel[net] for row in tracks.values() for channel in row.values()
+                  if net in channel]
             for y in ys:
                 via_at(drawing, x, y)
-            top = y1 + PIN_GAP + PIN_LENGTH
             drawing.box("met2", x - half, min(ys) - half, x + half, top)
             drawing.pin("met2", net, x - half, y1 + PIN_GAP, x + half, top)
             self.record.setdefault("trunks", {})[net] = x / 1000
@@ -224,18 +342,55 @@ class MosArray:
     # Circuit and record
     # ------------------------------------------------------------------------
 
+    def _fingers(self, name):
+        unit = self.unit
+        if unit.fingers == 1:
+            return [name]
+        return [f"{name}f{finger}" for finger in range(unit.fingers)]
+
     def _add_unit(self, device, where):
         spec = self.devices[device]
         count = sum(1 for unit in self.record["units"] if unit["device"] == device)
         name = f"{device}_{count}"
-        self.circuit.mos(name, self.finger.model, d=spec.drain, g=spec.gate,
-                         s=spec.source, b=self.bulk, w=self.finger.w / 1000,
-                         l=self.finger.l / 1000, group=device)
-        self.record["units"].append({"device": device, "name": name, **where})
+        unit = self.unit
+        fingers = self._fingers(name)
+        for finger in fingers:
+            self.circuit.mos(finger, unit.model, d=spec.drain, g=spec.gate,
+                             s=spec.source, b=self.bulk, w=unit.w / 1000,
+                             l=unit.l / 1000, group=device)
+        self.record["units"].append({"device": device, "name": name,
+                                     "fingers": fingers, **where})
 
     def _add_dummy(self, where):
         name = f"dummy_{len(self.record['dummies'])}"
         b = self.bulk
-        self.circuit.mos(name, self.finger.model, d=b, g=b, s=b, b=b,
-                         w=self.finger.w / 1000, l=self.finger.l / 1000, group="dummy")
-        self.record["dummies"].append({"name": name, **where})
+        unit = self.unit
+        fingers = self._fingers(name)
+        for finger in fingers:
+            self.circuit.mos(finger, unit.model, d=b, g=b, s=b, b=b,
+                             w=unit.w / 1000, l=unit.l / 1000, group="dummy")
+        self.record["dummies"].append({"name": name, "fingers": fingers, **where})
+
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+def build(array, gds_folder, netlist_folder, source):
+    """Draw one array and write its GDS, placement record and both netlists.
+
+    The files are NAME.gds and NAME.json in gds_folder, and NAME.sim.spice
+    and NAME.spice in netlist_folder. Everything is drawn and netlisted
+    before the first file is written, so a refused cell leaves the files of
+    an earlier build as they were. source names the script in the headers.
+    """
+    drawing = array.draw()
+    sim_netlist(array.circuit, source)
+    lvs_netlist(array.circuit, source)
+    record = json.dumps(array.record, indent=1) + "\n"
+    name = array.name
+    drawing.write(os.path.join(gds_folder, f"{name}.gds"))
+    write_text(os.path.join(gds_folder, f"{name}.json"), record)
+    write_netlists(array.circuit,
+                   os.path.join(netlist_folder, f"{name}.sim.spice"),
+                   os.path.join(netlist_folder, f"{name}.spice"), source)

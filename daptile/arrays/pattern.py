@@ -67,6 +67,33 @@ def common_centroid(units, rows, columns):
     return grid
 
 
+def choose_grid(units):
+    """The smallest grid, closest to square, that common_centroid fills.
+
+    Grids are tried by cell count, then by the difference of rows and
+    columns, with no more rows than columns (a row costs its two routing
+    channels). The search stops at four times the unit count plus one
+    centre, past which no grid holds a pattern that a smaller one refused.
+    """
+    if not units:
+        raise PatternError("no device to place")
+    total = sum(units.values())
+    if total < 1:
+        raise PatternError(f"{total} units have no grid")
+    reasons = []
+    for cells in range(total, 4 * total + 2):
+        shapes = [(rows, cells // rows) for rows in range(1, cells + 1)
+                  if cells % rows == 0 and rows <= cells // rows]
+        for rows, columns in sorted(shapes, key=lambda shape: shape[1] - shape[0]):
+            try:
+                common_centroid(units, rows, columns)
+            except PatternError as error:
+                reasons.append(str(error))
+                continue
+            return rows, columns
+    raise PatternError(f"no grid holds the units: {reasons[-1]}")
+
+
 def centroid(grid, device):
     """Mean (row, column) of a device's units."""
     cells = [(r, c) for r, line in enumerate(grid) for c, name in enumerate(line)

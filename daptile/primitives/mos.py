@@ -1,6 +1,16 @@
 # ----------------------------------------------------------------------------
-# mos.py: one MOS finger with contacted source, drain and gate
+# mos.py: one MOS unit of one or more fingers with shared source and drain
 # ----------------------------------------------------------------------------
+"""A unit of F gates of W by L on one diffusion.
+
+Source and drain columns alternate (S D S D ...) and neighbouring fingers
+share them, so a unit of F fingers has F + 1 contacted columns. Each column
+is a li1 strip that leaves the diffusion upward. The gates are joined below
+the diffusion by a poly bar, contacted through npc on a head at least one
+licon wide, so a gate of any length from the shortest that the kit models is
+contacted beyond the diffusion, and the gate leaves the unit downward on one
+li1 strip at the unit's centre.
+"""
 
 from dataclasses import dataclass
 
@@ -9,106 +19,134 @@ from daptile.tech import sky130
 from daptile.tech.sky130 import rule
 
 # ----------------------------------------------------------------------------
-# Finger geometry (nm, relative to the lower left corner of the diffusion)
+# Unit geometry (nm, relative to the lower left corner of the diffusion)
 # ----------------------------------------------------------------------------
 
-SOURCE_DRAIN = rule("diff_past_poly")                  # diffusion beside the gate
-CONTACT_EDGE = rule("diff_over_licon")                 # licon column from the diffusion edge
-STRIP_OVER = rule("li_over_licon")                     # li1 past the licon column
-HEAD = rule("polycon_to_diff") + rule("licon") + rule("poly_over_licon")
-HEAD_GAP = rule("li_space") + 90                       # gate pad li1 to the strips
-SHORTEST_GATE = 1000
+END = rule("diff_past_poly")                           # outer column, edge to gate
+TO_GATE = rule("licon_to_gate")                        # column licon to a gate
+CONTACT_EDGE = END - TO_GATE - rule("licon")           # outer licon from the diffusion edge
+INNER = rule("licon") + 2 * TO_GATE                    # shared column between two gates
+STRIP = rule("licon") + 2 * rule("li_over_licon")      # li1 strip, licon enclosed each side
+ENDCAP = rule("poly_endcap")                           # gate past the diffusion, top
+BAR_TOP = rule("poly_endcap")                          # diffusion to the poly bar
+BAR_LICON = rule("polycon_to_diff")                    # diffusion to the bar's licon row
+HEAD = rule("licon") + 2 * rule("poly_over_licon")     # narrowest contacted head
+NPC = rule("npc_over_licon")
+
+assert CONTACT_EDGE >= rule("diff_over_licon").bound
 
 
 @dataclass
 class Terminals:
-    """Centres of the li1 strips that leave the finger upward."""
+    """Where a drawn unit's nets leave it: x of each column strip and the gate."""
 
-    source: int
-    drain: int
-    gate: int
-    top: int          # top of the gate pad li1
+    columns: list      # x centres of the source and drain strips, left to right
+    kinds: list        # "s" or "d" for each column
+    gate: int          # x centre of the gate strip
+    bottom: int        # bottom of the bar li1, where the gate strip starts
+    top: int           # top of the diffusion, where the column strips start
 
 
-class MosFinger:
-    """A finger of W by L um: diffusion, poly gate, licon rows and li1 strips."""
+class SizeError(ValueError):
+    pass
 
-    def __init__(self, model, w, l):
-        self.model = sky130.check_mos(model, w, l)
+
+class MosUnit:
+    """F fingers of W by L um of one kit device, drawn on the manufacturing grid."""
+
+    def __init__(self, model, w, l, fingers=1, where=""):
+        prefix = f"{where}: " if where else ""
+        try:
+            self.model = sky130.check_mos(model, w, l)
+        except ValueError as error:
+            raise SizeError(f"{prefix}{error}") from None
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise SizeError(f"{prefix}{self.model} fingers={fingers!r}: a unit has "
+                            f"a whole number of fingers, at least 1")
         self.polarity = "p" if "pfet" in self.model else "n"
-        self.w = sky130.snap(w * 1000)
-        self.l = sky130.snap(l * 1000)
-        if self.l < SHORTEST_GATE or self.l % 10:
-            raise ValueError(f"{self.model} L={l:g} um: the finger draws gates of "
-                             f"at least {SHORTEST_GATE / 1000:g} um on a 10 nm step")
-        self.width = 2 * SOURCE_DRAIN + self.l
+        self.fingers = fingers
+        self.w = _on_grid(prefix, self.model, "W", w)
+        self.l = _on_grid(prefix, self.model, "L", l)
+        if self.w < rule("diff_width"):
+            raise SizeError(f"{prefix}{self.model} W={w:g} um is narrower than "
+                            f"the diffusion rule {rule('diff_width').cite} "
+                            f"({rule('diff_width') / 1000:g} um)")
+        self.width = 2 * END + fingers * self.l + (fingers - 1) * INNER
         self.height = self.w
-        self.foot = rule("poly_endcap")
-        self.head = HEAD
-        self.strip = rule("licon") + 2 * STRIP_OVER
+        self.centre = sky130.snap_down(self.width // 2)
+        if self.width - 2 * END >= HEAD:
+            self.bar_x = (END, self.width - END)
+        else:
+            self.bar_x = (self.centre - HEAD // 2, self.centre + HEAD // 2)
+        # below the diffusion: bar li1 from its bottom to its top
+        row_top = -BAR_LICON
+        row_bottom = row_top - rule("licon")
+        self.licon_y = (row_bottom, row_top)
+        self.bar_y = (row_bottom - rule("poly_over_licon"), -BAR_TOP)
+        over = rule("li_over_licon")
+        self.bar_li_y = (row_bottom - over, row_top + over)
+        self.npc_y = (row_bottom - NPC, row_top + NPC)
+        self.below = -self.bar_li_y[0]         # reach of the unit below its diffusion
 
     # ------------------------------------------------------------------------
-    # Strip positions
+    # Columns and gates
     # ------------------------------------------------------------------------
 
-    def source_x(self):
-        left = CONTACT_EDGE - STRIP_OVER
-        return left, left + self.strip
+    def gate_x(self, finger):
+        left = END + finger * (self.l + INNER)
+        return left, left + self.l
 
-    def drain_x(self):
-        right = self.width - CONTACT_EDGE + STRIP_OVER
-        return right - self.strip, right
+    def column_x(self, column):
+        """x centre of source or drain column 0 to F."""
+        return CONTACT_EDGE + rule("licon") // 2 + column * (self.l + INNER)
 
-    def gate_x(self):
-        centre = SOURCE_DRAIN + self.l // 2
-        return centre - self.strip // 2, centre + self.strip // 2
-
-    def pad_x(self):
-        return (self.source_x()[1] + HEAD_GAP, self.drain_x()[0] - HEAD_GAP)
-
-    def pad_y(self):
-        bottom = self.w + rule("polycon_to_diff") - STRIP_OVER
-        return bottom, self.w + self.head
+    def column_kinds(self):
+        return ["s" if column % 2 == 0 else "d" for column in range(self.fingers + 1)]
 
     # ------------------------------------------------------------------------
     # Drawing
     # ------------------------------------------------------------------------
 
     def draw(self, drawing, x, y):
-        w, l = self.w, self.l
+        """Diffusion, gates, bar, contacts and li1 of one unit at (x, y)."""
+        w = self.w
         drawing.box("diff", x, y, x + self.width, y + w)
-        drawing.box("poly", x + SOURCE_DRAIN, y - self.foot,
-                    x + SOURCE_DRAIN + l, y + w + self.head)
 
-        # source and drain contacts
-        inner = CONTACT_EDGE
-        for left, right in (self.source_x(), self.drain_x()):
-            licon_array(drawing, x + left + STRIP_OVER, y + inner,
-                        x + right - STRIP_OVER, y + w - inner)
-            drawing.box("li1", x + left, y + inner - STRIP_OVER,
-                        x + right, y + w - inner + STRIP_OVER)
+        # gates and the bar that joins them below the diffusion
+        for finger in range(self.fingers):
+            left, right = self.gate_x(finger)
+            drawing.box("poly", x + left, y + self.bar_y[1], x + right, y + w + ENDCAP)
+        drawing.box("poly", x + self.bar_x[0], y + self.bar_y[0],
+                    x + self.bar_x[1], y + self.bar_y[1])
+        poly_over = rule("poly_over_licon")
+        licon_array(drawing, x + self.bar_x[0] + poly_over, y + self.licon_y[0],
+                    x + self.bar_x[1] - poly_over, y + self.licon_y[1])
+        drawing.box("li1", x + self.bar_x[0], y + self.bar_li_y[0],
+                    x + self.bar_x[1], y + self.bar_li_y[1])
 
-        # gate contacts under npc
-        pad_left, pad_right = self.pad_x()
-        pad_bottom, pad_top = self.pad_y()
-        row_bottom = y + w + rule("polycon_to_diff")
-        row_top = row_bottom + rule("licon")
-        licon_array(drawing, x + pad_left + STRIP_OVER, row_bottom,
-                    x + pad_right - STRIP_OVER, row_top)
-        npc = rule("npc_over_licon")
-        drawing.box("npc", x + pad_left + STRIP_OVER - npc, row_bottom - npc,
-                    x + pad_right - STRIP_OVER + npc, row_top + npc)
-        drawing.box("li1", x + pad_left, y + pad_bottom, x + pad_right, y + pad_top)
+        # source and drain columns
+        half = rule("licon") // 2
+        over = rule("li_over_licon")
+        columns = []
+        for column in range(self.fingers + 1):
+            centre = self.column_x(column)
+            licon_array(drawing, x + centre - half, y + CONTACT_EDGE,
+                        x + centre + half, y + w - CONTACT_EDGE)
+            drawing.box("li1", x + centre - STRIP // 2, y + CONTACT_EDGE - over,
+                        x + centre + STRIP // 2, y + w - CONTACT_EDGE + over)
+            columns.append(x + centre)
+        return Terminals(columns, self.column_kinds(), x + self.centre,
+                         y + self.bar_li_y[0], y + w - CONTACT_EDGE + over)
 
-        centre = lambda span: x + (span[0] + span[1]) // 2
-        return Terminals(centre(self.source_x()), centre(self.drain_x()),
-                         centre(self.gate_x()), y + pad_top)
+    def npc(self, drawing, x0, x1, y):
+        """One npc strip over the bar licons of a row of units from x0 to x1."""
+        drawing.box("npc", x0, y + self.npc_y[0], x1, y + self.npc_y[1])
 
-    def strap_dummy(self, drawing, x, y, tap_top):
-        """Join source, gate and drain in li1 and run both strips to the tap."""
-        pad_bottom, pad_top = self.pad_y()
-        left = self.source_x()[0]
-        right = self.drain_x()[1]
-        drawing.box("li1", x + left, y + pad_bottom, x + right, y + pad_top)
-        for low, high in (self.source_x(), self.drain_x()):
-            drawing.box("li1", x + low, tap_top, x + high, y + pad_top)
+
+def _on_grid(prefix, model, key, value):
+    nm = value * 1000
+    snapped = sky130.snap(nm)
+    if abs(nm - snapped) > 1e-6:
+        raise SizeError(f"{prefix}{model} {key}={value:g} um is not on the "
+                        f"{sky130.GRID} nm manufacturing grid")
+    return snapped

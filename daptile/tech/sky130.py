@@ -157,6 +157,11 @@ def snap(value):
     return int(math.floor(value / GRID + 0.5)) * GRID
 
 
+def snap_down(value):
+    """The largest point of the manufacturing grid at or below value (nm)."""
+    return int(math.floor(value / GRID)) * GRID
+
+
 # ----------------------------------------------------------------------------
 # Model ranges
 # ----------------------------------------------------------------------------

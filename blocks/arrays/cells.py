@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# cells.py: test cells of the MOS array compiler, at the corners of its range
+# ----------------------------------------------------------------------------
+"""Array test cells that signoff/arrays.toml signs off.
+
+Each cell is built as a user would build one: a MosArray and the build
+function of daptile.arrays.mos_array. The mirrors have an input device ma
+and outputs mb, mc, ... on one gate net g, sources on the bulk; the ratio
+bench diode-connects ma and holds the output drains at the diode voltage.
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+from daptile.arrays.mos_array import ArrayDevice, MosArray, build as build_array
+
+SOURCE = "blocks/arrays/cells.py"
+NFET, PFET = "nfet_01v8", "pfet_01v8"
+BULK = {NFET: "vss", PFET: "vdd"}
+TAG = {NFET: "n", PFET: "p"}
+
+
+@dataclass
+class Mirror:
+    """A test mirror: device sizes and the unit count of each device."""
+
+    name: str
+    model: str
+    w: float
+    l: float
+    units: tuple            # units of ma (the input), mb, mc, ...
+    fingers: int = 1
+    about: str = ""
+
+    def array(self):
+        bulk = BULK[self.model]
+        names = [f"m{chr(ord('a') + k)}" for k in range(len(self.units))]
+        devices = [ArrayDevice(name, f"d{name[1]}", "g", bulk, count)
+                   for name, count in zip(names, self.units)]
+        ports = [bulk, "g"] + [device.drain for device in devices]
+        return MosArray(self.name, self.model, self.w, self.l, devices,
+                        bulk=bulk, ports=ports, fingers=self.fingers)
+
+
+def _length_name(model, l):
+    return f"arr_{TAG[model]}_l{f'{l:g}'.replace('.', 'p')}"
+
+
+# ----------------------------------------------------------------------------
+# The test mirrors
+# ----------------------------------------------------------------------------
+
+# Gate lengths: the shortest that the kit models, 0.5 and 1 um, both sides of
+# the 2.09 um below which the first finger had no room for its trunks, and the
+# longest. Each is a 1:1 mirror of two units a device, one finger of 2 um.
+LENGTHS = (0.15, 0.5, 1.0, 2.08, 2.09, 20.0)
+
+MIRRORS = []
+for _model in (NFET, PFET):
+    for _l in LENGTHS:
+        MIRRORS.append(Mirror(_length_name(_model, _l), _model, 2.0, _l, (2, 2),
+                              about=f"gate length {_l:g} um"))
+    MIRRORS.append(Mirror(f"arr_{TAG[_model]}_wmin", _model, 0.42, 1.0, (2, 2),
+                          about="narrowest width"))
+    MIRRORS.append(Mirror(f"arr_{TAG[_model]}_wide", _model, 5.0, 0.5, (2, 2),
+                          fingers=4, about="wide unit of four fingers"))
+MIRRORS += [
+    Mirror("arr_n_mirror4", NFET, 2.0, 1.0, (2, 8), about="1:4 mirror"),
+    Mirror("arr_n_centre", NFET, 2.0, 2.0, (1, 8),
+           about="one unit at the centre with eight around it"),
+    Mirror("arr_p_six", PFET, 1.0, 0.5, (2, 2, 2, 2, 2, 2),
+           about="six devices of two units"),
+]
+
+
+# ----------------------------------------------------------------------------
+# The pair: common source on its own net, in the n-well on vdd
+# ----------------------------------------------------------------------------
+
+def pair():
+    devices = [ArrayDevice("ma", "da", "ga", "cs", 4),
+               ArrayDevice("mb", "db", "gb", "cs", 4)]
+    return MosArray("arr_p_pair", PFET, 4.0, 1.0, devices, bulk="vdd",
+                    ports=["vdd", "ga", "gb", "da", "db", "cs"], fingers=2)
+
+
+CELLS = {mirror.name: mirror.array for mirror in MIRRORS}
+CELLS["arr_p_pair"] = pair
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="build the array test cells")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--netlist", default="build/netlist")
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name!r}")
+        try:
+            build_array(CELLS[name](), args.gds, args.netlist, SOURCE)
+        except ValueError as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
