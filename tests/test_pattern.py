@@ -4,7 +4,7 @@
 
 import pytest
 
-from daptile.arrays.pattern import PatternError, centroid, common_centroid
+from daptile.arrays.pattern import PatternError, centroid, choose_grid, common_centroid
 
 CORE = ({"mn1": 1, "mn2": 8}, 3, 3)
 MIRROR = ({name: 2 for name in ("mp1", "mp2", "mpo", "mpb0", "mpb1",
@@ -153,3 +153,38 @@ def test_full_grid_fits_one_more_does_not(full, over, rows, columns):
 def test_no_device_is_refused():
     with pytest.raises(PatternError, match="no device"):
         common_centroid({}, 3, 3)
+
+
+# ----------------------------------------------------------------------------
+# Grid chosen when not given
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("units, grid", [
+    ({"ma": 2, "mb": 2}, (2, 2)),
+    ({"ma": 1, "mb": 8}, (3, 3)),
+    ({"ma": 1, "mb": 4}, (1, 5)),
+    ({"ma": 2, "mb": 8}, (2, 5)),
+    ({f"m{k}": 2 for k in range(6)}, (3, 4)),
+    ({"ma": 1, "mb": 2, "mc": 4, "md": 6}, (1, 13)),
+    ({"ma": 1}, (1, 1)),
+])
+def test_choose_grid(units, grid):
+    assert choose_grid(units) == grid
+    pattern = common_centroid(units, *grid)
+    assert counts(pattern) == units and twinned(pattern)
+
+
+def test_choose_grid_takes_the_square_of_equal_area():
+    assert choose_grid({"ma": 8, "mb": 8}) == (4, 4)
+    assert choose_grid({"ma": 8, "mb": 10}) == (3, 6)
+
+
+@pytest.mark.parametrize("units, message", [
+    ({}, "no device to place"),
+    ({"ma": 3}, "device ma has an odd count of 3"),
+    ({"ma": 1, "mb": 1}, "both need the centre"),
+    ({"ma": 0}, "0 units have no grid"),
+])
+def test_choose_grid_refused(units, message):
+    with pytest.raises(PatternError, match=message):
+        choose_grid(units)
