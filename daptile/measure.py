@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py: vref bench figures from ngspice wrdata tables
+# measure.py: vref and array bench figures from ngspice tables
 # ----------------------------------------------------------------------------
 
 import math
@@ -26,6 +26,10 @@ STARTUP_COLUMNS = ("time", "v(vref)", "i(vsup)", "i(vst1)", "i(vst2)")
 TEMP_COLUMNS    = ("time", "v(vref)", "v(tsense)")
 LINE_COLUMNS    = ("time", "v(vref)", "v(vdd)")
 SWEEP_COLUMNS   = ("time", "v(vdd)", "v(vref)")
+
+RATIO_TABLE = "ratio.txt"
+RATIO_INPUT = "ma"
+RATIO_SIGN  = {"nfet_01v8": 1, "pfet_01v8": -1}
 
 
 class MeasureError(Exception):
@@ -237,6 +241,108 @@ def sweep_disagreement(up, down, span=SWEEP_SPAN_V, step=SWEEP_STEP_V):
 
 
 # ----------------------------------------------------------------------------
+# Mirror ratio table
+# ----------------------------------------------------------------------------
+
+def _ratio_row(path, number, fields):
+    if len(fields) != 7 or fields[5] != "=":
+        raise MeasureError(f"{path}:{number}: expected 'MIRROR DEVICE MODEL "
+                           f"UNITS i(VSOURCE) = CURRENT', got {' '.join(fields)!r}")
+    mirror, device, model, units, vector, _, field = fields
+    if vector.lower() != f"i(v{device}_{mirror})".lower():
+        raise MeasureError(f"{path}:{number}: {vector} is not the current "
+                           f"of {mirror} {device}")
+    if model not in RATIO_SIGN:
+        raise MeasureError(f"{path}:{number}: unknown model {model!r}")
+    if not (units.isascii() and units.isdigit()) or int(units) < 1:
+        raise MeasureError(f"{path}:{number}: {units!r} is not a unit count")
+    try:
+        current = float(field)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: {field!r} is not a number")
+    if not math.isfinite(current):
+        raise MeasureError(f"{path}:{number}: {field!r} is not finite")
+    if current == 0:
+        raise MeasureError(f"{path}:{number}: {mirror} {device} carries "
+                           f"no current")
+    if current * RATIO_SIGN[model] < 0:
+        raise MeasureError(f"{path}:{number}: {mirror} {device} carries "
+                           f"{current:g} A, of the wrong sign for a {model}")
+    return mirror, device, model, int(units), abs(current)
+
+
+def read_ratio(path):
+    """Return the mirrors of a ratio table as a dict of mirror name to
+    (model, [(device, units, current magnitude)]), with the input first,
+    or raise MeasureError.
+
+    The table opens with the names of every mirror of the bench, holds one
+    row for each device, and closes with 'end'.
+    """
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})")
+
+    lines = [line.split() for line in lines if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: is empty")
+    if lines[0][0] != "mirrors" or len(lines[0]) < 2:
+        raise MeasureError(f"{path}: does not open with the list of mirrors")
+    names = lines[0][1:]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: lists a mirror twice")
+    if lines[-1] != ["end"]:
+        raise MeasureError(f"{path}: does not close with 'end', so it was "
+                           f"cut short")
+
+    mirrors = {}
+    for number, fields in enumerate(lines[1:-1], start=2):
+        mirror, device, model, units, current = _ratio_row(path, number, fields)
+        if mirror not in names:
+            raise MeasureError(f"{path}:{number}: {mirror} is not in the "
+                               f"list of mirrors")
+        known, devices = mirrors.setdefault(mirror, (model, []))
+        if model != known:
+            raise MeasureError(f"{path}:{number}: {mirror} is both {known} "
+                               f"and {model}")
+        if any(device == seen for seen, _, _ in devices):
+            raise MeasureError(f"{path}:{number}: {mirror} {device} is "
+                               f"listed twice")
+        if (device == RATIO_INPUT) != (not devices):
+            raise MeasureError(f"{path}:{number}: {mirror} does not start "
+                               f"with its input {RATIO_INPUT}")
+        devices.append((device, units, current))
+
+    for name in names:
+        if name not in mirrors:
+            raise MeasureError(f"{path}: mirror {name} has no rows")
+        if len(mirrors[name][1]) < 2:
+            raise MeasureError(f"{path}: mirror {name} has no output")
+    return mirrors
+
+
+def ratio_errors(mirrors):
+    """Return (mirror, device, error in %) of every output device, the
+    error taken from the input current scaled by the unit counts."""
+    errors = []
+    for mirror, (_, devices) in mirrors.items():
+        _, input_units, input_current = devices[0]
+        for device, units, current in devices[1:]:
+            expected = input_current * units / input_units
+            errors.append((mirror, device, (current / expected - 1) * 100))
+    return errors
+
+
+def worst_error(errors):
+    """Return the entry of errors with the error of largest magnitude."""
+    if not errors:
+        raise MeasureError("no output device to measure")
+    return max(errors, key=lambda entry: abs(entry[2]))
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
@@ -283,12 +389,20 @@ def sweep(folder):
     return {"disagree_mv": sweep_disagreement(*split_sweep(table))}
 
 
+def ratio(folder):
+    mirror, device, error = worst_error(
+        ratio_errors(read_ratio(os.path.join(folder, RATIO_TABLE))))
+    print(f"worst mirror: {mirror} {device}")
+    return {"err_pct": error}
+
+
 BENCHES = {
     "startup":       startup,
     "temp":          temp,
     "temp_restored": temp,
     "line":          line,
     "sweep":         sweep,
+    "ratio":         ratio,
 }
 
 
