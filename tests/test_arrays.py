@@ -521,3 +521,12 @@ def test_refused_draw_leaves_earlier_files(tmp_path):
     with pytest.raises(ArrayError):
         build(six_drains(0.15, 1), str(tmp_path), str(tmp_path), "tests/test_arrays.py")
     assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
+
+
+def test_size_that_the_kit_model_fails_at_a_corner():
+    devices = [ArrayDevice("ma", "da", "g", "vdd", 2), ArrayDevice("mb", "db", "g", "vdd", 2)]
+    with pytest.raises(SizeError, match=r"^cell arr_test, devices ma mb: "
+                                        r"sky130_fd_pr__pfet_01v8 W=0.45 L=20 um fails "
+                                        r"the kit model's parameter check at ss"):
+        array(devices, model="pfet_01v8", w=0.45, l=20.0, bulk="vdd",
+              ports=["vdd", "g", "da", "db"])

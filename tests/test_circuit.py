@@ -114,8 +114,14 @@ def test_size_outside_models(w, l, size):
 
 def test_sizes_at_model_limits():
     circuit = core()
-    mos(circuit, "mp1", w=0.42, l=20)
-    mos(circuit, "mp2", w=1, l=0.15)
+    mos(circuit, "mp1", w=0.5, l=20)
+    mos(circuit, "mp2", w=0.42, l=0.15)
+
+
+def test_size_that_fails_the_model_check_at_a_corner():
+    with pytest.raises(CircuitError, match="device mp1: .* fails the kit model's "
+                                           "parameter check at ss"):
+        mos(core(), "mp1", w=0.42, l=20)
 
 
 @pytest.mark.parametrize("w", ["0.75M", "1m", "10uF", True, None, 0, -1])

@@ -40,9 +40,16 @@ def test_unknown_type(kind):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("kind", ["nfet_01v8", "pfet_01v8"])
-@pytest.mark.parametrize("w, l", [(0.42, 0.15), (0.42, 20), (1000, 0.15), (1000, 20)])
+@pytest.mark.parametrize("w, l", [(0.42, 0.15), (0.5, 20), (1000, 0.15), (1000, 20)])
 def test_range_edges_accepted(kind, w, l):
     assert check_mos(kind, w, l) == model_name(kind)
+
+
+@pytest.mark.parametrize("kind", ["nfet_01v8", "pfet_01v8"])
+def test_narrowest_longest_fails_the_model_check(kind):
+    with pytest.raises(ValueError, match="W=0.42 L=20 um fails the kit model's "
+                                         "parameter check at ss"):
+        check_mos(kind, 0.42, 20)
 
 
 @pytest.mark.parametrize("kind", ["nfet_01v8", "pfet_01v8"])

@@ -226,9 +226,13 @@ def check_passive(model, **sizes):
 
 
 def check_mos(model, w, l):
-    """Raise ValueError when a MOS size (um) has no bin in the kit models."""
+    """Raise ValueError when a MOS size (um) has no bin in the kit models, or
+    a bin that fails ngspice's parameter check at a corner."""
+    from daptile.tech import kit_models
+
     name = model_name(model)
     _check_ranges(name, MOS_MODELS[name], {"w": w, "l": l}, "the kit models")
+    kit_models.check(name, w, l)
     return name
 
 
