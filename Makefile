@@ -1,21 +1,36 @@
 # ----------------------------------------------------------------------------
-# Makefile: build, test and sign off the vref cells
+# Makefile: build, test and sign off the vref and array cells
 # ----------------------------------------------------------------------------
 
 SHELL  := bash
-PYTHON ?= python3
 CELLS  := vref_core vref_mirror vref
 TOOLS  := magic netgen ngspice signoff
+VENV   := build/venv
 
 .PHONY: all sizes cells test bench tools signoff crossings clean
 
 all: sizes cells
 
 # ----------------------------------------------------------------------------
+# Python: without PYTHON, a virtual environment in build/venv with the package
+# and its test extras, made once and again when pyproject.toml changes
+# ----------------------------------------------------------------------------
+
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(VENV)/bin/python
+SETUP  := $(VENV)/installed
+endif
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
 # Kit facts and sizing: build/vref/sizes.json, compared with the committed copy
 # ----------------------------------------------------------------------------
 
-sizes:
+sizes: $(SETUP)
 	$(PYTHON) -m daptile.characterize --out build/vref/kit_facts.json
 	$(PYTHON) -m blocks.vref.sizing --facts build/vref/kit_facts.json --out build/vref/sizes.json
 
@@ -24,14 +39,15 @@ sizes:
 # committed sizes
 # ----------------------------------------------------------------------------
 
-cells:
+cells: $(SETUP)
 	$(PYTHON) -m blocks.vref.cells $(CELLS) --gds build/gds --netlist build/netlist
+	$(PYTHON) -m blocks.arrays.cells --gds build/gds --netlist build/netlist
 
 # ----------------------------------------------------------------------------
 # Tests and benchmark
 # ----------------------------------------------------------------------------
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # Wall time of a clean build of the cells, three runs.
@@ -49,6 +65,7 @@ tools:
 
 signoff: tools cells
 	signoff run signoff/vref.toml
+	signoff run signoff/arrays.toml
 
 # ----------------------------------------------------------------------------
 # Crossings: the startup bench at the corners that cross transistors with the
