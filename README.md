@@ -18,7 +18,9 @@ Two cells of the block are drawn, and both pass DRC, LVS and extraction in `sign
 | `vref_mirror` | PMOS mirror in an n+ ring on `vdd`: eight branches of two units each on the gate line `pg`, sources on `vdd` (core branches `p1` and `p2`, output branch `po`, bias sources `pb0` and `pb1`, sink feed `psf`, cascode-bias feed `pnc`, buffer bias `pbf`); the PMOS cascode-bias feed is turned into dummies |
 | `vref` | schematic only: the two cells, the cascodes, R1 and R2 as series segments of res_xhigh_po_0p35, `mnout`, the cascode bias lines, and the start-up (pull-up stack on `vnc`, `mnsd`, the kick capacitor `cst`, `mnst` and `mnst2`) |
 
-Each unit is one finger of W = 10 um and L = 10 um. Both arrays are closed by a dummy finger at every row end and a dummy row at the top and the bottom. The branches `pb0`, `pb1`, `psf` and `pbf` are held at `vdd` until the bias outputs and the buffer use them.
+Each unit is one finger of W = 10 um and L = 10 um. Both arrays are closed by a dummy unit at every row end and a dummy row at the top and the bottom. The branches `pb0`, `pb1`, `psf` and `pbf` are held at `vdd` until the bias outputs and the buffer use them.
+
+The MOS array compiler draws every gate length from 0.15 um to 20 um and every width from 0.42 um that the kit's 1.8 V models cover, with one or more fingers to a unit. Twenty test cells in `blocks/arrays/` exercise it at the corners of that range (both device types at gate lengths of 0.15, 0.5, 1, 2.08, 2.09 and 20 um, at the narrowest width and at a wide unit of four fingers, a 1:4 mirror, a pair with its common source on its own net, one unit at the centre with eight around it, and a six-device array). `signoff/arrays.toml` signs them off with DRC, LVS and RC extraction, and its `ratio` bench judges the output-to-input current ratio of every test mirror after extraction.
 
 The findings of the reviews of the plan are kept in the vref design review, each with its failing case, its fix and the test or run that covers it.
 
@@ -30,16 +32,50 @@ The sign-off needs `magic`, `netgen`, `ngspice` and `signoff` on PATH, and the s
 
 ## 3 Use
 
-The first command measures the kit facts and sizes the block (`make sizes`, which runs ngspice), then builds every layout and netlist into `build/` from the committed sizes (`make cells`). The second runs the tests.
+On a fresh machine, these two commands are the whole set-up. The first creates `build/venv` with the package and its test extras (klayout and pytest, from the package index), measures the kit facts and sizes the block (`make sizes`, which runs ngspice), then builds every layout and netlist into `build/` from the committed sizes (`make cells`). The second runs the tests.
 
     make
     make test
 
-`make signoff` checks the tools, builds the cells and runs `signoff run signoff/vref.toml`. `.ci/run` installs what it uses into `build/ci-venv`, builds, tests and signs off, then prints `signoff/pending` and the sign-off's wall time. `make crossings` runs the startup bench at the corners that cross the transistors with the kit's resistor and capacitor corners, outside CI, and its result is recorded in the crossings report under `doc/`.
+`make PYTHON=...` uses a given interpreter instead of `build/venv`; it must have klayout and pytest. `make signoff` checks the tools, builds the cells and runs `signoff run` on `signoff/vref.toml` and `signoff/arrays.toml`. `.ci/run` builds and tests through the same `build/venv`, signs off every configuration in `signoff/`, then prints `signoff/pending` and the wall time of each sign-off. `make crossings` runs the startup bench at the corners that cross the transistors with the kit's resistor and capacitor corners, outside CI, and its result is recorded in the crossings report under `doc/`.
 
-The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/vref/`, and `daptile.measure` computes their figures from the tables that the decks write.
+The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/`, and `daptile.measure` computes their figures from the tables that the decks write.
 
-## 4 Build time
+## 4 Building a cell
+
+A cell of matched devices is a `MosArray`: a kit device type, the size of one finger (W and L in um), the devices with their nets and unit counts, the bulk net and the ports. `build` draws it and writes four files, the GDS and placement record (`NAME.gds`, `NAME.json`) and the LVS and simulation netlists (`NAME.spice`, `NAME.sim.spice`). The example below builds an NMOS 1:4 mirror and a PMOS input pair.
+
+```python
+from daptile.arrays.mos_array import ArrayDevice, MosArray, build
+
+mirror = MosArray(
+    "my_mirror", "nfet_01v8", 2.0, 1.0,
+    [ArrayDevice("mref", drain="ref", gate="ref", source="vss", units=2),
+     ArrayDevice("mout", drain="out", gate="ref", source="vss", units=8)],
+    bulk="vss", ports=["vss", "ref", "out"])
+
+pair = MosArray(
+    "my_pair", "pfet_01v8", 4.0, 1.0,
+    [ArrayDevice("mina", drain="outa", gate="inp", source="tail", units=4),
+     ArrayDevice("minb", drain="outb", gate="inn", source="tail", units=4)],
+    bulk="vdd", ports=["vdd", "inp", "inn", "outa", "outb", "tail"], fingers=2)
+
+for cell in (mirror, pair):
+    build(cell, "build/gds", "build/netlist", source="my_cells.py")
+```
+
+The devices are placed common-centroid about both axes. A device with an odd unit count is refused unless it has one unit, which then takes the centre of an odd grid. Rows and columns may be given together; otherwise the smallest grid closest to square is chosen. Every unit is `fingers` gates of W by L on one diffusion with shared source and drain, dummies included, and a dummy unit closes every row end, with a dummy row at the top and the bottom. The gates are contacted on a poly bar below the diffusion, so the shortest gate is drawn as readily as the longest. Every net but the bulk leaves the array on a met2 pin above its guard ring, and the bulk is a met1 pin on the ring.
+
+The cell is refused, with a message that names the cell and the device, net or size, and every file of an earlier build is left as it was, when:
+
+- a size is outside the kit's 1.8 V models (W from 0.42 um, L from 0.15 um to 20 um), off the 5 nm grid, or in a bin whose channel-length modulation coefficient the kit makes negative at a corner (for example W = 0.42 um at L = 20 um at ss), which stops ngspice,
+- an nfet_01v8 array has a bulk other than its ground net (`ground`, by default `vss`), because its p+ ring is the substrate,
+- a net of a device is not a port, a port is used by no device, or a device is listed twice,
+- the met2 trunks do not fit over the width of the array, in which case the message names an array size that fits.
+
+To sign off cells of your own, list them in a configuration like `signoff/arrays.toml` and run `signoff run` on it.
+
+## 5 Build time
 
 `make bench` times three clean builds of the cells and netlists (`make cells`, without the sizing). On the 8-core x86_64 machine of this project, one `make bench` run on 2026-12-25, while other simulations shared the machine, gave 0.73 s, 0.41 s and 0.40 s of wall time.
 
