@@ -66,14 +66,19 @@ def read_table(path, columns):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, "
                                f"expected {len(columns)}")
         for name, field in zip(columns, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: {field!r} is not a number")
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {field!r} is not finite")
-            table[name].append(value)
+            table[name].append(_finite(path, number, field))
     return table
+
+
+def _finite(path, number, field):
+    """Return a field of a table as a finite float, or raise MeasureError."""
+    try:
+        value = float(field)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: {field!r} is not a number")
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{number}: {field!r} is not finite")
+    return value
 
 
 def read_transient(path, columns, stop=RUN_S):
@@ -256,12 +261,7 @@ def _ratio_row(path, number, fields):
         raise MeasureError(f"{path}:{number}: unknown model {model!r}")
     if not (units.isascii() and units.isdigit()) or int(units) < 1:
         raise MeasureError(f"{path}:{number}: {units!r} is not a unit count")
-    try:
-        current = float(field)
-    except ValueError:
-        raise MeasureError(f"{path}:{number}: {field!r} is not a number")
-    if not math.isfinite(current):
-        raise MeasureError(f"{path}:{number}: {field!r} is not finite")
+    current = _finite(path, number, field)
     if current == 0:
         raise MeasureError(f"{path}:{number}: {mirror} {device} carries "
                            f"no current")

@@ -43,7 +43,7 @@ section are those of that review, and none of its runs was repeated here.
        units with its body at vss) gave a drop slope of 206.7 µV/K, 0.70 of
        n·(k/q)·ln K, and the sizing code takes R2/R1 from it
        (``tests/test_characterize.py``, and ``tests/test_sizing.py``, in
-       which the ratio zeroes the chord of V_R by hand). The
+       which a second calculation checks that the ratio zeroes the chord of V_R). The
        ``tc`` and ``tc_restored`` rows on the schematic in ``signoff run``.
    * - 2
      - Drain of ``mn2`` follows the supply

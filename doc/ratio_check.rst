@@ -9,7 +9,7 @@ fingers of W = 5 µm and L = 0.5 µm. The ``ratio`` bench drives every unit at
 1 µA a square, which is 40 µA a unit and 80 µA a device, with ``ma``
 diode-connected and the drain pin of ``mb`` held at the gate pin, and it
 measures the ratio on the RC-extracted netlist. This page predicts the error
-of ``mb`` by hand from the drawn layout and compares the two.
+of ``mb`` with a hand calculation from the drawn layout and compares the two.
 
 The runs that made the figures are listed below. Every figure on this page
 names one of them.
@@ -241,7 +241,7 @@ below (run D).
 ::
 
    * arr_n_wide unit at 40 uA, diode-connected, tt 27 C
-   .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+   .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
    .options method=gear reltol=1e-4
    .temp 27
    iin 0 g 10u
@@ -315,7 +315,7 @@ about 40 % of the size of the source term. With it, the hand figure is
 
 Run E separates the two parts on the extracted netlist itself. The mean node
 voltages of that run agree with the hand network. ΔVd is −549.3 µV against
-−549.5 µV by hand. ΔVs is +8.27 µV against +9.31 µV, so the hand source
+−549.5 µV in the hand calculation. ΔVs is +8.27 µV against +9.31 µV, so the hand source
 network is 13 % high. The hand network leaves out the li1 of the ring and of
 the tap strips, the mcon landings on the tracks and the corners of the strap,
 and the 13 % was not traced to any one of them.

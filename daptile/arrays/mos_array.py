@@ -24,7 +24,7 @@ from daptile.files import write_text
 from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
 from daptile.primitives.contacts import mcon_at, via_at
 from daptile.primitives.drawing import Drawing
-from daptile.primitives.mos import MosUnit
+from daptile.primitives.mos import STRIP, MosUnit
 from daptile.primitives.ring import TAP_WIDTH, STRAP_WIDTH, guard_ring, tap_strip
 from daptile.tech import sky130
 from daptile.tech.sky130 import rule
@@ -285,7 +285,7 @@ class MosArray:
     # ------------------------------------------------------------------------
 
     def _connect(self, drawing, terminals, tracks, device):
-        half = rule("licon") // 2 + rule("li_over_licon")
+        half = STRIP // 2
         nets = {"s": device.source, "d": device.drain}
         for x, kind in zip(terminals.columns, terminals.kinds):
             y = tracks["sd"][nets[kind]]
@@ -298,7 +298,7 @@ class MosArray:
 
     def _strap_dummy(self, drawing, terminals, tap_y, next_tap):
         """Every column up to the tap strip above, the gate down to the one below."""
-        half = rule("licon") // 2 + rule("li_over_licon")
+        half = STRIP // 2
         for x in terminals.columns:
             drawing.box("li1", x - half, terminals.top - 10, x + half,
                         next_tap + STRIP_TO_TAP)
