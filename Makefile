@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------------
 
 SHELL  := bash
-CELLS  := vref_core vref_mirror vref
+CELLS  := vref_core vref_mirror vref_res vref_cc vref
 TOOLS  := magic netgen ngspice signoff
 VENV   := build/venv
 
-.PHONY: all sizes cells test bench tools signoff crossings clean
+.PHONY: all sizes cells test bench tools signoff check-resistors crossings clean
 
 all: sizes cells
 
@@ -66,6 +66,19 @@ tools:
 signoff: tools cells
 	signoff run signoff/vref.toml
 	signoff run signoff/arrays.toml
+
+# ----------------------------------------------------------------------------
+# Resistor segments: the segments and body length of each resistor of
+# vref_res in Magic's extraction against the circuit. An old extraction is
+# removed first, so a layout that signoff extract refuses leaves the check
+# without input, and the check fails.
+# ----------------------------------------------------------------------------
+
+check-resistors: tools cells
+	rm -f build/extracted/vref_res.spice
+	-signoff extract signoff/vref.toml vref_res
+	$(PYTHON) -m daptile.checks.resistor_segments blocks.vref.cells:res_circuit \
+	  build/extracted/vref_res.spice
 
 # ----------------------------------------------------------------------------
 # Crossings: the startup bench at the corners that cross transistors with the

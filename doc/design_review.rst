@@ -133,7 +133,10 @@ section are those of that review, and none of its runs was repeated here.
      - Removing one dummy cap_mim_m3_1 unit from the ring passed the check.
      - The dummy check covers MOS, resistor and MIM arrays, with a MIM case
        among its faults.
-     - Not built yet (dummy check, ``dummy_removed`` fault).
+     - The MIM array draws one ring of dummy units round every grid, each
+       dummy's plates strapped to ``vss`` on their own, and lists every dummy
+       in its placement record (``tests/test_mim.py``). The dummy check and
+       the ``dummy_removed`` fault are not built yet.
    * - 10
      - Value test misses garbled strings
      - medium
@@ -186,7 +189,17 @@ section are those of that review, and none of its runs was repeated here.
      - The resistor-short fault uses a trim-section segment, and the
        resistor-segment check on Magic's extracted netlist catches the R1
        case.
-     - Not built yet (``resistor_short`` and ``r1_segment_short`` faults).
+     - ``resistor_short``: the strap joins the ports ``t10`` and ``t11`` of
+       ``vref_res``, and ``lvs:vref_res`` fails. ``r1_segment_short``: the
+       sign-off used here (signoff 1.6c) compares the merged length of a
+       series chain, so the strap, which shortens R1 from 118.2 um to
+       113.28 um, fails ``lvs:vref_res`` too. ``signoff extract`` then writes
+       no netlist, so ``make check-resistors`` fails without comparing
+       segments (second fault entry). The check's own comparison is tested on
+       Magic's extraction of a three-segment chain with and without a strap
+       (``tests/test_resistor_segments.py``), and it passes on ``vref_res`` in
+       ``.ci/run``. A strap that LVS cannot see needs a chain of over 100
+       segments, which ``vref_res`` does not have.
 
 3 Cases of the second plan review
 ---------------------------------

@@ -17,7 +17,10 @@ from daptile.primitives.mos import SizeError
 from daptile.primitives.ring import TAP_WIDTH
 from daptile.tech.sky130 import LAYERS, METALS, PIN_PURPOSE
 
-FACTORIES = {**cells.CELLS, **test_cells.CELLS}
+# the MOS array cells; the resistor and MIM cells have tests of their own
+FACTORIES = {name: make for table in (cells, test_cells)
+             for name, make in table.CELLS.items()
+             if table.BUILDERS[name] is build}
 NAMES = list(FACTORIES)
 ROUTING = ("li1", "mcon", "met1", "via", "met2")
 
@@ -443,7 +446,7 @@ def test_width_at_the_model_limits(w):
 
 @pytest.mark.parametrize("w", [0.415, 1000.005])
 def test_width_past_the_models(w):
-    with pytest.raises(SizeError, match=rf"arr_test.*W={w:g} um.*0.42 to 1000 um"):
+    with pytest.raises(SizeError, match=rf"arr_test.*W={w} um.*0.42 to 1000 um"):
         array(w=w)
 
 

@@ -39,7 +39,7 @@ def one(circuit, name):
 def test_ports_and_cells(top):
     assert top.ports == PORTS == ["vdd", "vss", "vref"]
     assert [(i.name, i.circuit.name) for i in top.instances] == [
-        ("xmirror", "vref_mirror"), ("xcore", "vref_core")]
+        ("xmirror", "vref_mirror"), ("xcore", "vref_core"), ("xres", "vref_res")]
     core = top.instances[1]
     assert core.nets == {"vss": "vss", "ng": "ng", "d1": "d1", "d2": "d2",
                          "r1top": "r1top"}
@@ -56,8 +56,9 @@ def test_core_cascodes_keep_the_pair_apart(top):
 
 def test_resistor_strings(top, sizes):
     resistor = sizes["resistor"]
-    r1 = devices(top, "r1")
-    r2 = devices(top, "r2")
+    [res] = [i for i in top.instances if i.name == "xres"]
+    r1 = devices(res.circuit, "r1")
+    r2 = devices(res.circuit, "r2")
     assert len(r1) == resistor["r1_segments"]
     assert len(r2) == resistor["r2_fixed_segments"] + resistor["trim_segments"]
     assert {d.params["l"] for d in r1 + r2} == {resistor["segment_l_um"]}
@@ -68,14 +69,21 @@ def test_resistor_strings(top, sizes):
     for upper, lower in zip(r1, r1[1:]):
         assert upper.terminals["r1"] == lower.terminals["r0"]
 
-    # R2 runs from mnout up to the port, and the output current enters at code 32
-    assert r2[0].terminals["r1"] == "gout" and r2[-1].terminals["r0"] == "vref"
+    # R2 runs from mnout up to its last tap, which is the port
+    assert r2[0].terminals["r0"] == "gout"
+    assert r2[-1].terminals["r1"] == f"t{resistor['trim_segments']}"
     for lower, upper in zip(r2, r2[1:]):
-        assert lower.terminals["r0"] == upper.terminals["r1"]
+        assert lower.terminals["r1"] == upper.terminals["r0"]
+    fixed = resistor["r2_fixed_segments"]
+    assert r2[fixed].terminals["r0"] == "t0"
+    assert res.nets[f"t{resistor['trim_segments']}"] == "vref"
+    assert res.nets["gout"] == "gout" and res.nets["r1top"] == "r1top"
+
+    # the output current enters the tap of code 32
     [ammeter] = [a for a in top.ammeters if a.name == "vam_out"]
-    index = resistor["r2_fixed_segments"] + resistor["code"]
+    index = fixed + resistor["code"]
     assert ammeter.plus == "tap"
-    assert ammeter.minus == r2[index - 1].terminals["r0"] == f"r2_{index}"
+    assert ammeter.minus == res.nets[f"t{resistor['code']}"] == f"r2_{index}"
 
 
 def test_startup(top, sizes):
@@ -150,7 +158,7 @@ def test_size_outside_the_kit_is_refused(sizes):
         cells.top(broken)
     broken = copy.deepcopy(sizes)
     broken["resistor"]["segment_l_um"] = "4.8M"
-    with pytest.raises(CircuitError, match="4.8M"):
+    with pytest.raises(ValueError, match="4.8M"):
         cells.top(broken)
 
 

@@ -3,17 +3,24 @@
 # ----------------------------------------------------------------------------
 """Array test cells that signoff/arrays.toml signs off.
 
-Each cell is built as a user would build one: a MosArray and the build
-function of daptile.arrays.mos_array. The mirrors have an input device ma
-and outputs mb, mc, ... on one gate net g, sources on the bulk; the ratio
+Each cell is built as a user would build one: an array and the build
+function of its module in daptile.arrays. The mirrors have an input device
+ma and outputs mb, mc, ... on one gate net g, sources on the bulk; the ratio
 bench diode-connects ma and holds the output drains at the diode voltage.
+The resistor cells hold a resistor ra and a resistor rb with a trim section
+of four taps, at the shortest, a middle and the longest segment that the
+project's model range allows; the MIM cells are in mim_cells.
 """
 
 import argparse
 import sys
 from dataclasses import dataclass
 
-from daptile.arrays.mos_array import ArrayDevice, MosArray, build as build_array
+from daptile.arrays import mim_array, mos_array, resistor_array
+from daptile.arrays.mos_array import ArrayDevice, MosArray
+from daptile.arrays.resistor_array import Resistor, ResistorArray
+from daptile.tech import sky130
+from blocks.arrays import mim_cells
 
 SOURCE = "blocks/arrays/cells.py"
 NFET, PFET = "nfet_01v8", "pfet_01v8"
@@ -85,8 +92,40 @@ def pair():
                     ports=["vdd", "ga", "gb", "da", "db", "cs"], fingers=2)
 
 
+# ----------------------------------------------------------------------------
+# Resistor arrays: three rows, each with an equal share of every section
+# ----------------------------------------------------------------------------
+
+SEGMENT_RANGE = sky130.PASSIVE_MODELS["sky130_fd_pr__res_xhigh_po_0p35"]["l"]
+
+# The shortest and the longest segment of the model range, and near their
+# geometric middle. The longest is drawn in one row, which keeps its cell
+# near 3 mm tall.
+RESISTOR_CELLS = [
+    # cell           segment (um)       rows  ra  rb fixed  rb trim
+    ("arr_res_min",  SEGMENT_RANGE[0],  3,    6,  6,        3),
+    ("arr_res_mid",  31.6,              3,    6,  6,        3),
+    ("arr_res_max",  SEGMENT_RANGE[1],  1,    2,  2,        3),
+]
+
+
+def _resistor_cell(name, length, rows, ra, fixed, trim):
+    def make():
+        resistors = [Resistor("ra", "a", ra, end="vss"),
+                     Resistor("rb", "b", fixed, trim=trim, taps="t")]
+        return ResistorArray(name, length, resistors, rows=rows, ground="vss")
+    return make
+
+
 CELLS = {mirror.name: mirror.array for mirror in MIRRORS}
 CELLS["arr_p_pair"] = pair
+BUILDERS = {name: mos_array.build for name in CELLS}
+for _name, *_shape in RESISTOR_CELLS:
+    CELLS[_name] = _resistor_cell(_name, *_shape)
+    BUILDERS[_name] = resistor_array.build
+for _name, _make in mim_cells.CELLS.items():
+    CELLS[_name] = _make
+    BUILDERS[_name] = mim_array.build
 
 
 def main(argv=None):
@@ -99,7 +138,7 @@ def main(argv=None):
         if name not in CELLS:
             parser.error(f"unknown cell {name!r}")
         try:
-            build_array(CELLS[name](), args.gds, args.netlist, SOURCE)
+            BUILDERS[name](CELLS[name](), args.gds, args.netlist, SOURCE)
         except ValueError as error:
             print(f"{name}: {error}", file=sys.stderr)
             return 1

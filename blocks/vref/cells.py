@@ -7,8 +7,11 @@ import json
 import os
 import sys
 
-from daptile.arrays.mos_array import ArrayDevice, MosArray, build as build_array
+from daptile.arrays import mim_array, mos_array, resistor_array
+from daptile.arrays.mos_array import ArrayDevice, MosArray
+from daptile.arrays.resistor_array import Resistor, ResistorArray
 from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
+from blocks.arrays import mim_cells
 from blocks.vref import circuit as block
 
 SOURCE = "blocks/vref/cells.py"
@@ -88,7 +91,48 @@ def core(sizes=None):
                     bulk="vss", ports=["vss", "ng", "d1", "d2", "r1top"])
 
 
-CELLS = {"vref_mirror": mirror, "vref_core": core}
+# ----------------------------------------------------------------------------
+# Resistor array: R1 and R2 with its trim section, three rows
+# ----------------------------------------------------------------------------
+
+# Every section of R1 and R2 is shared equally by the rows, so the centroids
+# of R1 and R2 coincide; the counts of the sizing are multiples of three.
+RESISTOR_ROWS = 3
+
+
+def res(sizes=None):
+    sizes = load_sizes() if sizes is None else sizes
+    try:
+        resistor = sizes["resistor"]
+        length = resistor["segment_l_um"]
+        r1 = resistor["r1_segments"]
+        fixed = resistor["r2_fixed_segments"]
+        trim = resistor["trim_segments"]
+    except (KeyError, TypeError):
+        raise ValueError("sizes: resistor.segment_l_um, r1_segments, "
+                         "r2_fixed_segments or trim_segments is missing") from None
+    resistors = [Resistor("r1", "r1top", r1, end="vss"),
+                 Resistor("r2", "gout", fixed, trim=trim, taps="t")]
+    return ResistorArray("vref_res", length, resistors, rows=RESISTOR_ROWS,
+                         ground="vss")
+
+
+def res_circuit():
+    """The circuit of vref_res, for the resistor-segment check."""
+    array = res()
+    array.draw()
+    return array.circuit
+
+
+def cc(sizes=None):
+    sizes = load_sizes() if sizes is None else sizes
+    return mim_cells.cc(sizes)
+
+
+CELLS = {"vref_mirror": mirror, "vref_core": core, "vref_res": res,
+         "vref_cc": cc}
+BUILDERS = {"vref_mirror": mos_array.build, "vref_core": mos_array.build,
+            "vref_res": resistor_array.build, "vref_cc": mim_array.build}
 
 
 def circuits():
@@ -105,11 +149,11 @@ def top(sizes=None):
     """The vref circuit on freshly drawn array cells."""
     sizes = load_sizes() if sizes is None else sizes
     arrays = {}
-    for name, make in CELLS.items():
-        arrays[name] = make(sizes)
+    for name in ("vref_core", "vref_mirror", "vref_res"):
+        arrays[name] = CELLS[name](sizes)
         arrays[name].draw()
     return block.vref(sizes, arrays["vref_core"].circuit,
-                      arrays["vref_mirror"].circuit)
+                      arrays["vref_mirror"].circuit, arrays["vref_res"].circuit)
 
 
 # ----------------------------------------------------------------------------
@@ -129,7 +173,7 @@ def build(name, gds_folder, netlist_folder):
         write_netlists(circuit, os.path.join(netlist_folder, "vref.sim.spice"),
                        os.path.join(netlist_folder, "vref.spice"), SOURCE)
         return
-    build_array(CELLS[name](), gds_folder, netlist_folder, SOURCE)
+    BUILDERS[name](CELLS[name](), gds_folder, netlist_folder, SOURCE)
 
 
 def main(argv=None):

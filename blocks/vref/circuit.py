@@ -35,8 +35,8 @@ def tap_net(index, total):
     return f"r2_{index}"
 
 
-def vref(sizes, core, mirror):
-    """Return the vref circuit on the given core and mirror cells."""
+def vref(sizes, core, mirror, res):
+    """Return the vref circuit on the given core, mirror and resistor cells."""
     circuit = Circuit("vref", PORTS)
     nunit = _wl(sizes, "unit", "nfet")
 
@@ -62,23 +62,18 @@ def vref(sizes, core, mirror):
     circuit.instance("xcore", core, {"vss": "vss", "ng": "ng", "d1": "d1",
                                      "d2": "d2", "r1top": "r1top"})
 
-    # R1 from the source of mn2 to vss
-    length = _size(sizes, "resistor", "segment_l_um")
-    r1 = _size(sizes, "resistor", "r1_segments")
-    nodes = ["r1top"] + [f"r1_{k}" for k in range(1, r1)] + ["vss"]
-    for k in range(r1):
-        circuit.resistor(f"r1_s{k}", XHIGH, r0=nodes[k], r1=nodes[k + 1],
-                         b="vss", l=length, group="r1")
-
-    # R2 from mnout up to vref, fed at the code-32 tap through vam_out
+    # R1 from the source of mn2 to vss, R2 from mnout up to vref, both in
+    # the resistor array; its taps t0 ... are the trim section's joints
     bottom = _size(sizes, "resistor", "r2_fixed_segments")
     trim = _size(sizes, "resistor", "trim_segments")
     code = _size(sizes, "resistor", "code")
     total = bottom + trim
-    for k in range(total):
-        circuit.resistor(f"r2_s{k}", XHIGH, r0=tap_net(k + 1, total),
-                         r1=tap_net(k, total), b="vss", l=length,
-                         group="r2")
+    nets = {"vss": "vss", "r1top": "r1top", "gout": "gout"}
+    for k in range(trim + 1):
+        nets[f"t{k}"] = tap_net(bottom + k, total)
+    circuit.instance("xres", res, nets)
+
+    # the output branch feeds the code-32 tap through vam_out
     circuit.ammeter("vam_out", "tap", tap_net(bottom + code, total))
     circuit.mos("mnout", "nfet_01v8", d="gout", g="gout", s="vss", b="vss",
                 **_wl(sizes, "mnout"))

@@ -38,17 +38,12 @@ TRIM_RANGE = 0.10               # each side of code 32, as a share of V_R
 AREA_ESTIMATES_UM2 = {
     "cascodes and sink arrays": 3000.0,
     "trim tree":                1500.0,
-    "buffer pair, load and MIM": 9500.0,
+    "buffer pair and load":     4500.0,
     "start-up stack":           1500.0,
     # cst is one cap_mim_m3_1 unit, and a MIM unit is ringed by dummy units
     "start-up capacitor and its dummy ring": 2500.0,
     "routing and rings":        2500.0,
 }
-
-# Resistor array pitch for the area estimate: segment width with its spacing,
-# and the length that two heads with their contacts add to a segment.
-SEGMENT_PITCH_UM = 2.0
-SEGMENT_HEADS_UM = 3.0
 
 # Fixed sizes, each chosen for its role only.
 FIXED = {
@@ -302,11 +297,6 @@ def area(record):
         array.draw()
         x0, y0, x1, y1 = array.box
         drawn[name] = (x1 - x0) * (y1 - y0) / 1e6
-    resistor = record["resistor"]
-    segments = (resistor["r1_segments"] + resistor["r2_fixed_segments"]
-                + resistor["trim_segments"])
-    drawn["resistor array"] = segments * SEGMENT_PITCH_UM * (
-        resistor["segment_l_um"] + SEGMENT_HEADS_UM)
     total = sum(drawn.values()) + sum(AREA_ESTIMATES_UM2.values())
     if total > AREA_LIMIT_UM2:
         raise SizingError(f"area budget: {total:.0f} um2 exceeds "

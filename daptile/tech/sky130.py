@@ -53,6 +53,9 @@ LAYERS = {
     "met3":    (70, 20),
     "via3":    (70, 44),
     "met4":    (71, 20),
+    "capm":    (89, 44),
+    "polyres": (66, 13),
+    "urpm":    (79, 20),
     "prbndry": (235, 4),
 }
 
@@ -145,6 +148,37 @@ RULES = {
     "met3_over_via2":       Rule(85,   "m3.4 and via2.5", 65),
     "met3_width":           Rule(300,  "m3.1"),
     "met3_space":           Rule(300,  "m3.2"),
+
+    # MIM capacitor: capm over met3, via3 and met4
+    "capm_width":           Rule(1000, "capm.1"),
+    "capm_space":           Rule(840,  "capm.2a"),
+    "capm_plate_space":     Rule(1200, "capm.2b"),
+    "met3_over_capm":       Rule(140,  "capm.3"),
+    "capm_over_via3":       Rule(140,  "capm.4"),
+    "capm_to_via3":         Rule(140,  "capm.5"),
+    "capm_aspect":          Rule(20,   "capm.6"),      # longer side over shorter
+    "capm_to_via2":         Rule(140,  "capm.8"),
+    "capm_to_met3":         Rule(1340, "capm.11 with capm.2b and capm.3", 500),
+    "via3":                 Rule(200,  "via3.1"),
+    "via3_space":           Rule(200,  "via3.2"),
+    "met3_over_via3":       Rule(90,   "via3.4 and via3.5", 60),
+    "met4_over_via3":       Rule(65,   "m4.3"),
+    "met4_width":           Rule(300,  "m4.1"),
+    "met4_space":           Rule(400,  "m4.2 and m4.5b", 300),
+
+    # res_xhigh_po_0p35 segment
+    "xhigh_width":          Rule(350,  "rpm.1b"),
+    "xhigh_slot_width":     Rule(190,  "licon.1b"),
+    "xhigh_slot_length":    Rule(2000, "licon.1c"),
+    "xhigh_slot_space":     Rule(510,  "licon.2c"),
+    "poly_over_slot":       Rule(80,   "licon.8a"),
+    "li_over_slot":         Rule(80,   "li.5"),
+    "xhigh_space":          Rule(480,  "poly.2", 210),
+    "xhigh_to_tap":         Rule(1000, "poly.9", 480),
+    "urpm_over_xhigh":      Rule(200,  "rpm.3"),
+    "psdm_over_xhigh":      Rule(110,  "rpm.4"),
+    "npc_over_xhigh":       Rule(95,   "rpm.5"),
+    "urpm_width":           Rule(1270, "rpm.1a"),
 }
 
 
@@ -181,9 +215,11 @@ SHORT_NAMES = {
 }
 
 
-# Passive devices: the drawn sizes that the project uses, each inside what the
-# kit model describes (the xhigh voltage coefficient assumes leff above 0.5 um,
-# and a MIM plate is from 1 um to 30 um on a side by capm.1 and capm.2a).
+# Passive devices: the drawn sizes that the project uses. The xhigh voltage
+# coefficient assumes leff above 0.5 um, and the model sets no longest
+# segment, so 1000 um is the project's own bound. A MIM plate is at least
+# 1 um on a side (capm.1); no rule or model bound sets 30 um, which is the
+# project's own largest plate.
 PASSIVE_MODELS = {
     "sky130_fd_pr__res_xhigh_po_0p35": {"l": (1.0, 1000.0)},
     "sky130_fd_pr__cap_mim_m3_1":      {"w": (1.0, 30.0), "l": (1.0, 30.0)},
@@ -240,5 +276,5 @@ def _check_ranges(name, ranges, sizes, where):
     for key, value in sizes.items():
         low, high = ranges[key]
         if not low <= value <= high:
-            raise ValueError(f"{name} {key.upper()}={value:g} um is outside "
+            raise ValueError(f"{name} {key.upper()}={value:.10g} um is outside "
                              f"{where} ({low:g} to {high:g} um)")

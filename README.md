@@ -1,6 +1,6 @@
 # daptile
 
-daptile is a Python library of SKY130 analog layout primitives with an array compiler, its own netlister and a tiler. A block is described once in Python as devices with sizes and the nets between them. From that description daptile writes a simulation netlist with ammeters, an LVS netlist with the ammeters shorted, and the GDS of common-centroid MOS arrays with dummies and guard rings. Magic, netgen and ngspice judge the result through the `signoff` command.
+daptile is a Python library of SKY130 analog layout primitives with an array compiler, its own netlister and a tiler. A block is described once in Python as devices with sizes and the nets between them. From that description daptile writes a simulation netlist with ammeters, an LVS netlist with the ammeters shorted, and the GDS of common-centroid MOS arrays with dummies and guard rings, segmented res_xhigh_po_0p35 arrays with trim taps, and cap_mim_m3_1 arrays with a ring of dummy units. Magic, netgen and ngspice judge the result through the `signoff` command.
 
 The first block is `vref`, a self-biased subthreshold CMOS voltage reference with a self-switching start-up and matched bias outputs.
 
@@ -10,17 +10,21 @@ The core of `vref` is designed at schematic level: the beta-multiplier core with
 
 The sizes come from code. `daptile.characterize` measures kit facts with ngspice (`build/vref/kit_facts.json`), and `blocks/vref/sizing.py` turns them into `blocks/vref/sizes.json`, which the sign-off compares with a fresh build. The sizing refuses a result that misses a budget and names the budget.
 
-Two cells of the block are drawn, and both pass DRC, LVS and extraction in `signoff run`. The rest of the circuit is described in `blocks/vref/circuit.py` and has no layout yet.
+Four cells of the block are drawn, and each passes DRC, LVS and extraction in `signoff run`. The rest of the circuit is described in `blocks/vref/circuit.py` and has no layout yet. The segment length and the segment counts of `vref_res` are taken from `blocks/vref/sizes.json`, and the 5 pF of `vref_cc` is a placeholder until the sizing gives the buffer's compensation capacitor.
 
 | cell | contents |
 |---|---|
 | `vref_core` | NMOS core pair in a p+ ring on `vss`: `mn1` (one unit at the centre, gate on `ng`, drain on `d1` under its cascode, source on `vss`) and `mn2` (eight units around it, gate on `ng`, drain on `d2`, source on its own net `r1top`) |
 | `vref_mirror` | PMOS mirror in an n+ ring on `vdd`: eight branches of two units each on the gate line `pg`, sources on `vdd` (core branches `p1` and `p2`, output branch `po`, bias sources `pb0` and `pb1`, sink feed `psf`, cascode-bias feed `pnc`, buffer bias `pbf`); the PMOS cascode-bias feed is turned into dummies |
-| `vref` | schematic only: the two cells, the cascodes, R1 and R2 as series segments of res_xhigh_po_0p35, `mnout`, the cascode bias lines, and the start-up (pull-up stack on `vnc`, `mnsd`, the kick capacitor `cst`, `mnst` and `mnst2`) |
+| `vref_res` | R1 and R2 in a p+ ring on `vss`: 135 segments of res_xhigh_po_0p35, 4.925 um long, in three rows with an equal share of each section, so that the centroids of R1 and R2 coincide; R1 (24 segments) from `r1top` to `vss`, R2 from `gout` through 48 fixed segments to a trim section of 63 segments whose 64 joints are the tap pins `t0` to `t63`, on met2 at the left of the ring |
+| `vref_cc` | the buffer's compensation capacitor, not yet used by the circuit: 8 by 8 cap_mim_m3_1 units of 6.09 um, 5.0 pF at tt, between `cc_top` and `cc_bot`, inside a ring of dummy units on `vss` |
+| `vref` | schematic only: the core, mirror and resistor cells, the cascodes, `mnout`, the cascode bias lines, and the start-up (pull-up stack on `vnc`, `mnsd`, the kick capacitor `cst`, `mnst` and `mnst2`); the output branch feeds tap `t32` |
 
 Each unit is one finger of W = 10 um and L = 10 um. Both arrays are closed by a dummy unit at every row end and a dummy row at the top and the bottom. The branches `pb0`, `pb1`, `psf` and `pbf` are held at `vdd` until the bias outputs and the buffer use them.
 
-The MOS array compiler draws every gate length from 0.15 um to 20 um and every width from 0.42 um that the kit's 1.8 V models cover, with one or more fingers to a unit. Twenty test cells in `blocks/arrays/` exercise it at the corners of that range (both device types at gate lengths of 0.15, 0.5, 1, 2.08, 2.09 and 20 um, at the narrowest width and at a wide unit of four fingers, a 1:4 mirror, a pair with its common source on its own net, one unit at the centre with eight around it, and a six-device array). `signoff/arrays.toml` signs them off with DRC, LVS and RC extraction, and its `ratio` bench judges the output-to-input current ratio of every test mirror after extraction.
+The MOS array compiler draws every gate length from 0.15 um to 20 um and every width from 0.42 um that the kit's 1.8 V models cover, with one or more fingers to a unit. Twenty test cells in `blocks/arrays/` exercise it at the corners of that range (both device types at gate lengths of 0.15, 0.5, 1, 2.08, 2.09 and 20 um, at the narrowest width and at a wide unit of four fingers, a 1:4 mirror, a pair with its common source on its own net, one unit at the centre with eight around it, and a six-device array). `signoff/arrays.toml` signs them off with DRC, LVS and RC extraction, and its `ratio` bench judges the output-to-input current ratio of every test mirror after extraction. Six more test cells sign off the passive arrays at three sizes each: resistor arrays of 1 um, 31.6 um and 1000 um segments (the range that the project allows the kit model) and MIM arrays of 1 um, 10 um and 30 um plates. These six hold no MOS and are extracted with capacitance only.
+
+`make check-resistors` extracts `vref_res` with `signoff extract` and compares every resistor of its circuit, a series chain of segments between two ports, with Magic's extraction: the same number of segments and the same total body length within 1 %. `.ci/run` runs it on the clean build.
 
 The findings of the reviews of the plan are kept in the vref design review, each with its failing case, its fix and the test or run that covers it.
 
@@ -72,6 +76,8 @@ The cell is refused, with a message that names the cell and the device, net or s
 - an nfet_01v8 array has a bulk other than its ground net (`ground`, by default `vss`), because its p+ ring is the substrate,
 - a net of a device is not a port, a port is used by no device, or a device is listed twice,
 - the met2 trunks do not fit over the width of the array, in which case the message names an array size that fits.
+
+A resistor array is a `ResistorArray` of `Resistor` chains (daptile.arrays.resistor_array): a segment length, the resistors with their end nets and segment counts, an optional trim section whose tap count must be a power of two, and the number of rows. It is refused when a length is outside 1 um to 1000 um or off the grid, a resistor has no segments, the taps are not a power of two, or the centroids of two resistors differ by more than one segment pitch (0.83 um). A MIM array is a `MimArray` (daptile.arrays.mim_array) of rows by columns units of one plate size from 1 um to 30 um, with a top net, a bottom net and the ground of its dummy ring. Both have a `build` function with the same four files.
 
 To sign off cells of your own, list them in a configuration like `signoff/arrays.toml` and run `signoff run` on it.
 
