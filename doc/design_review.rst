@@ -458,8 +458,9 @@ none of its runs was repeated here.
        200/10 µm pair with a 10/20 µm load gave 8.1 µVrms.
      - The sizing code sizes the pair and its load for noise first, and the
        area budget carries 9 500 µm² for the buffer and its capacitor.
-     - The sizing code's area estimate carries the 9 500 µm². The noise sum
-       and the buffer sizing are not built yet.
+     - The sizing code's area estimate carries 4 500 µm² for the pair and
+       its load and the drawn area of ``vref_cc``. The noise sum and the
+       buffer sizing are not built yet.
    * - 29
      - The CI budget assumed 8 cores
      - high
@@ -557,3 +558,45 @@ all 30 points. The start-up devices passed at most 0.95 pA after start-up.
        2 500 µm².
      - The sizing code's area estimate carries 2 500 µm² for it.
      - ``blocks/vref/sizing.py`` (area budget).
+
+7 Findings of the passive arrays
+--------------------------------
+
+The resistor and MIM arrays were built against the plan, without a change of
+it. Two findings came from their sign-off runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 35
+     - A dummy xhigh segment slows every transient
+     - high
+     - In the ``signoff run`` of ``signoff/vref.toml`` with the 140 dummy
+       segments of ``vref_res`` in its netlist, the ``sweep`` run at fs,
+       85 °C took about 11 minutes. The same deck with the sign-off's
+       start-up file took 4.6 s without the dummies, and had not ended
+       after 100 s with only one of them kept. A body held at 0 V is
+       what the dummies add.
+     - A resistor dummy is drawn and listed in the placement record but left
+       out of the circuit, because LVS drops a shorted dummy on both sides.
+       An extracted netlist of a laid-out block still holds the dummies,
+       so the benches of the block layout will meet the same cost.
+     - ``signoff run`` of ``signoff/vref.toml`` (LVS of ``vref_res`` and the
+       bench times). The extracted case is open until the block is laid out.
+   * - 36
+     - A strap across one R1 segment is seen by LVS after all
+     - low
+     - The sign-off used here compares the merged length of a series chain,
+       so the strap of ``r1_segment_short`` fails ``lvs:vref_res`` (R1 of
+       113.28 µm against 118.2 µm), and ``signoff extract`` then writes no
+       netlist for the resistor-segment check.
+     - The fault has an ``lvs`` entry, and its ``command`` entry fails for
+       want of the extraction. Finding 14 says more.
+     - ``r1_segment_short`` and ``r1_segment_short_check`` faults.

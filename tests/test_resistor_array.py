@@ -503,12 +503,10 @@ def test_vref_res_chains(builds):
         assert device.params["l"] == sizes["segment_l_um"]
 
 
-def test_vref_res_dummies_on_ground(builds):
-    dummies = [device for device in builds["vref_res"].circuit.devices
-               if device.group == "dummy"]
-    assert len(dummies) == len(builds["vref_res"].record["dummies"]) == 100
-    for device in dummies:
-        assert device.terminals == {"r0": "vss", "r1": "vss", "b": "vss"}, device.name
+def test_vref_res_dummies_are_not_in_the_circuit(builds):
+    built = builds["vref_res"]
+    assert len(built.record["dummies"]) == 100
+    assert {device.group for device in built.circuit.devices} == {"r1", "r2"}
 
 
 def test_vref_res_taps(builds):
@@ -529,7 +527,7 @@ def test_lvs_netlist_has_no_multiplier(builds, name):
     assert built.lvs.count(f".subckt {name} ") == 1
     assert not re.search(r"\b(m|mult)\s*=", built.lvs, re.IGNORECASE)
     devices = [line for line in built.lvs.splitlines() if line.startswith("X")]
-    assert len(devices) == len(built.record["segments"]) + len(built.record["dummies"])
+    assert len(devices) == len(built.record["segments"])
 
 
 # ----------------------------------------------------------------------------

@@ -17,7 +17,7 @@ XHIGH = "res_xhigh_po_0p35"
 SPEC = "tests.test_resistor_segments:circuit"
 
 
-def circuit(ports=("vss", "r1top", "gout", "vref")):
+def circuit(ports=("vss", "r1top", "gout", "vref"), dummies=2):
     cell = Circuit("vref_res", list(ports))
     nodes = ["r1top", "r1_1", "r1_2", "r1_3", "vss"]
     for k in range(4):
@@ -27,7 +27,7 @@ def circuit(ports=("vss", "r1top", "gout", "vref")):
     for k in range(3):
         cell.resistor(f"r2_s{k}", XHIGH, r0=nodes[k], r1=nodes[k + 1],
                       b="vss", l=12, group="r2")
-    for k in range(2):
+    for k in range(dummies):
         cell.resistor(f"rd_{k}", XHIGH, r0="vss", r1="vss", b="vss", l=10,
                       group="dummy")
     return cell
@@ -179,6 +179,16 @@ def test_dummy_count():
     assert check(edit(clean(), line("X8") + "\n", "")) == [
         "resistor dummy (on vss): 1 segment, circuit has 2",
         "resistor dummy (on vss): body 10 um, circuit 20 um (-50 %)"]
+
+
+def test_dummies_that_the_circuit_leaves_out():
+    assert compare(circuit(dummies=0), clean(), "case") == []
+    # a strap across the last R1 segment leaves it on vss among the dummies
+    strapped = edit(clean(), "X3 a_10_60# vss", "X3 vss vss")
+    strapped = edit(strapped, "X2 a_10_40# a_10_60#", "X2 a_10_40# vss")
+    assert compare(circuit(dummies=0), strapped, "case") == [
+        "resistor r1 (r1top to vss): 3 segments, circuit has 4",
+        "resistor r1 (r1top to vss): body 30 um, circuit 40 um (-25 %)"]
 
 
 @pytest.mark.parametrize("first", [True, False])

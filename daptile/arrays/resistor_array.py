@@ -575,10 +575,11 @@ class ResistorArray:
                     "y_um": (bodies[row + 1] + segment.l / 2) / 1000})
 
     def _dummy(self, where):
+        # A dummy is drawn and recorded but left out of the circuit. LVS drops
+        # a shorted dummy on both sides, and an xhigh body held at 0 V slows
+        # ngspice's transient many times over in the compatibility mode that
+        # the sign-off sets (vref design review, finding 35).
         name = f"dummy_{len(self.record['dummies'])}"
-        g = self.ground
-        self.circuit.resistor(name, XHIGH, r0=g, r1=g, b=g, l=self.segment.l_um,
-                              group="dummy")
         self.record["dummies"].append({"name": name, **where})
 
     def _centroids(self):
