@@ -576,14 +576,15 @@ it. Two findings came from their sign-off runs.
      - fix
      - covered by
    * - 35
-     - A dummy xhigh segment slows every transient
+     - Dummy xhigh segments slow the transient benches
      - high
-     - In the ``signoff run`` of ``signoff/vref.toml`` with the 140 dummy
+     - In the ``signoff run`` of ``signoff/vref.toml`` with the 100 dummy
        segments of ``vref_res`` in its netlist, the ``sweep`` run at fs,
        85 °C took about 11 minutes. The same deck with the sign-off's
        start-up file took 4.6 s without the dummies, and had not ended
        after 100 s with only one of them kept. A body held at 0 V is
-       what the dummies add.
+       what the dummies add. In the same run the ``line`` run at ff, 85 °C
+       ended with ``vref`` at 3.16 V.
      - A resistor dummy is drawn and listed in the placement record but left
        out of the circuit, because LVS drops a shorted dummy on both sides.
        An extracted netlist of a laid-out block still holds the dummies,

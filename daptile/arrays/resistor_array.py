@@ -69,6 +69,8 @@ class Resistor:
     The fixed segments come first. A trim section of trim segments follows,
     and its trim + 1 joints are the tap nets taps0 ... taps{trim}; the last
     tap is the resistor's end. Without a trim section end names the last net.
+    With no fixed segment the chain begins at the first tap, and start is
+    not used.
     """
 
     name: str
