@@ -85,4 +85,4 @@ To sign off cells of your own, list them in a configuration like `signoff/arrays
 
 `make bench` times three clean builds of the cells and netlists (`make cells`: the four vref cells `vref_core`, `vref_mirror`, `vref_res` and `vref_cc` with the `vref` netlists, and the 26 array test cells, without the sizing). On the 8-core x86_64 machine of this project, one `make bench` run on 2026-12-25 at the commit that kept the resistor dummies out of the circuit, with no other run on the machine, gave 2.81 s, 2.51 s and 2.80 s of wall time.
 
-The sign-off is budgeted on 2 cores, the smallest machine that CI may get. On 2026-12-25, on a fresh clone of main at the commit that kept the resistor dummies out of the circuit, after its `.ci/run`, `signoff run -j 2 signoff/arrays.toml` took 94 s of wall time, most of it the DRC of the 3 mm tall `arr_res_max`, and `signoff run -j 2 signoff/vref.toml` took 1112 s (spec 689 s with the 30 mismatch samples of the startup bench, faults 423 s with five fault entries). The `.ci/run` of that clone, with every core, reported sign-off wall times of 94 s for the arrays and 548 s for vref.
+The sign-off is budgeted on 2 cores, the smallest machine that CI may get. On 2026-12-25, on a fresh clone of main at the commit that kept the resistor dummies out of the circuit, after its `.ci/run`, `signoff run -j 2 signoff/arrays.toml` took 94 s of wall time (DRC 87 s), and `signoff run -j 2 signoff/vref.toml` took 1112 s (spec 689 s with the 30 mismatch samples of the startup bench, faults 423 s with five fault entries). The `.ci/run` of that clone, with every core, reported sign-off wall times of 94 s for the arrays and 548 s for vref.
