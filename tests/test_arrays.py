@@ -20,7 +20,7 @@ from daptile.tech.sky130 import LAYERS, METALS, PIN_PURPOSE
 # the MOS array cells; the resistor and MIM cells have tests of their own
 FACTORIES = {name: make for table in (cells, test_cells)
              for name, make in table.CELLS.items()
-             if table.BUILDERS[name] is build}
+             if isinstance(make(), MosArray)}
 NAMES = list(FACTORIES)
 ROUTING = ("li1", "mcon", "met1", "via", "met2")
 

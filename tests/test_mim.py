@@ -11,8 +11,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from blocks.arrays import mim_cells
-from daptile.arrays import mim_array
+from blocks.arrays import cells as test_cells
+from blocks.vref import cells as vref_cells
+from daptile.arrays import cell
 from daptile.arrays.mim_array import GAP, MimArray, build
 from daptile.arrays.mos_array import ArrayError
 from daptile.circuit import CircuitError
@@ -24,8 +25,9 @@ from daptile.tech import sky130
 from daptile.tech.sky130 import LAYERS, PIN_PURPOSE
 
 CASES = Path(__file__).resolve().parent / "cases"
-NAMES = list(mim_cells.CELLS) + ["vref_cc"]
-FACTORIES = {**mim_cells.CELLS, "vref_cc": mim_cells.vref_cc}
+MIM_CELLS = {name: test_cells.CELLS[name] for name, _ in test_cells.MIM_CELLS}
+NAMES = list(MIM_CELLS) + ["vref_cc"]
+FACTORIES = {**MIM_CELLS, "vref_cc": vref_cells.cc}
 
 
 def array(w=2.0, l=2.0, rows=2, columns=2, **options):
@@ -43,7 +45,7 @@ class Built:
 
     def __init__(self, name, folder):
         gds, netlist = folder / "gds", folder / "netlist"
-        build(FACTORIES[name](), str(gds), str(netlist), mim_cells.SOURCE)
+        build(FACTORIES[name](), str(gds), str(netlist), test_cells.SOURCE)
         self.array = FACTORIES[name]()
         self.circuit = self.array.circuit
         self.record = json.loads((gds / f"{name}.json").read_text())
@@ -379,14 +381,14 @@ def refuse(circuit, source):
 def test_refused_build_leaves_earlier_files(tmp_path, monkeypatch):
     build(array(), str(tmp_path), str(tmp_path), "tests/test_mim.py")
     before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
-    monkeypatch.setattr(mim_array, "lvs_netlist", refuse)
+    monkeypatch.setattr(cell, "lvs_netlist", refuse)
     with pytest.raises(CircuitError, match="refused"):
         build(array(w=3.0, l=3.0), str(tmp_path), str(tmp_path), "tests/test_mim.py")
     assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
 
 
 def test_refused_build_writes_nothing(tmp_path, monkeypatch):
-    monkeypatch.setattr(mim_array, "lvs_netlist", refuse)
+    monkeypatch.setattr(cell, "lvs_netlist", refuse)
     with pytest.raises(CircuitError, match="refused"):
         build(array(), str(tmp_path), str(tmp_path), "tests/test_mim.py")
     assert list(tmp_path.iterdir()) == []
@@ -403,14 +405,14 @@ def test_refused_cell_writes_nothing(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_test_cells_span_the_unit_range():
-    sides = {name: make().unit.w / 1000 for name, make in mim_cells.CELLS.items()}
+    sides = {name: make().unit.w / 1000 for name, make in MIM_CELLS.items()}
     assert sides == {"arr_mim_min": 1.0, "arr_mim_mid": 10.0, "arr_mim_max": 30.0}
 
 
 def test_vref_cc_by_hand():
     # 8 x 8 units of 6.09 um; the model side is 6.09 - 0.025 = 6.065 um, and
     # each unit gives 2.00 fF/um2 x 6.065^2 + 0.19 fF/um x 4 x 6.065.
-    cc = mim_cells.vref_cc()
+    cc = vref_cells.cc()
     assert (cc.rows, cc.columns, cc.unit.w_um, cc.unit.l_um) == (8, 8, 6.09, 6.09)
     unit_ff = 2.00 * 36.784225 + 0.19 * 24.26
     assert unit_ff == pytest.approx(78.17785)
@@ -420,10 +422,10 @@ def test_vref_cc_by_hand():
 
 
 def test_vref_cc_grid_has_the_least_area():
-    chosen = mim_cells.vref_cc()
+    chosen = vref_cells.cc()
     x0, y0, x1, y1 = chosen.box
-    for count in range(1, mim_cells.CC_LARGEST_GRID + 1):
-        side = mim_cells.square_side(5000 / count ** 2)
+    for count in range(1, vref_cells.CC_LARGEST_GRID + 1):
+        side = vref_cells.square_side(5000 / count ** 2)
         if not 1.0 <= side <= 30.0:
             continue
         other = MimArray("vref_cc", side, side, count, count, top="cc_top",
@@ -455,12 +457,11 @@ def test_model_coefficients_match_the_kit():
     ({"buffer": {"cc_pf": 12}},          12.0),
 ])
 def test_cc_value(sizes, pf):
-    assert mim_cells.cc_value(sizes) == pf
-    assert mim_cells.cc(sizes).capacitance_ff() == pytest.approx(pf * 1000, rel=0.005)
+    assert vref_cells.cc_value(sizes) == pf
+    assert vref_cells.cc(sizes).capacitance_ff() == pytest.approx(pf * 1000, rel=0.005)
 
 
 @pytest.mark.parametrize("sizes, message", [
-    (None,                               "sizes: NoneType is not a sizing record"),
     ([5.0],                              "sizes: list is not a sizing record"),
     ({"buffer": 5.0},                    "sizes: buffer 5.0 is not a table"),
     ({"buffer": {"cc_pf": "five"}},      "sizes: buffer.cc_pf='five' is not a positive"),
@@ -473,58 +474,33 @@ def test_cc_value(sizes, pf):
 ])
 def test_garbled_cc(sizes, message):
     with pytest.raises(ValueError, match=f"^{re.escape(message)}"):
-        mim_cells.cc(sizes)
+        vref_cells.cc(sizes)
 
 
 @pytest.mark.parametrize("pf", [0.001, 2000.0])
 def test_cc_that_no_grid_gives(pf):
     with pytest.raises(ValueError, match=rf"^sizes: buffer.cc_pf={pf:g} pF needs a "
                                          rf"grid of units from 1 to 30 um"):
-        mim_cells.cc({"buffer": {"cc_pf": pf}})
+        vref_cells.cc({"buffer": {"cc_pf": pf}})
 
 
 # ----------------------------------------------------------------------------
-# Command line
+# Sizing records read from files
 # ----------------------------------------------------------------------------
 
-def run(tmp_path, capsys, *argv):
-    code = mim_cells.main(list(argv) + ["--gds", str(tmp_path), "--netlist",
-                                        str(tmp_path)])
-    return code, capsys.readouterr().err, sorted(os.listdir(tmp_path))
-
-
-def test_main_builds_vref_cc_from_a_sizes_file(tmp_path, capsys):
-    code, error, files = run(tmp_path, capsys, "vref_cc", "--sizes",
-                             str(CASES / "mim_sizes_cc_2pf.json"))
-    assert (code, error) == (0, "")
-    assert files == ["vref_cc.gds", "vref_cc.json", "vref_cc.sim.spice", "vref_cc.spice"]
-    record = json.loads((tmp_path / "vref_cc.json").read_text())
-    assert record["capacitance_ff"] == pytest.approx(2000, rel=0.005)
-
-
-def test_main_takes_5_pf_without_cc_in_the_sizes(tmp_path, capsys):
-    code, _, _ = run(tmp_path, capsys, "vref_cc", "--sizes",
-                     str(CASES / "mim_sizes_no_cc.json"))
-    assert code == 0
-    record = json.loads((tmp_path / "vref_cc.json").read_text())
-    assert record["capacitance_ff"] == pytest.approx(5000, rel=0.005)
+@pytest.mark.parametrize("case, pf", [("mim_sizes_cc_2pf.json", 2.0),
+                                      ("mim_sizes_no_cc.json", 5.0)])
+def test_cc_from_a_sizes_file(case, pf):
+    array = vref_cells.cc(vref_cells.load_sizes(str(CASES / case)))
+    assert array.capacitance_ff() == pytest.approx(pf * 1000, rel=0.005)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("mim_sizes_truncated.json",   "vref_cc: sizes .*mim_sizes_truncated.json: "),
-    ("mim_sizes_cc_text.json",     "vref_cc: sizes: buffer.cc_pf='five' is not"),
-    ("mim_sizes_buffer_list.json", r"vref_cc: sizes: buffer \[5.0\] is not a table"),
-    ("mim_sizes_missing.json",     "vref_cc: sizes .*mim_sizes_missing.json: "),
+    ("mim_sizes_truncated.json",   "sizes .*mim_sizes_truncated.json: "),
+    ("mim_sizes_cc_text.json",     "sizes: buffer.cc_pf='five' is not"),
+    ("mim_sizes_buffer_list.json", r"sizes: buffer \[5.0\] is not a table"),
+    ("mim_sizes_missing.json",     "sizes .*mim_sizes_missing.json: "),
 ])
-def test_main_refuses_a_bad_sizes_file_and_writes_nothing(tmp_path, capsys, case, message):
-    code, error, files = run(tmp_path, capsys, "vref_cc", "--sizes", str(CASES / case))
-    assert code == 1
-    assert re.match(message, error)
-    assert files == []
-
-
-def test_main_refuses_an_unknown_cell(tmp_path, capsys):
-    with pytest.raises(SystemExit):
-        run(tmp_path, capsys, "arr_mim_huge")
-    assert "unknown cell 'arr_mim_huge'" in capsys.readouterr().err
-    assert os.listdir(tmp_path) == []
+def test_cc_refuses_a_bad_sizes_file(case, message):
+    with pytest.raises(ValueError, match=message):
+        vref_cells.cc(vref_cells.load_sizes(str(CASES / case)))

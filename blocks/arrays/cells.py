@@ -9,18 +9,20 @@ ma and outputs mb, mc, ... on one gate net g, sources on the bulk; the ratio
 bench diode-connects ma and holds the output drains at the diode voltage.
 The resistor cells hold a resistor ra and a resistor rb with a trim section
 of four taps, at the shortest, a middle and the longest segment that the
-project's model range allows; the MIM cells are in mim_cells.
+project's model range allows, and the MIM cells 2 x 2 units of the
+smallest, a middle and the largest plate.
 """
 
 import argparse
 import sys
 from dataclasses import dataclass
 
-from daptile.arrays import mim_array, mos_array, resistor_array
+from daptile.arrays.cell import build
+from daptile.arrays.mim_array import MimArray
 from daptile.arrays.mos_array import ArrayDevice, MosArray
 from daptile.arrays.resistor_array import Resistor, ResistorArray
+from daptile.primitives import mim
 from daptile.tech import sky130
-from blocks.arrays import mim_cells
 
 SOURCE = "blocks/arrays/cells.py"
 NFET, PFET = "nfet_01v8", "pfet_01v8"
@@ -117,15 +119,31 @@ def _resistor_cell(name, length, rows, ra, fixed, trim):
     return make
 
 
+# ----------------------------------------------------------------------------
+# MIM arrays: 2 x 2 units inside the dummy ring
+# ----------------------------------------------------------------------------
+
+PLATE_RANGE = sky130.PASSIVE_MODELS[mim.MODEL]["w"]
+
+MIM_CELLS = [
+    # cell            plate side (um)
+    ("arr_mim_min",   PLATE_RANGE[0]),
+    ("arr_mim_mid",   10.0),
+    ("arr_mim_max",   PLATE_RANGE[1]),
+]
+
+
+def _mim_cell(name, side):
+    return lambda: MimArray(name, side, side, 2, 2, top="top", bottom="bot",
+                            ground="vss")
+
+
 CELLS = {mirror.name: mirror.array for mirror in MIRRORS}
 CELLS["arr_p_pair"] = pair
-BUILDERS = {name: mos_array.build for name in CELLS}
 for _name, *_shape in RESISTOR_CELLS:
     CELLS[_name] = _resistor_cell(_name, *_shape)
-    BUILDERS[_name] = resistor_array.build
-for _name, _make in mim_cells.CELLS.items():
-    CELLS[_name] = _make
-    BUILDERS[_name] = mim_array.build
+for _name, _side in MIM_CELLS:
+    CELLS[_name] = _mim_cell(_name, _side)
 
 
 def main(argv=None):
@@ -138,7 +156,7 @@ def main(argv=None):
         if name not in CELLS:
             parser.error(f"unknown cell {name!r}")
         try:
-            BUILDERS[name](CELLS[name](), args.gds, args.netlist, SOURCE)
+            build(CELLS[name](), args.gds, args.netlist, SOURCE)
         except ValueError as error:
             print(f"{name}: {error}", file=sys.stderr)
             return 1

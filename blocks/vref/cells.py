@@ -4,14 +4,17 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 
-from daptile.arrays import mim_array, mos_array, resistor_array
+from daptile.arrays.cell import build as build_array
+from daptile.arrays.mim_array import MimArray
 from daptile.arrays.mos_array import ArrayDevice, MosArray
 from daptile.arrays.resistor_array import Resistor, ResistorArray
 from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
-from blocks.arrays import mim_cells
+from daptile.primitives import mim
+from daptile.tech import sky130
 from blocks.vref import circuit as block
 
 SOURCE = "blocks/vref/cells.py"
@@ -124,15 +127,72 @@ def res_circuit():
     return array.circuit
 
 
+# ----------------------------------------------------------------------------
+# Compensation capacitor of the buffer: square units in a square grid
+# ----------------------------------------------------------------------------
+
+SIDES = sky130.PASSIVE_MODELS[mim.MODEL]["w"]
+
+# The sizing does not give the buffer's cc yet, so the cell takes 5 pF until
+# sizes.buffer.cc_pf exists.
+CC_DEFAULT_PF = 5.0
+CC_LARGEST_GRID = 12
+
+
+def cc_value(sizes):
+    """The compensation capacitance in pF that a sizing record asks for."""
+    if not isinstance(sizes, dict):
+        raise ValueError(f"sizes: {type(sizes).__name__} is not a sizing record")
+    buffer = sizes.get("buffer")
+    if buffer is None:
+        return CC_DEFAULT_PF
+    if not isinstance(buffer, dict):
+        raise ValueError(f"sizes: buffer {buffer!r} is not a table")
+    if "cc_pf" not in buffer:
+        return CC_DEFAULT_PF
+    value = buffer["cc_pf"]
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise ValueError(f"sizes: buffer.cc_pf={value!r} is not a positive "
+                         f"number of pF")
+    return float(value)
+
+
+def square_side(unit_ff):
+    """Side in um, on the grid, of the square unit of unit_ff at tt."""
+    area, perimeter = mim.AREA_FF_PER_UM2, mim.PERIMETER_FF_PER_UM
+    # area s^2 + 4 perimeter s = unit_ff, for the modelled side s
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * unit_ff)) \
+        / (2 * area)
+    return sky130.snap((side - mim.SIDE_BIAS_UM) * 1000) / 1000
+
+
 def cc(sizes=None):
+    """The MimArray of vref_cc: the square grid of square units that gives the
+    capacitance in the least drawn area."""
     sizes = load_sizes() if sizes is None else sizes
-    return mim_cells.cc(sizes)
+    target_pf = cc_value(sizes)
+    best, best_area = None, None
+    for count in range(1, CC_LARGEST_GRID + 1):
+        side = square_side(target_pf * 1000 / count ** 2)
+        if not SIDES[0] <= side <= SIDES[1]:
+            continue
+        array = MimArray("vref_cc", side, side, count, count, top="cc_top",
+                         bottom="cc_bot", ground="vss")
+        x0, y0, x1, y1 = array.box
+        area = (x1 - x0) * (y1 - y0)
+        if best is None or area < best_area:
+            best, best_area = array, area
+    if best is None:
+        raise ValueError(f"sizes: buffer.cc_pf={target_pf:g} pF needs a grid of "
+                         f"units from {SIDES[0]:g} to {SIDES[1]:g} um larger than "
+                         f"{CC_LARGEST_GRID} x {CC_LARGEST_GRID} or smaller than "
+                         f"one unit")
+    return best
 
 
 CELLS = {"vref_mirror": mirror, "vref_core": core, "vref_res": res,
          "vref_cc": cc}
-BUILDERS = {"vref_mirror": mos_array.build, "vref_core": mos_array.build,
-            "vref_res": resistor_array.build, "vref_cc": mim_array.build}
 
 
 def circuits():
@@ -173,7 +233,7 @@ def build(name, gds_folder, netlist_folder):
         write_netlists(circuit, os.path.join(netlist_folder, "vref.sim.spice"),
                        os.path.join(netlist_folder, "vref.spice"), SOURCE)
         return
-    BUILDERS[name](CELLS[name](), gds_folder, netlist_folder, SOURCE)
+    build_array(CELLS[name](), gds_folder, netlist_folder, SOURCE)
 
 
 def main(argv=None):

@@ -22,13 +22,10 @@ tap ring: a ring would only add a second substrate contact on the ground net
 for the level above to join.
 """
 
-import json
-import os
 
+from daptile.arrays.cell import build
 from daptile.arrays.mos_array import ArrayError
 from daptile.circuit import NET, Circuit
-from daptile.files import write_text
-from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
 from daptile.primitives.contacts import cut_array
 from daptile.primitives.drawing import Drawing
 from daptile.primitives.mim import LANDING, PLATE, MimUnit
@@ -320,27 +317,3 @@ class MimArray:
                                bottom=self.ground, w=self.unit.w_um,
                                l=self.unit.l_um, group="dummy")
         self.record["dummies"].append({"name": name, **where})
-
-
-# ----------------------------------------------------------------------------
-# Build
-# ----------------------------------------------------------------------------
-
-def build(array, gds_folder, netlist_folder, source):
-    """Draw one MIM array and write its GDS, placement record and both netlists.
-
-    The files are NAME.gds and NAME.json in gds_folder, and NAME.sim.spice
-    and NAME.spice in netlist_folder. Everything is drawn and netlisted
-    before the first file is written, so a refused cell leaves the files of
-    an earlier build as they were. source names the script in the headers.
-    """
-    drawing = array.draw()
-    sim_netlist(array.circuit, source)
-    lvs_netlist(array.circuit, source)
-    record = json.dumps(array.record, indent=1) + "\n"
-    name = array.name
-    drawing.write(os.path.join(gds_folder, f"{name}.gds"))
-    write_text(os.path.join(gds_folder, f"{name}.json"), record)
-    write_netlists(array.circuit,
-                   os.path.join(netlist_folder, f"{name}.sim.spice"),
-                   os.path.join(netlist_folder, f"{name}.spice"), source)

@@ -14,14 +14,11 @@ the gate length. A source on the bulk net goes to a bulk track that joins the
 ring's met1 strap at both sides.
 """
 
-import json
-import os
 from dataclasses import dataclass
 
+from daptile.arrays.cell import build
 from daptile.arrays.pattern import PatternError, choose_grid, common_centroid
 from daptile.circuit import NET, Circuit, size
-from daptile.files import write_text
-from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
 from daptile.primitives.contacts import mcon_at, via_at
 from daptile.primitives.drawing import Drawing
 from daptile.primitives.mos import STRIP, MosUnit
@@ -370,27 +367,3 @@ class MosArray:
             self.circuit.mos(finger, unit.model, d=b, g=b, s=b, b=b,
                              w=unit.w / 1000, l=unit.l / 1000, group="dummy")
         self.record["dummies"].append({"name": name, "fingers": fingers, **where})
-
-
-# ----------------------------------------------------------------------------
-# Build
-# ----------------------------------------------------------------------------
-
-def build(array, gds_folder, netlist_folder, source):
-    """Draw one array and write its GDS, placement record and both netlists.
-
-    The files are NAME.gds and NAME.json in gds_folder, and NAME.sim.spice
-    and NAME.spice in netlist_folder. Everything is drawn and netlisted
-    before the first file is written, so a refused cell leaves the files of
-    an earlier build as they were. source names the script in the headers.
-    """
-    drawing = array.draw()
-    sim_netlist(array.circuit, source)
-    lvs_netlist(array.circuit, source)
-    record = json.dumps(array.record, indent=1) + "\n"
-    name = array.name
-    drawing.write(os.path.join(gds_folder, f"{name}.gds"))
-    write_text(os.path.join(gds_folder, f"{name}.json"), record)
-    write_netlists(array.circuit,
-                   os.path.join(netlist_folder, f"{name}.sim.spice"),
-                   os.path.join(netlist_folder, f"{name}.spice"), source)

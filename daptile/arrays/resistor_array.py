@@ -18,14 +18,11 @@ closes the top and the bottom; every dummy head is strapped in met1 to the
 p+ guard ring on the ground net.
 """
 
-import json
-import os
 from dataclasses import dataclass
 
+from daptile.arrays.cell import build
 from daptile.arrays.pattern import PatternError
 from daptile.circuit import NET, Circuit
-from daptile.files import write_text
-from daptile.netlist import lvs_netlist, sim_netlist, write_netlists
 from daptile.primitives.drawing import Drawing
 from daptile.primitives.resistor import HALF, HEAD, SLOT_LENGTH, Segment
 from daptile.primitives.ring import STRAP_WIDTH, TAP_WIDTH, guard_ring
@@ -84,7 +81,7 @@ class Resistor:
         """Every node of the chain, from start to end."""
         inner = [f"{self.name}_{k}" for k in range(1, self.segments)]
         if self.trim:
-            tapped = [f"{self.taps}{k}" for k in range(self.trim + 1)]
+            tapped = self.tap_nets()
             if self.segments == 0:
                 return tapped
             return [self.start] + inner + tapped
@@ -107,6 +104,7 @@ class ResistorArray:
         self.ports = self._ports()
         self.layout = self._place()
         self.columns = len(self.layout[0])
+        self.chains = self._chains()
         self.circuit = Circuit(name, ports=self.ports)
         self.record = {"cell": name, "model": "sky130_fd_pr__res_xhigh_po_0p35",
                        "l_um": self.segment.l_um, "w_um": 0.35,
@@ -268,7 +266,7 @@ class ResistorArray:
     def _joints(self):
         """Heads of every node: {net: [(row, column, side), ...]}."""
         heads = {}
-        for resistor, chain in zip(self.resistors, self._chains()):
+        for resistor, chain in zip(self.resistors, self.chains):
             nodes = resistor.nodes()
             best = None
             for first in ("b", "t"):
@@ -347,7 +345,8 @@ class ResistorArray:
             chosen[channel] = picks
         return chosen, order
 
-    def _split(self, picks):
+    @staticmethod
+    def _split(picks):
         """Give every net with stubs from both sides two tracks, one for each
         side, to be joined by a lane; tracks of one side never cross."""
         parts = {}
@@ -356,8 +355,6 @@ class ResistorArray:
             for column, side in places:
                 part = side if len(sides) > 1 else ""
                 parts.setdefault((net, part), []).append((column, side))
-                if part and net != self.ground:
-                    self.split.add(net)
         return parts
 
     def _sort(self, channel, picks):
@@ -403,9 +400,10 @@ class ResistorArray:
     def draw(self):
         drawing = Drawing(self.name)
         jumpers, stubs, lanes = self._routes()
-        self.split = set()
         chosen, order = self._tracks(stubs)
-        lanes += [net for net in sorted(self.split) if net not in lanes]
+        split = {net for picks in chosen.values() for net, part in picks
+                 if part and net != self.ground}
+        lanes += [net for net in sorted(split) if net not in lanes]
         pins = {}
         for channel in sorted(chosen):
             for key in order[channel]:
@@ -562,7 +560,7 @@ class ResistorArray:
 
     def _add_segments(self, bodies, xs):
         segment = self.segment
-        for resistor, chain in zip(self.resistors, self._chains()):
+        for resistor, chain in zip(self.resistors, self.chains):
             nodes = resistor.nodes()
             for k, (row, column) in enumerate(chain):
                 name = f"{resistor.name}_s{k}"
@@ -621,22 +619,3 @@ def _other(side):
 def _channel(place, side):
     row = place[0]
     return row + (1 if side == "t" else 0)
-
-
-# ----------------------------------------------------------------------------
-# Build
-# ----------------------------------------------------------------------------
-
-def build(array, gds_folder, netlist_folder, source):
-    """Draw one array and write its GDS, placement record and both netlists,
-    all computed before the first file is written."""
-    drawing = array.draw()
-    sim_netlist(array.circuit, source)
-    lvs_netlist(array.circuit, source)
-    record = json.dumps(array.record, indent=1) + "\n"
-    name = array.name
-    drawing.write(os.path.join(gds_folder, f"{name}.gds"))
-    write_text(os.path.join(gds_folder, f"{name}.json"), record)
-    write_netlists(array.circuit,
-                   os.path.join(netlist_folder, f"{name}.sim.spice"),
-                   os.path.join(netlist_folder, f"{name}.spice"), source)
