@@ -189,8 +189,9 @@ section are those of that review, and none of its runs was repeated here.
      - The resistor-short fault uses a trim-section segment, and the
        resistor-segment check on Magic's extracted netlist catches the R1
        case.
-     - ``resistor_short``: the strap joins the ports ``t10`` and ``t11`` of
-       ``vref_res``, and ``lvs:vref_res`` fails. ``r1_segment_short``: the
+     - In the faults check of ``signoff run`` on a fresh clone of main on
+       2026-12-25, ``resistor_short``: the strap joins the ports ``t10`` and
+       ``t11`` of ``vref_res``, and ``lvs:vref_res`` fails. ``r1_segment_short``: the
        sign-off used here (signoff 1.6c) compares the merged length of a
        series chain, so the strap, which shortens R1 from 118.2 um to
        113.28 um, fails ``lvs:vref_res`` too. ``signoff extract`` then writes
@@ -578,11 +579,11 @@ it. Two findings came from their sign-off runs.
    * - 35
      - Dummy xhigh segments slow the transient benches
      - high
-     - In the ``signoff run`` of ``signoff/vref.toml`` with the 100 dummy
-       segments of ``vref_res`` in its netlist, the ``sweep`` run at fs,
-       85 °C took about 11 minutes. The same deck with the sign-off's
-       start-up file took 4.6 s without the dummies, and had not ended
-       after 100 s with only one of them kept. A body held at 0 V is
+     - In a ``signoff run`` of ``signoff/vref.toml`` on 2026-12-25 with the
+       100 dummy segments of ``vref_res`` in its netlist, the ``sweep`` run at
+       fs, 85 °C took about 11 minutes. ngspice on copies of that run's deck,
+       with the sign-off's start-up file, took 4.6 s without the dummies, and
+       had not ended after 100 s with only one of them kept. A body held at 0 V is
        what the dummies add. In the same run the ``line`` run at ff, 85 °C
        ended with ``vref`` at 3.16 V.
      - A resistor dummy is drawn and listed in the placement record but left
@@ -596,7 +597,8 @@ it. Two findings came from their sign-off runs.
      - low
      - The sign-off used here compares the merged length of a series chain,
        so the strap of ``r1_segment_short`` fails ``lvs:vref_res`` (R1 of
-       113.28 µm against 118.2 µm), and ``signoff extract`` then writes no
+       113.28 µm against 118.2 µm in the faults check of the same run as
+       finding 14), and ``signoff extract`` then writes no
        netlist for the resistor-segment check.
      - The fault has an ``lvs`` entry, and its ``command`` entry fails for
        want of the extraction. Finding 14 says more.

@@ -17,7 +17,7 @@ Four cells of the block are drawn, and each passes DRC, LVS and extraction in `s
 | `vref_core` | NMOS core pair in a p+ ring on `vss`: `mn1` (one unit at the centre, gate on `ng`, drain on `d1` under its cascode, source on `vss`) and `mn2` (eight units around it, gate on `ng`, drain on `d2`, source on its own net `r1top`) |
 | `vref_mirror` | PMOS mirror in an n+ ring on `vdd`: eight branches of two units each on the gate line `pg`, sources on `vdd` (core branches `p1` and `p2`, output branch `po`, bias sources `pb0` and `pb1`, sink feed `psf`, cascode-bias feed `pnc`, buffer bias `pbf`); the PMOS cascode-bias feed is turned into dummies |
 | `vref_res` | R1 and R2 in a p+ ring on `vss`: 135 segments of res_xhigh_po_0p35, 4.925 um long, in three rows with an equal share of each section, so that the centroids of R1 and R2 coincide; R1 (24 segments) from `r1top` to `vss`, R2 from `gout` through 48 fixed segments to a trim section of 63 segments whose 64 joints are the tap pins `t0` to `t63`, on met2 at the left of the ring |
-| `vref_cc` | the buffer's compensation capacitor, not yet used by the circuit: 8 by 8 cap_mim_m3_1 units of 6.09 um, 5.0 pF at tt, between `cc_top` and `cc_bot`, inside a ring of dummy units on `vss` |
+| `vref_cc` | the buffer's compensation capacitor, not yet used by the circuit: 8 by 8 cap_mim_m3_1 units of 6.09 um, 5.0 pF at tt by the kit model's area and perimeter coefficients (a calculation that `tests/test_mim.py` repeats), between `cc_top` and `cc_bot`, inside a ring of dummy units on `vss` |
 | `vref` | schematic only: the core, mirror and resistor cells, the cascodes, `mnout`, the cascode bias lines, and the start-up (pull-up stack on `vnc`, `mnsd`, the kick capacitor `cst`, `mnst` and `mnst2`); the output branch feeds tap `t32` |
 
 Each unit is one finger of W = 10 um and L = 10 um. Both arrays are closed by a dummy unit at every row end and a dummy row at the top and the bottom. The branches `pb0`, `pb1`, `psf` and `pbf` are held at `vdd` until the bias outputs and the buffer use them.
