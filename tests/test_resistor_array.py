@@ -53,6 +53,7 @@ class Built:
         self.circuit = self.array.circuit
         self.record = json.loads((gds / f"{name}.json").read_text())
         self.lvs = (netlist / f"{name}.spice").read_text()
+        self.sim = (netlist / f"{name}.sim.spice").read_text()
         self.layout = kdb.Layout()
         self.layout.read(str(gds / f"{name}.gds"))
         self.top = self.layout.top_cell()
@@ -329,7 +330,7 @@ def test_bodies_on_one_pitch(builds, name):
     steps = {b - a for a, b in zip(xs, xs[1:])}
     assert steps == {2 * PITCH} and PITCH == 830
     assert len(xs) == built.record["columns"] + 2
-    assert len(ys) == built.record["rows"] + 2
+    assert len(ys) == built.record["rows"]
     for y in ys:
         band = sorted(x for x, height in map(doubled_centre, built.bodies) if height == y)
         assert band == xs, y
@@ -346,17 +347,17 @@ def test_body_count_matches_record(builds, name):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_dummies_close_every_band(builds, name):
+def test_one_dummy_at_each_row_end_and_no_dummy_row(builds, name):
     built = builds[name]
-    xs, ys = grid(built)
-    border = {(x, y) for x in xs for y in ys
-              if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])}
     dummies = {doubled_centre(built.body_at(place)) for place in built.record["dummies"]}
     segments = {doubled_centre(built.body_at(place)) for place in built.record["segments"]}
-    assert border <= dummies
-    assert not border & segments
-    fillers = sum(row.count(None) for row in built.array.layout)
-    assert len(dummies) == len(border) + fillers
+    _, ys = grid(built)
+    assert len(dummies) == 2 * built.record["rows"]
+    for y in ys:
+        band = sorted(x for x, height in dummies | segments if height == y)
+        assert {(band[0], y), (band[-1], y)} <= dummies, y
+        assert len({(x, y) for x in band} & dummies) == 2, y
+        assert len(band) > 2, y
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -369,6 +370,15 @@ def test_ring_encloses_poly(builds, name):
         shapes = built.region(layer)
         assert not shapes.is_empty()
         assert (shapes - inside).is_empty(), layer
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_poly_keeps_off_the_ring(builds, name):
+    built = builds[name]
+    poly, tap = built.region("poly"), built.region("tap")
+    space = rule("xhigh_to_tap")
+    assert poly.separation_check(tap, space).is_empty()
+    assert not poly.separation_check(tap, space + 1).is_empty()
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -448,12 +458,12 @@ def test_centroid_by_hand(tmp_path):
     index = layout.find_layer(*LAYERS["polyres"])
     bodies = [p.bbox() for p in kdb.Region(top.begin_shapes_rec(index)).each_merged()]
     band = sorted({box.bottom + box.top for box in bodies})
-    assert len(band) == 4
+    assert len(band) == 2
 
     # column 0 lies 410 nm of ring tap, 1000 nm of space and half a body in
     first = 410 + 1000 + 175
     assert TAP_WIDTH == 410 and rule("xhigh_to_tap") == 1000
-    y1, y2 = band[1] / 2000, band[2] / 2000
+    y1, y2 = band[0] / 2000, band[1] / 2000
     hand = {"r1": ((first + 7 / 3 * 830) / 1000, (2 * y1 + y2) / 3),
             "r2": ((first + 8 / 3 * 830) / 1000, (2 * y1 + y2) / 3)}
 
@@ -462,6 +472,10 @@ def test_centroid_by_hand(tmp_path):
                                 for place in record["segments"]
                                 if place["resistor"] == name) for name in hand}
     assert cells_taken == {"r1": [(1, 2), (1, 3), (2, 2)], "r2": [(1, 1), (1, 4), (2, 3)]}
+    # the short row's dummies stand next to its segments
+    assert sorted((place["row"], place["column"]) for place in record["dummies"]) == \
+        [(1, 0), (1, 5), (2, 1), (2, 4)]
+    assert len(bodies) == 10
     groups = {}
     for place in record["segments"]:
         key = (round(place["x_um"] * 2000), round(place["y_um"] * 2000))
@@ -503,10 +517,29 @@ def test_vref_res_chains(builds):
         assert device.params["l"] == sizes["segment_l_um"]
 
 
-def test_vref_res_dummies_are_not_in_the_circuit(builds):
+def test_vref_res_dummy_count(builds):
     built = builds["vref_res"]
-    assert len(built.record["dummies"]) == 100
-    assert {device.group for device in built.circuit.devices} == {"r1", "r2"}
+    assert len(built.record["dummies"]) == 6
+    assert Counter(device.group for device in built.circuit.devices) == \
+        {"r1": 24, "r2": 111, "dummy": 6}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_dummies_in_the_circuit_on_ground(builds, name):
+    built = builds[name]
+    ground = built.array.ground
+    devices = {device.name: device for device in built.circuit.devices
+               if device.group == "dummy"}
+    assert sorted(devices) == sorted(place["name"] for place in built.record["dummies"])
+    for device in devices.values():
+        assert device.model == MODEL
+        assert device.terminals == {"r0": ground, "r1": ground, "b": ground}, device.name
+        assert device.params["l"] == built.array.segment.l_um
+    for text in (built.lvs, built.sim):
+        cards = [line.split() for line in text.splitlines() if line.startswith("X")]
+        [length] = {card[-1] for card in cards}
+        for device in devices:
+            assert [f"X{device}", ground, ground, ground, MODEL, length] in cards, device
 
 
 def test_vref_res_taps(builds):
@@ -527,7 +560,7 @@ def test_lvs_netlist_has_no_multiplier(builds, name):
     assert built.lvs.count(f".subckt {name} ") == 1
     assert not re.search(r"\b(m|mult)\s*=", built.lvs, re.IGNORECASE)
     devices = [line for line in built.lvs.splitlines() if line.startswith("X")]
-    assert len(devices) == len(built.record["segments"])
+    assert len(devices) == len(built.record["segments"]) + len(built.record["dummies"])
 
 
 # ----------------------------------------------------------------------------

@@ -181,14 +181,41 @@ def test_dummy_count():
         "resistor dummy (on vss): body 10 um, circuit 20 um (-50 %)"]
 
 
-def test_dummies_that_the_circuit_leaves_out():
-    assert compare(circuit(dummies=0), clean(), "case") == []
-    # a strap across the last R1 segment leaves it on vss among the dummies
+def test_extra_dummy():
+    text = edit(clean(), ".ends", "X9 vss vss vss "
+                "sky130_fd_pr__res_xhigh_po_0p35 l=10\n.ends")
+    assert check(text) == [
+        "resistor dummy (on vss): 3 segments, circuit has 2",
+        "resistor dummy (on vss): body 30 um, circuit 20 um (+50 %)"]
+
+
+def test_dummies_missing_from_the_circuit():
+    assert compare(circuit(dummies=0), clean(), "case") == [
+        "resistor self-connected (on vss): 2 segments, circuit has 0"]
+
+
+@pytest.mark.parametrize("length, faults", [
+    ("10.2",   []),
+    ("10.202", ["resistor dummy (on vss): body 20.202 um, circuit 20 um "
+                "(+1.01 %)"]),
+    ("9.8",    []),
+    ("9.798",  ["resistor dummy (on vss): body 19.798 um, circuit 20 um "
+                "(-1.01 %)"]),
+])
+def test_dummy_length_limit(length, faults):
+    text = edit(clean(), line("X8"), line("X8").replace("l=10", f"l={length}"))
+    assert check(text) == faults
+
+
+def test_strap_across_a_chain_end_shows_among_the_dummies():
+    # a strap across the last R1 segment leaves it on vss with the dummies
     strapped = edit(clean(), "X3 a_10_60# vss", "X3 vss vss")
     strapped = edit(strapped, "X2 a_10_40# a_10_60#", "X2 a_10_40# vss")
-    assert compare(circuit(dummies=0), strapped, "case") == [
+    assert check(strapped) == [
         "resistor r1 (r1top to vss): 3 segments, circuit has 4",
-        "resistor r1 (r1top to vss): body 30 um, circuit 40 um (-25 %)"]
+        "resistor r1 (r1top to vss): body 30 um, circuit 40 um (-25 %)",
+        "resistor dummy (on vss): 3 segments, circuit has 2",
+        "resistor dummy (on vss): body 30 um, circuit 20 um (+50 %)"]
 
 
 @pytest.mark.parametrize("first", [True, False])

@@ -102,7 +102,7 @@ SEGMENT_RANGE = sky130.PASSIVE_MODELS["sky130_fd_pr__res_xhigh_po_0p35"]["l"]
 
 # The shortest and the longest segment of the model range, and near their
 # geometric middle. The longest is drawn in one row, which keeps its cell
-# near 3 mm tall.
+# near 1 mm tall.
 RESISTOR_CELLS = [
     # cell           segment (um)       rows  ra  rb fixed  rb trim
     ("arr_res_min",  SEGMENT_RANGE[0],  3,    6,  6,        3),

@@ -9,13 +9,19 @@ every section: the trim runs sit at the row's centre and each fixed section
 is split into a run on either side, so the resistors share a centroid.
 Neighbouring segments of one run are joined head to head by met1 jumpers.
 
-Between two rows lies a channel of horizontal met2 tracks, one for each net
-that leaves a head facing it: the taps and chain ends, which run out to pins
-on the left of the ring, and the joints between runs. A joint whose two heads
-face different channels has a track in each, joined by a met3 lane on the
-right. A dummy segment closes both ends of every row, and a row of dummies
-closes the top and the bottom; every dummy head is strapped in met1 to the
-p+ guard ring on the ground net.
+Below every row, and above the last one, lies a channel of horizontal met2
+tracks, one for each net that leaves a head facing it: the taps and chain
+ends, which run out to pins on the left of the ring, and the joints between
+runs. A joint whose two heads face different channels has a track in each,
+joined by a met3 lane on the right.
+
+A dummy segment closes both ends of every row, and both its heads are
+strapped in met1 to the p+ guard ring on the ground net. There is no dummy
+row: a difference between the outer rows and the inner ones moves every
+resistor by the same fraction, since each row holds the same share of it. A
+row shorter than the widest has its dummies next to its own segments and
+leaves the columns beyond them empty. The dummies are in the circuit, with
+both ends and the body on the ground net, as an extraction finds them.
 """
 
 from dataclasses import dataclass
@@ -35,6 +41,7 @@ from daptile.tech.sky130 import rule
 GAP = rule("xhigh_space")              # body to body between columns
 PITCH = 2 * HALF + GAP
 EDGE = rule("xhigh_to_tap")            # resistor poly to the ring's tap
+PAD_TO_TAP = EDGE + rule("poly_over_slot")
 TRACK = 300                            # met2 track, a via2 wide with enclosure
 TRACK_PITCH = 460
 PAD_TO_TRACK = 300                     # head pad to the nearest track centre
@@ -51,6 +58,8 @@ PIN_GAP = 200
 XHIGH = "res_xhigh_po_0p35"
 
 assert PITCH - rule("xhigh_slot_width") >= rule("xhigh_slot_space")
+# a track of an outer channel: its via1 landing to the ring's met1 strap
+assert PAD_TO_TRACK - LANDING + (TAP_WIDTH - STRAP_WIDTH) // 2 >= rule("met1_space")
 # the narrowest urpm: one segment between its two end dummies
 assert 2 * PITCH + 2 * HALF + 2 * rule("urpm_over_xhigh") >= rule("urpm_width")
 
@@ -219,10 +228,11 @@ class ResistorArray:
     def _chains(self):
         """For each resistor, its segments' (row, column) in chain order.
 
-        Columns count from 1, because column 0 and the last are the end
-        dummies. Fixed runs go outside in on the left and inside out on the
-        right, and the rows alternate direction, so the joints between runs
-        stay short; the trim runs snake through the centre.
+        Columns count from 1, because column 0 and the last hold the end
+        dummies of a full row. Fixed runs go outside in on the left and
+        inside out on the right, and the rows alternate direction, so the
+        joints between runs stay short; the trim runs snake through the
+        centre.
         """
         chains = []
         for index in range(len(self.resistors)):
@@ -423,21 +433,20 @@ class ResistorArray:
             right = max(right, max(lane_x.values()) + LANE // 2 + LANE_TO_RING)
         x1 = right + TAP_WIDTH
 
-        # bands: 0 is the bottom dummy row, rows + 1 the top one
-        bodies = []
-        y = TAP_WIDTH + EDGE + HEAD
-        track_y = {}
-        for band in range(rows + 2):
-            bodies.append(y)
-            if band == rows + 1:
-                break
-            pad_top = y + segment.l + SLOT_LENGTH
-            nets = order.get(band, [])
-            track_y[band] = {key: pad_top + PAD_TO_TRACK + k * TRACK_PITCH
-                             for k, key in enumerate(nets)}
-            gap = max(CHANNEL_MIN, 2 * PAD_TO_TRACK + (len(nets) - 1) * TRACK_PITCH)
-            y = pad_top + gap + SLOT_LENGTH
-        y1 = bodies[-1] + segment.l + HEAD + EDGE + TAP_WIDTH
+        # rows and channels: channel k below row k, channel rows above the last
+        bodies, track_y = [], {}
+        floor = TAP_WIDTH
+        for channel in range(rows + 1):
+            nets = order.get(channel, [])
+            track_y[channel] = {key: floor + PAD_TO_TRACK + k * TRACK_PITCH
+                                for k, key in enumerate(nets)}
+            span = 2 * PAD_TO_TRACK + (len(nets) - 1) * TRACK_PITCH if nets else 0
+            outer = channel in (0, rows)
+            gap = max(PAD_TO_TAP if outer else CHANNEL_MIN, span)
+            if channel < rows:
+                bodies.append(floor + gap + SLOT_LENGTH)
+                floor = bodies[-1] + segment.l + SLOT_LENGTH
+        y1 = floor + gap + TAP_WIDTH
         self.box = (-(PIN_GAP + PIN_LENGTH), 0, x1, y1)
 
         # ring, implants
@@ -452,53 +461,34 @@ class ResistorArray:
             drawing.box(layer, poly[0] - over, poly[1] - over, poly[2] + over,
                         poly[3] + over)
 
-        # segments
-        pads = {}
-        for band, body in enumerate(bodies):
-            row = band - 1
-            for slot in range(columns + 2):
-                heads = segment.draw(drawing, xs[slot], body)
-                pads[band, slot] = heads
-                cell = None
-                if 0 <= row < rows and 1 <= slot <= columns:
-                    cell = self.layout[row][slot - 1]
-                where = {"row": band, "column": slot,
-                         "x_um": xs[slot] / 1000,
-                         "y_um": (body + segment.l / 2) / 1000}
-                if cell is None:
-                    self._dummy(where)
+        # segments and row-end dummies
+        pads, ends = {}, []
+        for row, body in enumerate(bodies):
+            cells = self.layout[row]
+            before = _leading_none(cells)
+            after = _leading_none(list(reversed(cells)))
+            if before + after < cells.count(None):
+                raise ArrayError(f"cell {self.name}: row {row} has a filler "
+                                 f"between its segments, which the array "
+                                 f"cannot strap")
+            ends.append((before, columns + 1 - after))
+            for slot in range(before, columns + 2 - after):
+                pads[row, slot] = segment.draw(drawing, xs[slot], body)
+                if slot in ends[-1]:
+                    self._dummy({"row": row + 1, "column": slot,
+                                 "x_um": xs[slot] / 1000,
+                                 "y_um": (body + segment.l / 2) / 1000})
         self._add_segments(bodies, xs)
 
-        # dummy straps: row ends sideways, dummy rows to the ring
-        for band in range(1, rows + 1):
-            cells = self.layout[band - 1]
-            left = _leading_none(cells)
-            right = _leading_none(list(reversed(cells)))
-            if left + right < cells.count(None):
-                raise ArrayError(f"cell {self.name}: row {band - 1} has a "
-                                 f"filler between its segments, which the "
-                                 f"array cannot strap")
-            for y0, y1_ in (pads[band, 0].bottom, pads[band, 0].top):
-                drawing.box("met1", inset, y0, xs[left] + HALF, y1_)
-                drawing.box("met1", xs[columns + 1 - right] - HALF, y0,
-                            x1 - inset, y1_)
-        for band, outer, inner in ((0, "bottom", "top"),
-                                   (rows + 1, "top", "bottom")):
-            for slot in range(columns + 2):
-                heads = pads[band, slot]
-                y0, y1_ = getattr(heads, outer)
-                if outer == "bottom":
-                    drawing.box("met1", xs[slot] - HALF, inset + 10,
-                                xs[slot] + HALF, y1_)
-                else:
-                    drawing.box("met1", xs[slot] - HALF, y0, xs[slot] + HALF,
-                                y1 - inset - 10)
-            y0, y1_ = getattr(pads[band, 0], inner)
-            drawing.box("met1", inset, y0, x1 - inset, y1_)
+        # dummy straps to the ring sides
+        for row, (start, stop) in enumerate(ends):
+            for y0, y1_ in (pads[row, start].bottom, pads[row, start].top):
+                drawing.box("met1", inset, y0, xs[start] + HALF, y1_)
+                drawing.box("met1", xs[stop] - HALF, y0, x1 - inset, y1_)
 
         # jumpers between neighbouring heads of one run
         for row, column, side in jumpers:
-            heads = pads[row + 1, column]
+            heads = pads[row, column]
             y0, y1_ = heads.top if side == "t" else heads.bottom
             drawing.box("met1", xs[column] - HALF, y0, xs[column + 1] + HALF, y1_)
 
@@ -507,16 +497,15 @@ class ResistorArray:
             for key, places in picks.items():
                 net = key[0]
                 y = track_y[channel][key]
-                band_below, band_above = channel, channel + 1
                 reach = []
                 for column, side in places:
                     x = xs[column]
                     if side == "t":
-                        pad = pads[band_below, column].top
+                        pad = pads[channel - 1, column].top
                         drawing.box("met1", x - STUB // 2, pad[1] - 10,
                                     x + STUB // 2, y + LANDING)
                     else:
-                        pad = pads[band_above, column].bottom
+                        pad = pads[channel, column].bottom
                         drawing.box("met1", x - STUB // 2, y - LANDING,
                                     x + STUB // 2, pad[0] + 10)
                     drawing.box("via", x - 75, y - 75, x + 75, y + 75)
@@ -572,14 +561,13 @@ class ResistorArray:
                     "section": "trim" if k >= resistor.segments else "fixed",
                     "row": row + 1, "column": column,
                     "x_um": xs[column] / 1000,
-                    "y_um": (bodies[row + 1] + segment.l / 2) / 1000})
+                    "y_um": (bodies[row] + segment.l / 2) / 1000})
 
     def _dummy(self, where):
-        # A dummy is drawn and recorded but left out of the circuit. LVS drops
-        # a shorted dummy on both sides, and an xhigh body held at 0 V slows
-        # ngspice's transient many times over in the compatibility mode that
-        # the sign-off sets (vref design review, finding 35).
         name = f"dummy_{len(self.record['dummies'])}"
+        ground = self.ground
+        self.circuit.resistor(name, XHIGH, r0=ground, r1=ground, b=ground,
+                              l=self.segment.l_um, group="dummy")
         self.record["dummies"].append({"name": name, **where})
 
     def _centroids(self):

@@ -480,10 +480,6 @@ def _compare(circuit, text, source):
                        f"net {net}, which is not a port" for segment in theirs]
             continue
         mine = expected_own.get(net, [])
-        # A circuit may leave its shorted dummies out, as LVS drops them;
-        # a strap across a chain segment still shows in the chain's count.
-        if not mine:
-            continue
         groups = "+".join(dict.fromkeys(segment.group for segment in mine))
         label = f"{groups or 'self-connected'} (on {net})"
         if len(theirs) != len(mine):
