@@ -7,7 +7,8 @@ CELLS  := vref_core vref_mirror vref_res vref_cc vref
 TOOLS  := magic netgen ngspice signoff
 VENV   := build/venv
 
-.PHONY: all sizes cells test bench tools signoff check-resistors crossings clean
+.PHONY: all sizes cells test bench tools signoff check-resistors crossings \
+        falsestate clean
 
 all: sizes cells
 
@@ -96,6 +97,35 @@ crossings: tools cells
 	    signoff sim benches/vref/crossings.toml startup --corner $$corner \
 	      --schematic --samples 0 --at vdd=$$supply || status=1; \
 	  done; done; exit $$status; } 2>&1 | tee build/crossings/startup.txt
+
+# ----------------------------------------------------------------------------
+# False-state probe: the startup bench on 100 mismatch samples at tt and at
+# every corner and supply, outside CI. It prints the attempts that ended in
+# the false state of the xhigh body model and were run again, and fails on a
+# void run, whose ladder ended in the false state on every step. A row that
+# misses its limit does not fail the probe.
+# ----------------------------------------------------------------------------
+
+PROBE_SAMPLES := 100
+PROBE_JOBS    := 2
+
+falsestate: tools cells
+	@mkdir -p build/falsestate
+	@set -o pipefail; { status=0; \
+	  signoff sim signoff/vref.toml startup --schematic --corner tt \
+	    --samples $(PROBE_SAMPLES) -j $(PROBE_JOBS) \
+	    --out build/falsestate/samples; \
+	  signoff sim signoff/vref.toml startup --schematic --samples 0 \
+	    -j $(PROBE_JOBS) --out build/falsestate/corners; \
+	  for part in samples corners; do \
+	    runs=build/falsestate/$$part/spec/startup; \
+	    count=$$(ls -d $$runs/*/ | wc -l); \
+	    again=$$(cat $$runs/*/run.log | grep -c 'ended in the false state'); \
+	    void=$$(for run in $$runs/*/; do grep -qs '^error:' $$run/post.log \
+	      || [ ! -s $$run/post.log ] && echo $$run; done | wc -l); \
+	    echo "$$part: $$count runs, $$again attempts run again, $$void void"; \
+	    [ "$$void" -eq 0 ] && [ "$$count" -gt 0 ] || status=1; \
+	  done; exit $$status; } 2>&1 | tee build/falsestate/startup.txt
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 # ----------------------------------------------------------------------------
@@ -22,10 +23,25 @@ SWEEP_STEP_V     = 0.01
 SWEEP_TOP_V      = 1.98
 SWEEP_SPAN_V     = (1.62, 1.98)
 
-STARTUP_COLUMNS = ("time", "v(vref)", "i(vsup)", "i(vst1)", "i(vst2)")
-TEMP_COLUMNS    = ("time", "v(vref)", "v(tsense)")
-LINE_COLUMNS    = ("time", "v(vref)", "v(vdd)")
-SWEEP_COLUMNS   = ("time", "v(vdd)", "v(vref)")
+GUARD_SUPPLY_A = 10e-6
+GUARD_MARGIN_V = 0.5
+GUARD_SUPPLY   = "i(vsup)"
+GUARD_RAIL     = "v(vdd)"
+INNER_NETS     = ("v(xdut.pg)", "v(xdut.vpc)", "v(xdut.vnc)", "v(xdut.nst)",
+                  "v(xdut.ng)", "v(xdut.r1top)", "v(xdut.gout)")
+GUARD_NETS     = ("v(vref)",) + INNER_NETS
+
+STARTUP_COLUMNS = ("time", "v(vref)", "i(vsup)", "i(vst1)", "i(vst2)",
+                   "v(vdd)") + INNER_NETS
+TEMP_COLUMNS    = ("time", "v(vref)", "v(tsense)", "i(vsup)",
+                   "v(vdd)") + INNER_NETS
+LINE_COLUMNS    = ("time", "v(vref)", "v(vdd)", "i(vsup)") + INNER_NETS
+SWEEP_COLUMNS   = ("time", "v(vdd)", "v(vref)", "i(vsup)") + INNER_NETS
+
+LOG         = "run.log"
+LOG_FAILURE = re.compile(r"^\s*(?:error|fatal)\b|timestep too small|"
+                         r"simulation\(s\) aborted",
+                         re.IGNORECASE | re.MULTILINE)
 
 RATIO_TABLE = "ratio.txt"
 RATIO_INPUT = "ma"
@@ -54,8 +70,10 @@ def read_table(path, columns):
         raise MeasureError(f"{path}: is empty")
     header = tuple(lines[0].split())
     if header != tuple(columns):
+        missing = [name for name in columns if name not in header]
+        lacking = f", lacking {' '.join(missing)}" if missing else ""
         raise MeasureError(f"{path}: columns {' '.join(header)!r}, "
-                           f"expected {' '.join(columns)!r}")
+                           f"expected {' '.join(columns)!r}{lacking}")
     if len(lines) < 3:
         raise MeasureError(f"{path}: has {len(lines) - 1} rows of data")
 
@@ -93,6 +111,62 @@ def read_transient(path, columns, stop=RUN_S):
         raise MeasureError(f"{path}: ends at {time[-1]:g} s, "
                            f"not at {stop:g} s")
     return table
+
+
+# ----------------------------------------------------------------------------
+# Void runs
+# ----------------------------------------------------------------------------
+
+def check_log(path):
+    """Raise MeasureError if the ngspice log at path is missing or holds a
+    line of an error, a fatal error or an aborted simulation."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})")
+
+    for number, line in enumerate(lines, start=1):
+        if LOG_FAILURE.search(line):
+            raise MeasureError(f"{path}:{number}: ngspice failed: "
+                               f"{line.strip()!r}")
+
+
+def guard(path, table, rows=None, nets=GUARD_NETS):
+    """Raise MeasureError at the first of rows (indices into the table,
+    every row by default) in which the supply current passes GUARD_SUPPLY_A
+    in magnitude or a net leaves -GUARD_MARGIN_V to the row's vdd plus
+    GUARD_MARGIN_V.
+
+    Either marks a false state of the xhigh body model, in which a figure
+    can still look plausible, so the run is void.
+    """
+    for name in (GUARD_SUPPLY, GUARD_RAIL) + tuple(nets):
+        if name not in table:
+            raise MeasureError(f"{path}: has no column {name} to guard")
+    count = len(table[GUARD_SUPPLY])
+
+    for index in range(count) if rows is None else rows:
+        row = range(count)[index]
+        if "time" in table:
+            where = f"at {table['time'][row]:g} s"
+        else:
+            where = f"in row {row + 1}"
+
+        current = table[GUARD_SUPPLY][row]
+        if abs(current) > GUARD_SUPPLY_A:
+            raise MeasureError(f"{path}: {GUARD_SUPPLY} is {current:g} A "
+                               f"{where}, beyond {GUARD_SUPPLY_A:g} A in "
+                               f"magnitude, so the run is void")
+
+        low = -GUARD_MARGIN_V
+        high = table[GUARD_RAIL][row] + GUARD_MARGIN_V
+        for name in nets:
+            value = table[name][row]
+            if not low <= value <= high:
+                raise MeasureError(f"{path}: {name} is {value:g} V {where}, "
+                                   f"outside {low:g} to {high:g} V, so the "
+                                   f"run is void")
 
 
 # ----------------------------------------------------------------------------
@@ -351,18 +425,25 @@ def _label(value):
 
 
 def startup(folder):
-    noload = read_transient(os.path.join(folder, "startup_noload.txt"),
-                            STARTUP_COLUMNS)
-    load = read_transient(os.path.join(folder, "startup_load.txt"),
-                          STARTUP_COLUMNS)
-    return startup_figures(noload, load)
+    check_log(os.path.join(folder, LOG))
+    runs = []
+    for name in ("startup_noload.txt", "startup_load.txt"):
+        path = os.path.join(folder, name)
+        table = read_transient(path, STARTUP_COLUMNS)
+        # only the end is guarded, because the supply ramp alone draws close
+        # to GUARD_SUPPLY_A
+        guard(path, table, [-1])
+        runs.append(table)
+    return startup_figures(*runs)
 
 
 def temp(folder):
+    check_log(os.path.join(folder, LOG))
     finals = []
     for temperature in TEMPERATURES:
         path = os.path.join(folder, f"temp_{_label(temperature)}.txt")
         table = read_transient(path, TEMP_COLUMNS)
+        guard(path, table, [-1])
         # the sense source reads ngspice's own temperature, which a reset
         # would have returned to that of the circuit
         simulated = table["v(tsense)"][-1]
@@ -374,18 +455,25 @@ def temp(folder):
 
 
 def line(folder):
+    check_log(os.path.join(folder, LOG))
     supplies, finals = [], []
     for scale in LINE_SCALES:
         path = os.path.join(folder, f"line_{_label(scale)}.txt")
         table = read_transient(path, LINE_COLUMNS)
+        guard(path, table, [-1])
         supplies.append(final_value(table["time"], table["v(vdd)"]))
         finals.append(final_value(table["time"], table["v(vref)"]))
     return {"reg_pct_per_v": line_regulation(supplies, finals)}
 
 
 def sweep(folder):
-    table = read_transient(os.path.join(folder, "sweep.txt"), SWEEP_COLUMNS,
-                           SWEEP_S)
+    check_log(os.path.join(folder, LOG))
+    path = os.path.join(folder, "sweep.txt")
+    table = read_transient(path, SWEEP_COLUMNS, SWEEP_S)
+    # every row of the span that the figure is read from is guarded; near
+    # 0 V the inner nets sit within a few hundred mV of the margin
+    guard(path, table, [index for index, supply in enumerate(table["v(vdd)"])
+                        if supply >= SWEEP_SPAN_V[0]])
     return {"disagree_mv": sweep_disagreement(*split_sweep(table))}
 
 

@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "vref"
 DECKS = sorted(BENCHES.glob("*.sp"))
 SIZES = ROOT / "blocks" / "vref" / "sizes.json"
+NETLISTS = [ROOT / "netlist" / "vref.spice",
+            ROOT / "netlist" / "vref.sim.spice"]
 
 COLUMNS = {
     "startup":       measure.STARTUP_COLUMNS,
@@ -28,12 +30,15 @@ COLUMNS = {
 }
 
 
-def load_restore():
-    spec = importlib.util.spec_from_file_location(
-        "temp_restored", BENCHES / "temp_restored.py")
+def load_module(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_restore():
+    return load_module(BENCHES / "temp_restored.py")
 
 
 def control_lines(text):
@@ -81,6 +86,23 @@ def test_deck_writes_the_columns_that_measure_reads(deck):
     assert written
     for vectors in written:
         assert tuple(vectors) == COLUMNS[deck.stem][1:]
+
+
+@pytest.mark.parametrize("bench", sorted(COLUMNS))
+def test_every_table_holds_what_the_guard_reads(bench):
+    guarded = (measure.GUARD_SUPPLY, measure.GUARD_RAIL) + measure.GUARD_NETS
+    assert set(guarded) <= set(COLUMNS[bench])
+
+
+@pytest.mark.parametrize("netlist", NETLISTS, ids=lambda path: path.name)
+def test_probed_nets_are_nets_of_the_block(netlist):
+    block = re.search(r"^\.subckt vref\s.*?^\.ends", netlist.read_text(),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    assert block, f"{netlist.name} has no subcircuit vref"
+    nets = {word for line in block.group(0).splitlines()[1:-1]
+            for word in line.split()[1:] if "=" not in word}
+    for probe in measure.INNER_NETS:
+        assert re.fullmatch(r"v\(xdut\.(\w+)\)", probe).group(1) in nets
 
 
 @pytest.mark.parametrize("deck", ["temp", "temp_restored"])
@@ -252,3 +274,145 @@ def test_restore_command_fails_without_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert load_restore().main() == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# False-state case
+# ----------------------------------------------------------------------------
+
+CASE = ROOT / "tests" / "cases" / "false_state_case.sp"
+SIGNOFF_INIT = ROOT / "tests" / "fixtures" / "signoff.spiceinit"
+
+
+def load_case():
+    return load_module(ROOT / "tests" / "cases" / "false_state_case.py")
+
+
+def test_false_state_case_is_the_output_of_its_generator():
+    assert CASE.read_text() == load_case().deck(), \
+        "run tests/cases/false_state_case.py after a change of the bench"
+
+
+def test_false_state_case_runs_the_startup_bench():
+    bench = (BENCHES / "startup.sp").read_text()
+    assert control_lines(CASE.read_text()) == control_lines(bench)
+
+
+def test_false_state_case_ends_in_the_true_state(tmp_path):
+    # Mismatch sample 15 at tt ended its unloaded run with vref at 0.249 V
+    # and 1.13 mA from the supply before the remedy; both runs must now end
+    # in the operating window with a supply current of a reference.
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    (tmp_path / "run.sp").write_text(CASE.read_text().replace("$PDK_ROOT", pdk))
+    (tmp_path / ".spiceinit").write_text(SIGNOFF_INIT.read_text())
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr[-2000:]
+    for name in ("startup_noload.txt", "startup_load.txt"):
+        table = measure.read_transient(tmp_path / name,
+                                       measure.STARTUP_COLUMNS)
+        assert 0.5 <= table["v(vref)"][-1] <= 1.0, name
+        assert abs(table["i(vsup)"][-1]) < 10e-6, name
+
+
+# ----------------------------------------------------------------------------
+# Step ladder of the start-up transients
+# ----------------------------------------------------------------------------
+
+LADDER_DECKS = ["startup", "temp", "temp_restored", "line"]
+LADDER_STEPS = ["5u", "1u", "0.2u"]
+
+
+def ladders(text):
+    """The control lines of each step ladder of a deck, from its foreach to
+    the wrdata that follows it."""
+    control = control_lines(text)
+    starts = [index for index, line in enumerate(control)
+              if line.startswith("foreach maxstep")]
+    return [control[start:next(index for index in range(start, len(control))
+                               if control[index].startswith("wrdata"))]
+            for start in starts]
+
+
+@pytest.mark.parametrize("deck", LADDER_DECKS)
+def test_every_transient_is_in_a_step_ladder(deck):
+    text = (BENCHES / f"{deck}.sp").read_text()
+    control = control_lines(text)
+    found = ladders(text)
+    assert found
+    assert sum(line.startswith("tran") for line in control) == len(found)
+    assert sum(line.startswith("wrdata") for line in control) == len(found)
+    for ladder in found:
+        assert ladder[0].split()[2:] == LADDER_STEPS
+        body = ladder[ladder.index("reset"):]
+        assert body.index("option trtol=1") == body.index(
+            "tran 1u 1e-3 0 $maxstep") - 1
+
+
+@pytest.mark.parametrize("deck", LADDER_DECKS)
+def test_ladder_checks_what_measure_guards(deck):
+    number = r"([-+0-9.eE]+)"
+    for ladder in ladders((BENCHES / f"{deck}.sp").read_text()):
+        text = "\n".join(ladder)
+        nets = next(line for line in ladder if line.startswith("foreach net"))
+        assert tuple(f"v({net})" for net in nets.split()[2:]) == \
+            measure.GUARD_NETS
+        supply = re.search(rf"^let void = abs\(i\(vsup\)\[last\]\) gt "
+                           rf"{number}$", text, re.MULTILINE)
+        high = re.search(rf"^let high = v\(vdd\)\[last\] \+ {number}$",
+                         text, re.MULTILINE)
+        low = re.search(rf"^let void = void or \(v\(\$net\)\[last\] gt high\) "
+                        rf"or \(v\(\$net\)\[last\] lt {number}\)$", text,
+                        re.MULTILINE)
+        assert supply and high and low
+        assert float(supply.group(1)) == pytest.approx(measure.GUARD_SUPPLY_A)
+        assert float(high.group(1)) == pytest.approx(measure.GUARD_MARGIN_V)
+        assert float(low.group(1)) == pytest.approx(-measure.GUARD_MARGIN_V)
+
+
+def run_case(folder, text):
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    (folder / "run.sp").write_text(text.replace("$PDK_ROOT", pdk))
+    (folder / ".spiceinit").write_text(SIGNOFF_INIT.read_text())
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr[-2000:]
+    return result.stdout
+
+
+def with_control(text, control):
+    start = text.index(".control")
+    end = text.index(".endc") + len(".endc")
+    return text[:start] + control + text[end:]
+
+
+def test_ladder_check_finds_the_false_state_of_the_case(tmp_path):
+    # the unloaded run as the bench ran it before the remedy, then the
+    # ladder's check of the end state
+    ladder = ladders((BENCHES / "startup.sp").read_text())[0]
+    check = ladder[ladder.index("let last = length(time) - 1"):
+                   ladder.index("if void")]
+    control = "\n".join([".control", "set num_threads=1", "tran 1u 1e-3",
+                         *check, "print void", ".endc"])
+    output = run_case(tmp_path, with_control(CASE.read_text(), control))
+    assert re.search(r"^void\s*=\s*1\.0", output, re.MULTILINE), output[-2000:]
+
+
+def test_ladder_tries_every_step_and_writes_the_last(tmp_path):
+    # With a margin that the true state breaks, every attempt is void: the
+    # ladder runs all three steps and the table holds the last, short runs.
+    text = CASE.read_text().replace("tran 1u 1e-3 0 $maxstep",
+                                    "tran 1u 40u 0 $maxstep")
+    text = text.replace("let high = v(vdd)[last] + 0.5", "let high = 0.1")
+    output = run_case(tmp_path, text)
+    notes = re.findall(r"^note: the (\w+) run ended in the false state with "
+                       r"a maximum step of (\S+)$", output, re.MULTILINE)
+    assert notes == [(run, step) for run in ("unloaded", "loaded")
+                     for step in LADDER_STEPS]
+    table = measure.read_table(tmp_path / "startup_load.txt",
+                               measure.STARTUP_COLUMNS)
+    assert table["time"][-1] == pytest.approx(40e-6)

@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,8 +14,40 @@ import pytest
 from daptile import measure
 from daptile.measure import MeasureError
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 STEP_S = 1e-6
+
+# the nets near their values at the end of a tt run at 1.8 V
+SETTLED = {
+    "v(vref)":       0.7,
+    "v(tsense)":     27,
+    "v(vdd)":        1.8,
+    "i(vsup)":       -0.5e-6,
+    "i(vst1)":       0.2e-9,
+    "i(vst2)":       0.3e-9,
+    "v(xdut.pg)":    0.814,
+    "v(xdut.vpc)":   0.576,
+    "v(xdut.vnc)":   0.707,
+    "v(xdut.nst)":   1.3e-3,
+    "v(xdut.ng)":    0.484,
+    "v(xdut.r1top)": 0.0676,
+    "v(xdut.gout)":  0.483,
+}
+
+CLEAN_LOG = """
+Note: Compatibility modes selected: hs a
+
+
+Circuit: * run at tt, 1.8 v, 27 c
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 1132
+Note: Simulation executed from .control section
+"""
 
 
 # ----------------------------------------------------------------------------
@@ -26,8 +61,28 @@ def write_table(path, columns, rows):
     return path
 
 
+def write_columns(path, columns, table):
+    return write_table(path, columns,
+                       list(zip(*(table[name] for name in columns))))
+
+
+def write_log(folder, text=CLEAN_LOG):
+    (folder / measure.LOG).write_text(text)
+
+
 def times(stop=measure.RUN_S, step=STEP_S):
     return [index * step for index in range(round(stop / step) + 1)]
+
+
+def bench_table(columns, time, waves=None):
+    """A table of columns over time, each a value or a function of time
+    from waves, or else its settled value."""
+    waves = waves or {}
+    table = {"time": list(time)}
+    for name in columns[1:]:
+        wave = waves.get(name, SETTLED[name])
+        table[name] = [wave(t) if callable(wave) else wave for t in time]
+    return table
 
 
 def rising(settle_s, final=0.7):
@@ -37,17 +92,16 @@ def rising(settle_s, final=0.7):
 
 
 def startup_table(vref=lambda t: 0.7, supply=-0.5e-6, start=(0.2e-9, 0.3e-9)):
-    rows = [(t, vref(t), supply, start[0], start[1]) for t in times()]
-    return {name: [row[index] for row in rows]
-            for index, name in enumerate(measure.STARTUP_COLUMNS)}
+    return bench_table(measure.STARTUP_COLUMNS, times(), {
+        "v(vref)": vref, "i(vsup)": supply,
+        "i(vst1)": start[0], "i(vst2)": start[1]})
 
 
 def write_startup(folder, noload, load):
     for name, table in (("startup_noload.txt", noload),
                         ("startup_load.txt", load)):
-        columns = measure.STARTUP_COLUMNS
-        write_table(folder / name, columns,
-                    list(zip(*(table[column] for column in columns))))
+        write_columns(folder / name, measure.STARTUP_COLUMNS, table)
+    write_log(folder)
 
 
 # ----------------------------------------------------------------------------
@@ -195,8 +249,11 @@ def test_tc_fails_on_a_missing_temperature():
 def write_temp(folder, finals, simulated=None):
     for index, temperature in enumerate(measure.TEMPERATURES):
         sensed = temperature if simulated is None else simulated[index]
-        write_table(folder / f"temp_{temperature:g}.txt", measure.TEMP_COLUMNS,
-                    [(t, finals[index], sensed) for t in times(step=10e-6)])
+        table = bench_table(measure.TEMP_COLUMNS, times(step=10e-6), {
+            "v(vref)": finals[index], "v(tsense)": sensed})
+        write_columns(folder / f"temp_{temperature:g}.txt",
+                      measure.TEMP_COLUMNS, table)
+    write_log(folder)
 
 
 def test_temp_bench_from_files(tmp_path):
@@ -242,10 +299,17 @@ def test_line_fails_on_a_final_value_outside_the_window():
         measure.line_regulation([1.62, 1.80, 1.98], [0.01, 0.70, 0.70])
 
 
+def write_line(folder, finals=(0.700, 0.701, 0.703)):
+    for scale, final in zip(measure.LINE_SCALES, finals):
+        table = bench_table(measure.LINE_COLUMNS, times(step=10e-6), {
+            "v(vref)": final, "v(vdd)": 1.8 * scale})
+        write_columns(folder / f"line_{scale:g}.txt", measure.LINE_COLUMNS,
+                      table)
+    write_log(folder)
+
+
 def test_line_bench_from_files(tmp_path):
-    for scale, final in zip(measure.LINE_SCALES, (0.700, 0.701, 0.703)):
-        write_table(tmp_path / f"line_{scale:g}.txt", measure.LINE_COLUMNS,
-                    [(t, final, 1.8 * scale) for t in times(step=10e-6)])
+    write_line(tmp_path)
     assert measure.line(str(tmp_path))["reg_pct_per_v"] == \
         pytest.approx(0.003 / (0.36 * 0.701) * 100)
 
@@ -257,21 +321,31 @@ def test_line_bench_from_files(tmp_path):
 def sweep_table(changes=None, top=1.98, stop=10e-3, slope=0.0):
     """A ramp to top and back in 10 mV samples, with the downward output
     moved by changes (mV at a supply level in 10 mV steps) and by slope
-    (mV/V above 1.62 V)."""
+    (mV/V above 1.62 V). The output and the inner nets follow the supply
+    up to their settled values."""
     changes = changes or {}
-    rows = []
     count = 2 * round(top / 0.01)
-    for index in range(count + 1):
-        t = index * stop / count
+    time = [index * stop / count for index in range(count + 1)]
+    table = {name: [] for name in measure.SWEEP_COLUMNS}
+    for t in time:
         rising = t <= stop / 2
         supply = top * (t / (stop / 2) if rising else (stop - t) / (stop / 2))
-        output = 0.7
+        output = min(0.7, supply)
         if not rising:
             output += changes.get(round(supply * 100), 0) * 1e-3
             output += slope * 1e-3 * max(supply - 1.62, 0)
-        rows.append((t, supply, output))
-    return {name: [row[index] for row in rows]
-            for index, name in enumerate(measure.SWEEP_COLUMNS)}
+        table["time"].append(t)
+        table["v(vdd)"].append(supply)
+        table["v(vref)"].append(output)
+        table["i(vsup)"].append(SETTLED["i(vsup)"])
+        for name in measure.INNER_NETS:
+            table[name].append(min(SETTLED[name], supply))
+    return table
+
+
+def write_sweep(folder, table):
+    write_columns(folder / "sweep.txt", measure.SWEEP_COLUMNS, table)
+    write_log(folder)
 
 
 def disagreement(table):
@@ -327,18 +401,218 @@ def test_sweep_fails_when_the_downward_half_stops_above_the_span():
 
 
 def test_sweep_bench_fails_on_a_short_run(tmp_path):
-    table = sweep_table(stop=5e-3, top=1.98)
-    write_table(tmp_path / "sweep.txt", measure.SWEEP_COLUMNS,
-                list(zip(*(table[name] for name in measure.SWEEP_COLUMNS))))
+    write_sweep(tmp_path, sweep_table(stop=5e-3, top=1.98))
     with pytest.raises(MeasureError, match="ends at"):
         measure.sweep(str(tmp_path))
 
 
 def test_sweep_bench_from_file(tmp_path):
-    table = sweep_table({180: 0.25}, stop=measure.SWEEP_S)
-    write_table(tmp_path / "sweep.txt", measure.SWEEP_COLUMNS,
-                list(zip(*(table[name] for name in measure.SWEEP_COLUMNS))))
+    write_sweep(tmp_path, sweep_table({180: 0.25}, stop=measure.SWEEP_S))
     assert measure.sweep(str(tmp_path))["disagree_mv"] == pytest.approx(0.25)
+
+
+# ----------------------------------------------------------------------------
+# False-state guard
+# ----------------------------------------------------------------------------
+
+def one_row(values=None):
+    return bench_table(measure.STARTUP_COLUMNS, [measure.RUN_S], values)
+
+
+def guarded(table):
+    try:
+        measure.guard("run.txt", table)
+    except MeasureError:
+        return False
+    return True
+
+
+def set_end(path, columns, name, value):
+    table = measure.read_table(path, columns)
+    table[name][-1] = value
+    write_columns(path, columns, table)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("current, passes", [(9.99e-6, True), (10e-6, True),
+                                             (10.01e-6, False)])
+def test_supply_current_on_either_side_of_the_guard(sign, current, passes):
+    assert guarded(one_row({"i(vsup)": sign * current})) == passes
+
+
+@pytest.mark.parametrize("value, passes", [(-0.49, True), (-0.5, True),
+                                           (-0.51, False)])
+def test_net_below_ground_on_either_side_of_the_guard(value, passes):
+    assert guarded(one_row({"v(xdut.nst)": value})) == passes
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.98])
+@pytest.mark.parametrize("offset, passes", [(-0.01, True), (0, True),
+                                            (0.01, False)])
+def test_net_above_the_supply_on_either_side_of_the_guard(vdd, offset,
+                                                          passes):
+    value = vdd + measure.GUARD_MARGIN_V + offset
+    assert guarded(one_row({"v(vdd)": vdd, "v(xdut.pg)": value})) == passes
+
+
+@pytest.mark.parametrize("net", measure.GUARD_NETS)
+def test_guard_names_the_file_the_net_the_time_and_the_limit(net):
+    with pytest.raises(MeasureError) as failure:
+        measure.guard("startup_noload.txt", one_row({net: 2.4}))
+    message = str(failure.value)
+    assert message.startswith(f"startup_noload.txt: {net} is 2.4 V at 0.001 s")
+    assert "outside -0.5 to 2.3 V" in message
+
+
+def test_guard_names_the_supply_current_and_its_limit():
+    with pytest.raises(MeasureError, match=re.escape(
+            "run.txt: i(vsup) is -1.2e-05 A at 0.001 s, beyond 1e-05 A")):
+        measure.guard("run.txt", one_row({"i(vsup)": -12e-6}))
+
+
+def test_guard_reads_any_rows_of_a_table_without_time():
+    table = {name: [SETTLED[name]] * 3
+             for name in ("i(vsup)", "v(vdd)") + measure.GUARD_NETS}
+    table["v(xdut.r1top)"][1] = 6.9e7
+    measure.guard("op.txt", table, [0, 2])
+    with pytest.raises(MeasureError, match=r"r1top\) is 6.9e\+07 V in row 2"):
+        measure.guard("op.txt", table, [0, 1])
+
+
+def test_guard_fails_on_a_table_without_its_columns():
+    table = one_row()
+    del table["v(xdut.gout)"]
+    with pytest.raises(MeasureError, match=r"no column v\(xdut.gout\)"):
+        measure.guard("run.txt", table)
+
+
+def test_startup_bench_passes_an_excursion_during_the_ramp(tmp_path):
+    table = startup_table(rising(150e-6))
+    table["i(vsup)"][5] = 50e-6
+    table["v(xdut.r1top)"][5] = -1.0
+    write_startup(tmp_path, table, startup_table())
+    assert measure.startup(str(tmp_path))["settle_us"] == \
+        pytest.approx(150, abs=0.01)
+
+
+@pytest.mark.parametrize("run", ["startup_noload.txt", "startup_load.txt"])
+def test_startup_bench_guards_the_end_of_each_run(tmp_path, run):
+    write_startup(tmp_path, startup_table(), startup_table())
+    set_end(tmp_path / run, measure.STARTUP_COLUMNS, "v(xdut.gout)", 2.4)
+    with pytest.raises(MeasureError, match=re.escape(f"{run}: v(xdut.gout)")):
+        measure.startup(str(tmp_path))
+
+
+def test_temp_bench_guards_the_end_of_a_run(tmp_path):
+    write_temp(tmp_path, [0.7] * 11)
+    set_end(tmp_path / "temp_60.txt", measure.TEMP_COLUMNS, "i(vsup)", -12e-6)
+    with pytest.raises(MeasureError, match=re.escape("temp_60.txt: i(vsup)")):
+        measure.temp(str(tmp_path))
+
+
+def test_line_bench_guards_the_end_of_a_run(tmp_path):
+    write_line(tmp_path)
+    set_end(tmp_path / "line_1.1.txt", measure.LINE_COLUMNS, "v(xdut.nst)",
+            -0.6)
+    with pytest.raises(MeasureError,
+                       match=re.escape("line_1.1.txt: v(xdut.nst)")):
+        measure.line(str(tmp_path))
+
+
+@pytest.mark.parametrize("supply", [1.62, 1.8, 1.98])
+@pytest.mark.parametrize("rising", [True, False])
+def test_sweep_bench_guards_every_row_of_the_span(tmp_path, supply, rising):
+    table = sweep_table(stop=measure.SWEEP_S)
+    rows = [index for index, level in enumerate(table["v(vdd)"])
+            if abs(level - supply) < 1e-9]
+    row = rows[0] if rising else rows[-1]
+    table["v(xdut.r1top)"][row] = table["v(vdd)"][row] + 0.6
+    write_sweep(tmp_path, table)
+    with pytest.raises(MeasureError,
+                       match=re.escape("sweep.txt: v(xdut.r1top)")):
+        measure.sweep(str(tmp_path))
+
+
+def test_sweep_bench_leaves_rows_below_the_span_unguarded(tmp_path):
+    table = sweep_table(stop=measure.SWEEP_S)
+    row = next(index for index, level in enumerate(table["v(vdd)"])
+               if abs(level - 1.61) < 1e-9)
+    table["v(xdut.pg)"][row] = -0.6
+    write_sweep(tmp_path, table)
+    assert measure.sweep(str(tmp_path))["disagree_mv"] == pytest.approx(0)
+
+
+def false_state_table():
+    """A start-up run that ends in the false state of mismatch sample 15 at
+    tt, 1.8 V, 27 C under the sign-off's settings before any remedy."""
+    table = startup_table(rising(150e-6))
+    # the values at 1 ms, held over the final span, with vpc, vnc, nst and
+    # gout left at plausible in-range values that were not measured
+    state = {
+        "v(vref)":       0.2493273,
+        "i(vsup)":       1.1304471e-3,
+        "v(xdut.r1top)": 6.9120786e7,
+        "v(xdut.ng)":    2.746312,
+        "v(vdd)":        1.8,
+        "v(xdut.pg)":    0.801,
+    }
+    for index, t in enumerate(table["time"]):
+        if t >= measure.RUN_S - measure.FINAL_S:
+            for name, value in state.items():
+                table[name][index] = value
+    return table
+
+
+def test_startup_bench_voids_the_false_state(tmp_path, capsys):
+    table = false_state_table()
+    # the source's current has the wrong sign, so idd alone would pass it
+    assert measure.startup_figures(table, startup_table())["idd_ua"] < 2
+
+    write_startup(tmp_path, table, startup_table())
+    assert measure.main(["startup", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert re.search(r"startup_noload\.txt: (i\(vsup\)|v\(xdut\.r1top\))",
+                     captured.err)
+
+
+def test_measure_module_exits_non_zero_on_the_false_state(tmp_path):
+    write_startup(tmp_path, false_state_table(), startup_table())
+    result = subprocess.run(
+        [sys.executable, "-m", "daptile.measure", "startup", str(tmp_path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "is void" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# ngspice log
+# ----------------------------------------------------------------------------
+
+def test_log_with_notes_and_warnings_passes(tmp_path):
+    write_log(tmp_path, CLEAN_LOG + "Warning from checkvalid: vector d is "
+              "not available or has zero length.\n")
+    measure.check_log(tmp_path / measure.LOG)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector i(vst2)",
+    "Fatal: Pclm = -0.00432268 is not positive.",
+    "  fatal error: detected during BSIM4v5.5.0 parameter checking for",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05, timestep = 1e-20",
+    "tran simulation(s) aborted",
+])
+def test_log_with_an_error_line_fails(tmp_path, line):
+    write_log(tmp_path, CLEAN_LOG + line + "\n")
+    number = len(CLEAN_LOG.splitlines()) + 1
+    with pytest.raises(MeasureError, match=f"run.log:{number}: "):
+        measure.check_log(tmp_path / measure.LOG)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="run.log: cannot be read"):
+        measure.check_log(tmp_path / measure.LOG)
 
 
 # ----------------------------------------------------------------------------
@@ -377,9 +651,9 @@ def test_damaged_ngspice_output_fails(case, message):
 
 
 def test_time_that_goes_back_fails(tmp_path):
-    rows = [(t, 0.7, -1e-6, 0, 0) for t in times(step=100e-6)]
-    rows[3] = (rows[1][0],) + rows[3][1:]
-    write_table(tmp_path / "back.txt", measure.STARTUP_COLUMNS, rows)
+    table = bench_table(measure.STARTUP_COLUMNS, times(step=100e-6))
+    table["time"][3] = table["time"][1]
+    write_columns(tmp_path / "back.txt", measure.STARTUP_COLUMNS, table)
     with pytest.raises(MeasureError, match="increase"):
         measure.read_transient(tmp_path / "back.txt", measure.STARTUP_COLUMNS)
 
@@ -427,6 +701,74 @@ def test_command_prints_no_figure_on_a_damaged_run(tmp_path, capsys, damage):
 def test_command_fails_on_an_empty_folder(tmp_path, capsys, bench):
     assert measure.main([bench, str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+BENCHES = ["startup", "temp", "temp_restored", "line", "sweep"]
+
+DAMAGES = {
+    "no rows":        "has 0 rows of data",
+    "wrong width":    "fields, expected",
+    "not a number":   "is not a number",
+    "missing table":  "cannot be read",
+    "missing column": r"lacking v\(xdut.gout\)",
+    "missing log":    "run.log: cannot be read",
+    "log error":      r"run.log:\d+: ngspice failed",
+}
+
+
+def write_bench(folder, bench):
+    """Write clean tables and a clean log of a bench, and return the path
+    of its first table."""
+    if bench == "startup":
+        write_startup(folder, startup_table(), startup_table())
+        return folder / "startup_noload.txt"
+    if bench in ("temp", "temp_restored"):
+        write_temp(folder, [0.7] * 11)
+        return folder / "temp_-40.txt"
+    if bench == "line":
+        write_line(folder)
+        return folder / "line_0.9.txt"
+    write_sweep(folder, sweep_table())
+    return folder / "sweep.txt"
+
+
+def damage(path, kind):
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    if kind == "no rows":
+        lines = lines[:1]
+    elif kind == "wrong width":
+        lines[5] = " ".join(fields[:-1])
+    elif kind == "not a number":
+        lines[5] = " ".join(fields[:1] + ["7.O39e-01"] + fields[2:])
+    elif kind == "missing column":
+        lines = [" ".join(line.split()[:-1]) for line in lines]
+    elif kind == "missing table":
+        path.unlink()
+    elif kind == "missing log":
+        (path.parent / measure.LOG).unlink()
+    else:
+        with open(path.parent / measure.LOG, "a") as stream:
+            stream.write("Error: no such vector i(vsup)\n")
+    if path.exists():
+        path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_command_prints_the_figures_of_a_clean_run(tmp_path, capsys, bench):
+    write_bench(tmp_path, bench)
+    assert measure.main([bench, str(tmp_path)]) == 0
+    assert " = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("kind", DAMAGES)
+def test_command_prints_no_figure_on_bad_input(tmp_path, capsys, bench, kind):
+    damage(write_bench(tmp_path, bench), kind)
+    assert measure.main([bench, str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert re.search(DAMAGES[kind], captured.err)
 
 
 def test_command_without_a_folder_fails(capsys, monkeypatch):

@@ -15,7 +15,7 @@ set wr_vecnames
 * ramp of 5 ms each way carries the state from point to point and lags the
 * DC values by about 0.06 mV.
 tran 20u 10e-3
-wrdata sweep.txt v(vdd) v(vref)
+wrdata sweep.txt v(vdd) v(vref) i(vsup) v(xdut.pg) v(xdut.vpc) v(xdut.vnc) v(xdut.nst) v(xdut.ng) v(xdut.r1top) v(xdut.gout)
 .endc
 
 .end

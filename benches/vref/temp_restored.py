@@ -9,14 +9,17 @@ import shutil
 import subprocess
 import sys
 
-BENCH     = os.path.join(os.path.dirname(os.path.abspath(__file__)),
-                         "temp_restored.sp")
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+# signoff runs this file as a script, so the project root is not on the path
+sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
+
+from daptile.measure import LOG, LOG_FAILURE
+
+BENCH     = os.path.join(HERE, "temp_restored.sp")
 GENERIC   = "sky130_fd_pr__res_xhigh_po"
 XHIGH     = re.compile(rf"{GENERIC}(?:_\w+)?", re.IGNORECASE)
 NUMBER    = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
-FAILED    = re.compile(r"^\s*(?:error|fatal)\b|timestep too small|"
-                       r"simulation\(s\) aborted",
-                       re.IGNORECASE | re.MULTILINE)
 TIMEOUT_S = 1800
 
 
@@ -214,13 +217,13 @@ def main():
               file=sys.stderr)
         return 1
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as stream:
+    with open(os.path.join(folder, LOG), "w") as stream:
         stream.write(log)
-    failure = FAILED.search(log)
+    failure = LOG_FAILURE.search(log)
     if result.returncode or failure:
         reason = failure.group(0).strip() if failure else \
             f"exit code {result.returncode}"
-        print(f"error: ngspice failed ({reason}), see {folder}/run.log",
+        print(f"error: ngspice failed ({reason}), see {folder}/{LOG}",
               file=sys.stderr)
         return 1
     return 0
