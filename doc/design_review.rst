@@ -515,15 +515,18 @@ all 30 points. The start-up devices passed at most 0.95 pA after start-up.
        during the ramp, and the strings followed.
      - The project uses the kit models unchanged, so the review's proposal
        of a project copy of the xhigh model with a clamped voltage argument
-       is not taken. A false state cannot pass a row: ``vref`` then leaves
-       the 0.5 V to 1.0 V window, which voids the settling time and the
-       temperature run, and the supply current reads in the µA range.
-     - Still open as a risk. In the ``signoff run`` of 2026-12-25 no
-       schematic run fell into it (30 start-up points, 30 mismatch samples,
-       15 line and 15 sweep corners, 22 temperatures). During the bench
-       design one ``temp`` run of the stand-in core (at 72.5 °C) and one
-       ``sweep`` run of an earlier, slower ramp (at ss) did, and each failed
-       its run.
+       is not taken. Every transient of the start-up benches runs a ladder of
+       step settings (a truncation-error tolerance of 1 with a maximum step
+       of 5 µs, then 1 µs, then 0.2 µs) and takes the next step when a run
+       ends in the false state. ``daptile.measure`` voids a run whose supply
+       current passes 10 µA or whose probed nets leave −0.5 V to
+       vdd + 0.5 V, at the end of each start-up transient and along the
+       sweep from 1.62 V to 1.98 V (xhigh numerics, section 3).
+     - ``make falsestate`` of 2026-12-25 (100 samples at tt and 30 corner
+       runs, no attempt fell), the spec group of ``signoff run`` (one attempt
+       of 187 fell and its 1 µs step held), the guard tests of the measure
+       code and the test that runs the case of finding 37. The extracted
+       block has not run yet.
    * - 31
      - The downward supply sweep can start in the false state
      - high
@@ -586,12 +589,19 @@ it. Two findings came from their sign-off runs.
        had not ended after 100 s with only one of them kept. A body held at 0 V is
        what the dummies add. In the same run the ``line`` run at ff, 85 °C
        ended with ``vref`` at 3.16 V.
-     - A resistor dummy is drawn and listed in the placement record but left
-       out of the circuit, because LVS drops a shorted dummy on both sides.
-       An extracted netlist of a laid-out block still holds the dummies,
-       so the benches of the block layout will meet the same cost.
-     - ``signoff run`` of ``signoff/vref.toml`` (LVS of ``vref_res`` and the
-       bench times). The extracted case is open until the block is laid out.
+     - The slowdown was not the false state but a collapse of the time step
+       near 0 V of supply, which a dummy placed first in the netlist set off
+       (xhigh numerics, section 4.1). The resistor array now keeps one dummy
+       at each end of every row (6 in ``vref_res`` in place of 100), drawn
+       as an active segment and strapped to the ring on ``vss``, and the
+       dummies are back in the circuit. The dummy rows at the top and the
+       bottom are dropped, because every row holds the same share of each
+       resistor.
+     - The ``sweep`` run at fs, 85 °C, six runs each with and without the 6
+       dummies (2.85 s and 2.81 s at best, 3.08 s at the median for both),
+       the spec group of ``signoff run``, LVS of ``vref_res`` and the dummy
+       tests of the resistor array. The sweep of the extracted block is
+       timed again when the block is laid out.
    * - 36
      - A strap across one R1 segment is seen by LVS after all
      - low
@@ -603,3 +613,40 @@ it. Two findings came from their sign-off runs.
      - The fault has an ``lvs`` entry, and its ``command`` entry fails for
        want of the extraction. Finding 14 says more.
      - ``r1_segment_short`` and ``r1_segment_short_check`` faults.
+
+8 Findings of the xhigh numerics study
+--------------------------------------
+
+The benches were studied under the sign-off's simulator settings after a
+fresh CI run of the landed main ended a mismatch sample in the false state of
+finding 30 (xhigh numerics, sections 1 and 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 37
+     - A start-up transient of the schematic ended in the false state at the
+       typical corner, and its figure entered the ``spread`` row
+     - high
+     - Mismatch sample 15 of ``startup`` at tt, 1.8 V, 27 °C, unloaded,
+       ended with ``r1top`` at 6.9e7 V, ``ng`` at 2.75 V and 1.13 mA from
+       the supply, and its ``vref_v`` of 0.249 V made ``spread`` read 0.120.
+       The jump came at 23.4 µs, in one step of 61.7 ps, when 23 of the 24
+       segments of R1 passed 74.5 V together. Of 100 samples, three
+       transients fell (seeds 14, 15 and 81). A truncation-error tolerance of
+       1 in the sign-off's options, tried first, stalled the ``sweep`` at
+       fs and sf, 85 °C with the resistor dummies in the netlist.
+     - The step ladder and the guard of finding 30, with the tolerance set in
+       the start-up benches only. The case is kept as a test deck with the
+       bench as it is now.
+     - The test of the case, which requires the true state. ``spread`` of
+       the spec group of ``signoff run`` from 30 samples, none void or
+       false (0.0072), and of ``make falsestate`` from 100 (0.0066).
+

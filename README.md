@@ -16,7 +16,7 @@ Four cells of the block are drawn, and each passes DRC, LVS and extraction in `s
 |---|---|
 | `vref_core` | NMOS core pair in a p+ ring on `vss`: `mn1` (one unit at the centre, gate on `ng`, drain on `d1` under its cascode, source on `vss`) and `mn2` (eight units around it, gate on `ng`, drain on `d2`, source on its own net `r1top`) |
 | `vref_mirror` | PMOS mirror in an n+ ring on `vdd`: eight branches of two units each on the gate line `pg`, sources on `vdd` (core branches `p1` and `p2`, output branch `po`, bias sources `pb0` and `pb1`, sink feed `psf`, cascode-bias feed `pnc`, buffer bias `pbf`); the PMOS cascode-bias feed is turned into dummies |
-| `vref_res` | R1 and R2 in a p+ ring on `vss`: 135 segments of res_xhigh_po_0p35, 4.925 um long, in three rows with an equal share of each section, so that the centroids of R1 and R2 coincide; R1 (24 segments) from `r1top` to `vss`, R2 from `gout` through 48 fixed segments to a trim section of 63 segments whose 64 joints are the tap pins `t0` to `t63`, on met2 at the left of the ring |
+| `vref_res` | R1 and R2 in a p+ ring on `vss`: 135 segments of res_xhigh_po_0p35, 4.925 um long, in three rows with an equal share of each section, so that the centroids of R1 and R2 coincide; R1 (24 segments) from `r1top` to `vss`, R2 from `gout` through 48 fixed segments to a trim section of 63 segments whose 64 joints are the tap pins `t0` to `t63`, on met2 at the left of the ring; one dummy segment closes each end of every row, strapped to the ring and in the circuit with both ends and its body on `vss` |
 | `vref_cc` | the buffer's compensation capacitor, not yet used by the circuit: 8 by 8 cap_mim_m3_1 units of 6.09 um, 5.0 pF at tt by the kit model's area and perimeter coefficients (a calculation that `tests/test_mim.py` repeats), between `cc_top` and `cc_bot`, inside a ring of dummy units on `vss` |
 | `vref` | schematic only: the core, mirror and resistor cells, the cascodes, `mnout`, the cascode bias lines, and the start-up (pull-up stack on `vnc`, `mnsd`, the kick capacitor `cst`, `mnst` and `mnst2`); the output branch feeds tap `t32` |
 
@@ -44,6 +44,8 @@ On a fresh machine, these two commands are the whole set-up. The first creates `
 `make PYTHON=...` uses a given interpreter instead of `build/venv`; it must have klayout and pytest. `make signoff` checks the tools, builds the cells and runs `signoff run` on `signoff/vref.toml` and `signoff/arrays.toml`. `.ci/run` builds and tests through the same `build/venv`, signs off every configuration in `signoff/`, then prints `signoff/pending` and the wall time of each sign-off. `make crossings` runs the startup bench at the corners that cross the transistors with the kit's resistor and capacitor corners, outside CI, and its result is recorded in the crossings report under `doc/`.
 
 The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/`, and `daptile.measure` computes their figures from the tables that the decks write.
+
+The kit's res_xhigh_po model has a false state, a solution with thousands of volts across the segments of R1 and milliamperes from the supply, into which a transient can step under the sign-off's simulator settings. Every start-up transient of the `startup`, `temp`, `temp_restored` and `line` benches therefore runs with a truncation-error tolerance of 1 and a maximum step of 5 us, and is run again with 1 us and then 0.2 us if it ends in that state. `daptile.measure` voids a run whose supply current passes 10 uA or whose probed nets leave -0.5 V to vdd + 0.5 V, so no figure is taken from it. `make falsestate` runs the startup bench on 100 mismatch samples at tt and at every corner, outside CI, and counts the attempts that fell. The xhigh numerics study under `doc/` traces the state and gives the counts.
 
 ## 4 Building a cell
 
@@ -86,3 +88,5 @@ To sign off cells of your own, list them in a configuration like `signoff/arrays
 `make bench` times three clean builds of the cells and netlists (`make cells`: the four vref cells `vref_core`, `vref_mirror`, `vref_res` and `vref_cc` with the `vref` netlists, and the 26 array test cells, without the sizing). On the 8-core x86_64 machine of this project, one `make bench` run on 2026-12-25 at the commit that kept the resistor dummies out of the circuit, with no other run on the machine, gave 2.81 s, 2.51 s and 2.80 s of wall time.
 
 The sign-off is budgeted on 2 cores, the smallest machine that CI may get. On 2026-12-25, on a fresh clone of main at the commit that kept the resistor dummies out of the circuit, after its `.ci/run`, `signoff run -j 2 signoff/arrays.toml` took 94 s of wall time (DRC 87 s), and `signoff run -j 2 signoff/vref.toml` took 1112 s (spec 689 s with the 30 mismatch samples of the startup bench, faults 423 s with five fault entries). The `.ci/run` of that clone, with every core, reported sign-off wall times of 94 s for the arrays and 548 s for vref.
+
+The step ladder of the start-up benches and the dummies at the row ends of the resistor arrays changed the vref sign-off time. On 2026-12-25 two runs of `signoff run -j 2 signoff/vref.toml` were made at the same time on this machine, each pinned with taskset to two cores of its own: one on the landed main before the change (commit 802294b) and one on the working tree of the commit that brought the ladder. The first took 687 s of wall time (spec 452 s, faults 234 s), the second 482 s (spec 328 s, faults 153 s). The xhigh numerics study gives the time of each bench before and after.
