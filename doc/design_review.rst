@@ -648,5 +648,7 @@ finding 30 (xhigh numerics, sections 1 and 2).
        bench as it is now.
      - The test of the case, which requires the true state. ``spread`` of
        the spec group of ``signoff run`` from 30 samples, none void or
-       false (0.0072), and of ``make falsestate`` from 100 (0.0066).
+       false (0.0072), and of ``make falsestate`` from 100 (0.0066), both a
+       new draw of the mismatch, because the dummy segments of finding 35
+       take values of their own.
 

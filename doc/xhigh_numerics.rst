@@ -27,9 +27,9 @@ range can converge there. The kit model is used unchanged.
 
 The case is the unloaded run of mismatch sample 15 of the ``startup`` bench at
 tt, 1.8 V, 27 °C, from a ``signoff run`` of the landed main (commit 802294b)
-on 2026-12-25. Its deck was rerun by hand under the sign-off's start-up file
-with every node saved, and it ended exactly as in the sign-off run. The table
-gives the accepted time points around the jump.
+on 2026-12-25. Its deck was rerun directly in ngspice under the sign-off's
+start-up file with every node saved, and it ended exactly as in the sign-off
+run. The table gives the accepted time points around the jump.
 
 .. list-table::
    :header-rows: 1
@@ -72,15 +72,13 @@ than the one before it, so several attempts of that step had been rejected
 first. In that one accepted step 23 of the 24 segments of R1 passed 74.5 V
 together. The inner nodes of the fourth segment from ``r1top`` stood at +1138
 V and −1152 V, and the joints of R1 alternated in sign at about ±1.1 kV. No
-segment of R2 left the range. R1 carries the least current of the strings and
-its joints have nothing but the segments and their small parasitic
-capacitance, so nothing held them. The state then grew and stayed to the end
+segment of R2 left the range. The state then grew and stayed to the end
 of the run, with ``ng`` at 2.75 V and 1.13 mA flowing into the positive end of
 the supply source.
 
-Three more observations bound the cause. Without the line ``set
-ngbehavior=hsa`` of the sign-off's start-up file the same deck stayed in the
-true state (``vref`` at 0.703 V). With the transient iteration limit raised
+Three more observations bound the cause. Without the line
+``set ngbehavior=hsa`` of the sign-off's start-up file the same deck stayed in
+the true state (``vref`` at 0.703 V). With the transient iteration limit raised
 from 10 to 100 (``itl4``) the three false runs of the probe below ended
 exactly as before, so a Newton iteration limit is not what decides. With a
 maximum step of 5 µs in place of 1 µs, two of the three ended as before,
@@ -93,12 +91,11 @@ monotonically.
 
 The ``startup`` bench was run on 100 mismatch samples at tt, 1.8 V (seeds 1 to
 100) and at the 15 corners at 1.62 V and 1.98 V, each run holding an unloaded
-and a loaded transient. The counts of the table below, up to the chosen
-settings, were made with the sign-off's own decks of one ``signoff run`` of
-the landed main, rerun with the seed and the step settings changed by a
-scratch script outside the project, on the netlist without resistor dummies. A
-transient counts as false when it ends with more than 10 µA from the supply or
-``vref`` outside 0.5 V to 1.0 V.
+and a loaded transient. The counts of the table below were made with the
+sign-off's own decks of one ``signoff run`` of the landed main, rerun with the
+seed and the step settings changed by a scratch script outside the project, on
+the netlist without resistor dummies. A transient counts as false when it ends
+with more than 10 µA from the supply or ``vref`` outside 0.5 V to 1.0 V.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +126,9 @@ through ``signoff sim`` on the final netlist (with the resistor dummies of
 section 4) on 2026-12-25. Of the 102 runs at tt (100 samples and the two
 supplies) and the 30 corner runs, none had an attempt that ended in the false
 state and none was void. The ``spread`` figure of that probe is 0.0066 (σ/mean
-of 100 samples).
+of 100 samples). The samples are a new draw of the mismatch on this netlist,
+because the six dummy segments take mismatch values of their own: sample 15
+ends at 0.713 V, where it ended at 0.711 V on the netlist without them.
 
 Zero in 660 transients bounds the rate of the first step of the ladder only to
 below about 0.5 %, and a later change of the netlist moves every step path. In
@@ -156,15 +155,15 @@ start-up file are unchanged.
 The smaller tolerance shortens the steps that the truncation error sets, which
 are those of the ramp and the start-up transition. The settled remainder of
 the run is set by the maximum step, so the unloaded run of the case holds 529
-points in place of 1 250. The option is set in the decks and not in the
-sign-off's options, because a reset drops it and because the ``sweep`` bench
-must not have it: with a tolerance of 1 in the sign-off's options and the
-resistor dummies of section 4 in the netlist, the sweeps at fs and sf, 85 °C
-cut their steps to 10 ns to 80 ns at the end of the downward ramp (vdd near
-0.17 V) and had not ended after two minutes (fs, 85 °C: 200 s), where the same
-deck with the sign-off's options ran in 7.7 s on a loaded machine. The
-``sweep`` bench keeps its slow ramp of finding 31 of the design review and its
-own step.
+points in place of 1 250. The option is set in the decks, again after every
+reset, which drops it, and not in the sign-off's options, because the
+``sweep`` bench must not have it. With a tolerance of 1 in the sign-off's
+options and the resistor dummies of section 4 in the netlist, the sweep at fs,
+85 °C cut its steps to 10 ns to 80 ns at the end of the downward ramp (vdd
+near 0.17 V) and had not ended after 200 s, and the one at sf, 85 °C had not
+ended after two minutes. The same fs deck with the sign-off's options ran in
+7.7 s on a loaded machine. The ``sweep`` bench keeps its slow ramp of finding
+31 of the design review and its own step.
 
 A run whose every attempt ends in the false state is void. ``daptile.measure``
 checks the ngspice log for an error, and the end of every start-up transient
@@ -192,14 +191,15 @@ went from 4.6 s to more than 100 s. It is not the false state. The compiler
 wrote the dummies first in ``vref_res``, and with them there the time step
 collapsed near 0 V: on a copy of the deck that streamed its points, the step
 fell from 3.2 µs to 38 ps at 25.6 µs into the ramp, with vdd at 10 mV and
-every node within a few millivolts of 0 V, and stayed between 5 ps and 40 ns.
+every node within a few millivolts of 0 V, and stayed between 38 ps and 40 ns.
 After 20 s of run time it had reached 46 µs of its 10 ms. One dummy placed
-first did the same, while 100 dummies placed last did not. The dummy changes
-nothing in the circuit, only the order in which the solver takes the nodes, so
-the collapse is a numerical sensitivity of the nearly unbiased circuit at a
-supply of a few tens of millivolts, which the order of the netlist sets off.
-It was not traced further. With the drawing of that day (100 dummies, first in
-the netlist) the sweep at fs, 85 °C had not ended after 900 s.
+first did the same, while 100 dummies placed last did not. The dummy carries
+no current and moves no node. It changes only the order in which the solver
+takes the nodes, so the collapse is a numerical sensitivity of the nearly
+unbiased circuit at a supply of a few tens of millivolts, which the order of
+the netlist sets off. It was not traced further. With the drawing of that day
+(100 dummies, first in the netlist) the sweep at fs, 85 °C had not ended after
+900 s.
 
 4.2 The drawing now
 ~~~~~~~~~~~~~~~~~~~
@@ -228,10 +228,10 @@ its sweep is timed again when the block is laid out.
 ----------
 
 The table gives the wall time of one run of each bench at tt, each deck rerun
-by hand under the sign-off's start-up file and pinned to one core, before the
-remedy (the decks of the landed main) and after it, on 2026-12-25. The other
-cores were busy with the same measurement, so the times carry a few percent of
-noise. No attempt of these runs needed a second step.
+directly in ngspice under the sign-off's start-up file and pinned to one core,
+before the remedy (the decks of the landed main) and after it, on 2026-12-25.
+The other cores were busy with the same measurement, so the times carry a few
+percent of noise. No attempt of these runs needed a second step.
 
 .. list-table::
    :header-rows: 1
