@@ -92,10 +92,11 @@ monotonically.
 The ``startup`` bench was run on 100 mismatch samples at tt, 1.8 V (seeds 1 to
 100) and at the 15 corners at 1.62 V and 1.98 V, each run holding an unloaded
 and a loaded transient. The counts of the table below were made with the
-sign-off's own decks of one ``signoff run`` of the landed main, rerun with the
-seed and the step settings changed by a scratch script outside the project, on
-the netlist without resistor dummies. A transient counts as false when it ends
-with more than 10 µA from the supply or ``vref`` outside 0.5 V to 1.0 V.
+sign-off's own decks of one ``signoff run`` of the spec group on the landed
+main (2026-12-25), rerun with the seed and the step settings changed by a
+scratch script outside the project, on the netlist without resistor dummies. A
+transient counts as false when it ends with more than 10 µA from the supply or
+``vref`` outside 0.5 V to 1.0 V.
 
 .. list-table::
    :header-rows: 1
@@ -157,13 +158,15 @@ are those of the ramp and the start-up transition. The settled remainder of
 the run is set by the maximum step, so the unloaded run of the case holds 529
 points in place of 1 250. The option is set in the decks, again after every
 reset, which drops it, and not in the sign-off's options, because the
-``sweep`` bench must not have it. With a tolerance of 1 in the sign-off's
-options and the resistor dummies of section 4 in the netlist, the sweep at fs,
-85 °C cut its steps to 10 ns to 80 ns at the end of the downward ramp (vdd
-near 0.17 V) and had not ended after 200 s, and the one at sf, 85 °C had not
-ended after two minutes. The same fs deck with the sign-off's options ran in
-7.7 s on a loaded machine. The ``sweep`` bench keeps its slow ramp of finding
-31 of the design review and its own step.
+``sweep`` bench must not have it. In a ``signoff run`` of the spec group on
+2026-12-25 with a tolerance of 1 in the sign-off's options and the resistor
+dummies of section 4 in the netlist, the sweeps at fs and sf, 85 °C had not
+ended after two minutes. Copies of the fs deck, run directly in ngspice,
+showed why: with that tolerance the steps fell to 10 ns to 80 ns at the end of
+the downward ramp (vdd near 0.17 V) and the run had not ended after 200 s,
+while with the sign-off's options it ended in 7.7 s on a loaded machine. The
+``sweep`` bench keeps its slow ramp of finding 31 of the design review and its
+own step.
 
 A run whose every attempt ends in the false state is void. ``daptile.measure``
 checks the ngspice log for an error, and the end of every start-up transient
@@ -179,8 +182,10 @@ before and requires the ladder's check to find the false state.
 4.1 Why a dummy slowed the sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A dummy segment with both ends and its body on ``vss`` adds two cost terms.
-The first is its evaluation. Each segment is a full instance of the kit model,
+The runs of this section were made on 2026-12-25, on copies of the ``sweep``
+deck of the sign-off run of section 2, under the sign-off's start-up file. A
+dummy segment with both ends and its body on ``vss`` adds two cost terms. The
+first is its evaluation. Each segment is a full instance of the kit model,
 whose behavioural body is evaluated at every Newton iteration. On the
 ``sweep`` deck at fs, 85 °C, 100 dummies added at the end of ``vref_res`` kept
 the same 3 280 iterations and 565 points and raised ngspice's load time from
@@ -198,8 +203,8 @@ no current and moves no node. It changes only the order in which the solver
 takes the nodes, so the collapse is a numerical sensitivity of the nearly
 unbiased circuit at a supply of a few tens of millivolts, which the order of
 the netlist sets off. It was not traced further. With the drawing of that day
-(100 dummies, first in the netlist) the sweep at fs, 85 °C had not ended after
-900 s.
+(100 dummies, first in the netlist), built from commit 505d8fa and run through
+``signoff sim``, the sweep at fs, 85 °C had not ended after 900 s.
 
 4.2 The drawing now
 ~~~~~~~~~~~~~~~~~~~

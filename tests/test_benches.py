@@ -298,18 +298,32 @@ def test_false_state_case_runs_the_startup_bench():
     assert control_lines(CASE.read_text()) == control_lines(bench)
 
 
+def run_case(folder, text):
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    (folder / "run.sp").write_text(text.replace("$PDK_ROOT", pdk))
+    (folder / ".spiceinit").write_text(SIGNOFF_INIT.read_text())
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr[-2000:]
+    (folder / measure.LOG).write_text(result.stdout + result.stderr)
+    return result.stdout
+
+
+def with_control(text, control):
+    start = text.index(".control")
+    end = text.index(".endc") + len(".endc")
+    return text[:start] + control + text[end:]
+
+
 def test_false_state_case_ends_in_the_true_state(tmp_path):
     # Mismatch sample 15 at tt ended its unloaded run with vref at 0.249 V
     # and 1.13 mA from the supply before the remedy; both runs must now end
-    # in the operating window with a supply current of a reference.
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
-    (tmp_path / "run.sp").write_text(CASE.read_text().replace("$PDK_ROOT", pdk))
-    (tmp_path / ".spiceinit").write_text(SIGNOFF_INIT.read_text())
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr[-2000:]
+    # in the operating window and pass the guard of the measure code.
+    run_case(tmp_path, CASE.read_text())
+    figures = measure.startup(str(tmp_path))
+    assert 0.5 <= figures["vref_v"] <= 1.0
     for name in ("startup_noload.txt", "startup_load.txt"):
         table = measure.read_transient(tmp_path / name,
                                        measure.STARTUP_COLUMNS)
@@ -370,24 +384,6 @@ def test_ladder_checks_what_measure_guards(deck):
         assert float(supply.group(1)) == pytest.approx(measure.GUARD_SUPPLY_A)
         assert float(high.group(1)) == pytest.approx(measure.GUARD_MARGIN_V)
         assert float(low.group(1)) == pytest.approx(-measure.GUARD_MARGIN_V)
-
-
-def run_case(folder, text):
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
-    (folder / "run.sp").write_text(text.replace("$PDK_ROOT", pdk))
-    (folder / ".spiceinit").write_text(SIGNOFF_INIT.read_text())
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr[-2000:]
-    return result.stdout
-
-
-def with_control(text, control):
-    start = text.index(".control")
-    end = text.index(".endc") + len(".endc")
-    return text[:start] + control + text[end:]
 
 
 def test_ladder_check_finds_the_false_state_of_the_case(tmp_path):
