@@ -14,7 +14,7 @@ import pytest
 from blocks.arrays import cells as test_cells
 from blocks.vref import cells as vref_cells
 from daptile.arrays import cell
-from daptile.arrays.mim_array import GAP, MimArray, build
+from daptile.arrays.mim_array import GAP, PLATE_GAP, MimArray, build
 from daptile.arrays.mos_array import ArrayError
 from daptile.circuit import CircuitError
 from daptile.netlist import lvs_netlist
@@ -26,14 +26,28 @@ from daptile.tech.sky130 import LAYERS, PIN_PURPOSE
 
 CASES = Path(__file__).resolve().parent / "cases"
 MIM_CELLS = {name: test_cells.CELLS[name] for name, _ in test_cells.MIM_CELLS}
-NAMES = list(MIM_CELLS) + ["vref_cc"]
-FACTORIES = {**MIM_CELLS, "vref_cc": vref_cells.cc}
+RINGLESS_CELLS = {name: test_cells.CELLS[name]
+                  for name, *_ in test_cells.RINGLESS_CELLS}
+FACTORIES = {**MIM_CELLS, **RINGLESS_CELLS, "vref_cc": vref_cells.cc}
+NAMES = list(FACTORIES)
+RINGED = list(MIM_CELLS)
+RINGLESS = list(RINGLESS_CELLS) + ["vref_cc"]
 
 
 def array(w=2.0, l=2.0, rows=2, columns=2, **options):
     nets = {"top": "a", "bottom": "b"}
     nets.update(options)
     return MimArray("arr_test", w, l, rows, columns, **nets)
+
+
+def unmatched(w=2.0, l=2.0, rows=2, columns=2, **options):
+    return array(w, l, rows, columns, matched=False, **options)
+
+
+def grid(array):
+    """Bands and slots of the drawn grid, the ring included."""
+    margin = 2 if array.matched else 0
+    return array.rows + margin, array.columns + margin
 
 
 # ----------------------------------------------------------------------------
@@ -107,6 +121,13 @@ def places(built):
     return built.record["units"] + built.record["dummies"]
 
 
+def pin_metals(array):
+    metals = {array.top: "met4", array.bottom: "met3"}
+    if array.matched:
+        metals[array.ground] = "met4"
+    return metals
+
+
 # ----------------------------------------------------------------------------
 # Geometry
 # ----------------------------------------------------------------------------
@@ -114,18 +135,19 @@ def places(built):
 @pytest.mark.parametrize("name", NAMES)
 def test_every_unit_drawn_alike_on_one_pitch(builds, name):
     built = builds[name]
-    rows, columns = built.array.rows, built.array.columns
+    bands, slots = grid(built.array)
     unit = built.array.unit
+    gap = GAP if built.array.matched else PLATE_GAP
     capms = built.capms()
-    assert len(capms) == (rows + 2) * (columns + 2)
+    assert len(capms) == bands * slots
     assert {(x1 - x0, y1 - y0) for x0, y0, x1, y1 in capms} == {(unit.w, unit.l)}
 
     xs = sorted({box[0] for box in capms})
     ys = sorted({box[1] for box in capms})
-    assert len(xs) == columns + 2 and len(ys) == rows + 2
-    assert {b - a for a, b in zip(xs, xs[1:])} == {unit.w + GAP}
-    assert {b - a for a, b in zip(ys, ys[1:])} == {unit.l + GAP}
-    assert built.record["pitch_um"] == [(unit.w + GAP) / 1000, (unit.l + GAP) / 1000]
+    assert len(xs) == slots and len(ys) == bands
+    assert {b - a for a, b in zip(xs, xs[1:])} <= {unit.w + gap}
+    assert {b - a for a, b in zip(ys, ys[1:])} <= {unit.l + gap}
+    assert built.record["pitch_um"] == [(unit.w + gap) / 1000, (unit.l + gap) / 1000]
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -143,7 +165,7 @@ def test_every_unit_has_its_cuts_and_landing(builds, name):
         assert (landing - met4).is_empty()
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", RINGED)
 def test_dummy_ring_complete(builds, name):
     built = builds[name]
     rows, columns = built.record["rows"], built.record["columns"]
@@ -152,6 +174,29 @@ def test_dummy_ring_complete(builds, name):
     border = {(r, c) for r, c in taken if r in (0, rows + 1) or c in (0, columns + 1)}
     assert {(d["row"], d["column"]) for d in built.record["dummies"]} == border
     assert len(built.record["units"]) == rows * columns
+    assert built.record["matched"] is built.record["ring"] is True
+
+
+@pytest.mark.parametrize("name", RINGLESS)
+def test_ringless_draws_its_units_only(builds, name):
+    built = builds[name]
+    record, unit = built.record, built.array.unit
+    rows, columns = record["rows"], record["columns"]
+    assert record["matched"] is record["ring"] is False
+    assert record["dummies"] == []
+    taken = sorted((place["row"], place["column"]) for place in record["units"])
+    assert taken == [(r, c) for r in range(rows) for c in range(columns)]
+
+    # every capm drawn is the capm of one of those units (centres doubled, as
+    # an odd side puts them on the half nm)
+    centres = sorted((round(place["x_um"] * 2000), round(place["y_um"] * 2000))
+                     for place in record["units"])
+    assert [(x0 + x1, y0 + y1) for x0, y0, x1, y1 in built.capms()] == centres
+    x0, y0, x1, y1 = built.array.box
+    assert built.array.origin(0, 0)[0] - mim.PLATE == x0
+    assert built.array.origin(0, columns - 1)[0] + unit.w + mim.PLATE == x1
+    assert built.array.origin(rows - 1, 0)[1] + unit.l + mim.PLATE == y1
+    assert built.region("met3").bbox() == kdb.Box(x0, y0, x1, y1)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -159,10 +204,11 @@ def test_plates_on_their_nets(builds, name):
     built = builds[name]
     top, bottom, ground = (built.array.top, built.array.bottom, built.array.ground)
     unit = built.array.unit
-    centres = {(round(p["x_um"] * 1000), round(p["y_um"] * 1000)): p for p in places(built)}
+    centres = {(round(p["x_um"] * 2000), round(p["y_um"] * 2000)): p
+               for p in places(built)}
     dummies = {d["name"] for d in built.record["dummies"]}
     for x0, y0, x1, y1 in built.capms():
-        place = centres[((x0 + x1) // 2, (y0 + y1) // 2)]
+        place = centres[(x0 + x1, y0 + y1)]
         plate_corner = (x0 - mim.PLATE // 2, y0 - mim.PLATE // 2)
         nets = (built.net_at("capm", x0 + unit.w // 2, y0 + unit.l // 2),
                 built.net_at("met3", *plate_corner))
@@ -175,8 +221,7 @@ def test_plates_on_their_nets(builds, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_pins_on_the_lower_side(builds, name):
     built = builds[name]
-    metals = {built.array.top: "met4", built.array.bottom: "met3",
-              built.array.ground: "met4"}
+    metals = pin_metals(built.array)
     lowest = built.capms()[0][1]
     texts = []
     for metal in ("met3", "met4"):
@@ -189,11 +234,50 @@ def test_pins_on_the_lower_side(builds, name):
     assert {net: pin["metal"] for net, pin in built.record["pins"].items()} == metals
 
 
+@pytest.mark.parametrize("name", NAMES)
+def test_pin_strip_holds_every_pin(builds, name):
+    built = builds[name]
+    record = built.record
+    width = record["box_um"][2]
+    assert record["pin_strip_um"] == [0.0, 0.0, width, 1.0]
+    x0, y0, x1, y1 = record["pin_strip_um"]
+    for net, pin in record["pins"].items():
+        a0, b0, a1, b1 = pin["box_um"]
+        assert x0 <= a0 < a1 <= x1 and y0 == b0 < b1 == y1, net
+    lowest = built.capms()[0][1]
+    assert lowest - round(y1 * 1000) >= sky130.rule("capm_to_met3")
+
+
+@pytest.mark.parametrize("name", RINGLESS)
+def test_ringless_pins_side_by_side(builds, name):
+    # a met4 riser landing on the met3 pin through via3 keeps m4.2 from the trunk
+    built = builds[name]
+    pins = built.record["pins"]
+    top, bottom = pins[built.array.top]["box_um"], pins[built.array.bottom]["box_um"]
+    space = round(bottom[0] * 1000) - round(top[2] * 1000)
+    assert space == sky130.rule("met4_space")
+    assert round((top[2] - top[0]) * 1000) == 800
+    assert round((bottom[2] - bottom[0]) * 1000) >= (sky130.rule("via3")
+                                                     + 2 * sky130.rule("met4_over_via3"))
+
+
 def test_no_tap_ring_and_nothing_below_met2(builds):
     built = builds["arr_mim_mid"]
     for layer in ("tap", "diff", "poly", "li1", "met1", "nwell"):
         index = built.layout.find_layer(*LAYERS[layer])
         assert index is None or built.top.shapes(index).is_empty(), layer
+
+
+@pytest.mark.parametrize("name", RINGLESS)
+def test_ringless_draws_nothing_below_met3(builds, name):
+    # no via2 anywhere keeps capm.8, and one met3 net keeps capm.11
+    built = builds[name]
+    for layer in ("tap", "diff", "poly", "li1", "met1", "nwell", "met2", "via2"):
+        index = built.layout.find_layer(*LAYERS[layer])
+        assert index is None or built.top.shapes(index).is_empty(), layer
+    assert built.region("met3").merged().count() == 1
+    x0, y0 = built.array.origin(0, 0)
+    assert built.net_at("met3", x0 - mim.PLATE // 2, y0) == built.array.bottom
 
 
 # ----------------------------------------------------------------------------
@@ -212,6 +296,11 @@ def test_record(builds, name):
     assert set(record["pins"]) == set(built.circuit.ports)
     for place in places(built):
         assert set(place) == {"name", "row", "column", "x_um", "y_um"}
+    assert record["matched"] is record["ring"] is built.array.matched
+    nets = {"top": built.array.top, "bottom": built.array.bottom}
+    if built.array.matched:
+        nets["ground"] = built.array.ground
+    assert record["nets"] == nets
     assert record == built.array.record
 
 
@@ -220,7 +309,9 @@ def test_one_device_per_unit(builds, name):
     built = builds[name]
     array = built.array
     devices = built.circuit.devices
-    assert len(devices) == (array.rows + 2) * (array.columns + 2)
+    bands, slots = grid(array)
+    assert len(devices) == bands * slots
+    assert sum(device.group == "unit" for device in devices) == array.rows * array.columns
     by_name = {device.name: device for device in devices}
     for unit in built.record["units"]:
         device = by_name[unit["name"]]
@@ -240,7 +331,8 @@ def test_lvs_netlist_top_plate_first_and_no_multiplier(builds, name):
     built = builds[name]
     array = built.array
     lines = [line for line in built.lvs.splitlines() if line.startswith("X")]
-    assert len(lines) == (array.rows + 2) * (array.columns + 2)
+    bands, slots = grid(array)
+    assert len(lines) == bands * slots
     side = f"{array.unit.w / 1000:g}"
     for line in lines:
         assert re.fullmatch(rf"X\w+ (\w+) (\w+) {mim.MODEL} W={side} L={side}", line)
@@ -252,6 +344,13 @@ def test_ports_in_the_given_order():
     built = array(ports=["vss", "b", "a"])
     assert built.circuit.ports == ["vss", "b", "a"]
     assert ".subckt arr_test vss b a" in lvs_netlist(built.circuit, "tests/test_mim.py")
+
+
+def test_ringless_ports():
+    assert unmatched().circuit.ports == ["a", "b"]
+    built = unmatched(ports=["b", "a"])
+    assert built.circuit.ports == ["b", "a"]
+    assert ".subckt arr_test b a\n" in lvs_netlist(built.circuit, "tests/test_mim.py")
 
 
 # ----------------------------------------------------------------------------
@@ -327,6 +426,92 @@ def test_rows_and_columns_refused(key, value):
 def test_one_by_one_accepted():
     built = array(rows=1, columns=1)
     assert len(built.circuit.devices) == 9
+    built = unmatched(rows=1, columns=1)
+    assert [device.name for device in built.circuit.devices] == ["c0"]
+
+
+@pytest.mark.parametrize("matched", [0, 1, "no", None, "False"])
+def test_matched_that_is_not_true_or_false(matched):
+    with pytest.raises(ArrayError, match=rf"^cell arr_test: matched="
+                                         rf"{re.escape(repr(matched))} must be True "
+                                         rf"or False"):
+        array(matched=matched)
+
+
+@pytest.mark.parametrize("ground", ["vss", "a", "b", "", 5])
+def test_ground_given_to_an_unmatched_array(ground):
+    with pytest.raises(ArrayError, match=rf"^cell arr_test: an unmatched array has "
+                                         rf"no dummy ring and no ground net, but "
+                                         rf"ground is {re.escape(repr(ground))}"):
+        unmatched(ground=ground)
+
+
+def test_unmatched_array_with_ground_none():
+    assert unmatched(ground=None).circuit.ports == ["a", "b"]
+
+
+@pytest.mark.parametrize("ports", [["a", "b", "vss"], ["a"], ["a", "a"],
+                                   ["a", "vss"], ["a", "b", "b"], [None, "a"], []])
+def test_ports_of_an_unmatched_array_that_are_not_its_two_nets(ports):
+    with pytest.raises(ArrayError, match=r"^cell arr_test: ports .* of an unmatched "
+                                         r"array must be exactly the nets a and b"):
+        unmatched(ports=ports)
+
+
+def test_unmatched_array_refuses_top_on_bottom_and_bad_names():
+    with pytest.raises(ArrayError, match="^cell arr_test: top and bottom are both net a"):
+        unmatched(bottom="a")
+    with pytest.raises(ArrayError, match="^cell arr_test: top net 'a b' is not a net"):
+        unmatched(top="a b")
+
+
+# ----------------------------------------------------------------------------
+# Unmatched arrays: gap and pins
+# ----------------------------------------------------------------------------
+
+def test_unmatched_gap_is_the_capm_space():
+    # one bottom plate under every unit leaves capm.2a as the only rule between
+    # them; capm.2b and capm.11 apply between different met3 plates
+    assert PLATE_GAP == sky130.rule("capm_space") == 840
+    assert PLATE_GAP < GAP
+    built = unmatched(10.0, 10.0, 3, 2)
+    assert built.pitch == (10000 + PLATE_GAP, 10000 + PLATE_GAP)
+    x0, y0 = built.origin(0, 0)
+    x1, y1 = built.origin(2, 1)
+    assert (x1 - x0, y1 - y0) == (10000 + PLATE_GAP, 2 * (10000 + PLATE_GAP))
+
+
+def test_unmatched_array_is_smaller_than_its_matched_twin():
+    ringless, ringed = unmatched(10.0, 10.0), array(10.0, 10.0)
+    assert ringless.box[2] == 2 * 10000 + PLATE_GAP + 2 * mim.PLATE
+    assert ringless.box[3] == (1000 + sky130.rule("capm_to_met3") + 2 * 10000
+                               + PLATE_GAP + mim.PLATE)
+    assert ringless.box[2] < ringed.box[2] and ringless.box[3] < ringed.box[3]
+
+
+def trunk_and_lead(built):
+    (_, top), (_, bottom) = built.pins[built.top], built.pins[built.bottom]
+    return top, bottom
+
+
+@pytest.mark.parametrize("side, trunk", [(1.29, 800), (1.285, 795), (1.0, 510)])
+def test_narrow_unmatched_array_narrows_its_trunk(side, trunk):
+    # one column 1.29 um wide is the narrowest that holds the whole 0.8 um trunk,
+    # 0.4 um of met4 space and the 0.37 um met3 pin
+    built = unmatched(side, side, 1, 1)
+    top, bottom = trunk_and_lead(built)
+    assert top[2] - top[0] == trunk >= sky130.rule("met4_width")
+    assert bottom[0] - top[2] == sky130.rule("met4_space")
+    assert 0 <= top[0] and bottom[2] <= built.box[2]
+    landing = built.unit.landing(*built.origin(0, 0))
+    assert top[0] < landing[2] and top[2] > landing[0]
+
+
+def test_wide_unmatched_array_centres_its_pins():
+    built = unmatched(10.0, 10.0, 1, 3)
+    top, bottom = trunk_and_lead(built)
+    assert top[2] - top[0] == 800
+    assert abs((top[0] + bottom[2]) - built.box[2]) <= 5
 
 
 def test_top_and_bottom_on_one_net():
@@ -407,29 +592,52 @@ def test_refused_cell_writes_nothing(tmp_path):
 def test_test_cells_span_the_unit_range():
     sides = {name: make().unit.w / 1000 for name, make in MIM_CELLS.items()}
     assert sides == {"arr_mim_min": 1.0, "arr_mim_mid": 10.0, "arr_mim_max": 30.0}
+    assert all(make().matched for make in MIM_CELLS.values())
+
+
+def test_ringless_test_cells():
+    shapes = {name: (make().rows, make().columns, make().unit.w / 1000, make().matched)
+              for name, make in RINGLESS_CELLS.items()}
+    assert shapes == {"arr_mim_ringless": (2, 2, 10.0, False),
+                      "arr_mim_ringless_one": (1, 1, 16.0, False)}
 
 
 def test_vref_cc_by_hand():
-    # 8 x 8 units of 6.09 um; the model side is 6.09 - 0.025 = 6.065 um, and
-    # each unit gives 2.00 fF/um2 x 6.065^2 + 0.19 fF/um x 4 x 6.065.
+    # 3 x 3 units of 23.405 um; the model side is 23.405 - 0.025 = 23.38 um, and
+    # each unit gives 2.00 fF/um2 x 23.38^2 + 0.19 fF/um x 4 x 23.38.
     cc = vref_cells.cc()
-    assert (cc.rows, cc.columns, cc.unit.w_um, cc.unit.l_um) == (8, 8, 6.09, 6.09)
-    unit_ff = 2.00 * 36.784225 + 0.19 * 24.26
-    assert unit_ff == pytest.approx(78.17785)
-    assert cc.capacitance_ff() == pytest.approx(64 * unit_ff, rel=1e-9)
-    assert cc.capacitance_ff() == pytest.approx(5000, rel=0.002)
-    assert cc.circuit.ports == ["cc_top", "cc_bot", "vss"]
+    assert (cc.rows, cc.columns, cc.unit.w_um, cc.unit.l_um) == (3, 3, 23.405, 23.405)
+    unit_ff = 2.00 * 546.6244 + 0.19 * 93.52
+    assert unit_ff == pytest.approx(1111.0176)
+    assert cc.capacitance_ff() == pytest.approx(9 * unit_ff, rel=1e-9)
+    assert cc.capacitance_ff() == pytest.approx(10000, rel=0.002)
+    assert cc.circuit.ports == ["cc_top", "cc_bot"]
+    assert not cc.matched and cc.record["dummies"] == []
+
+
+@pytest.mark.parametrize("name, count, side, unit_ff", [
+    # 9.975 um model side: 2.00 x 99.500625 + 0.19 x 39.9
+    ("arr_mim_ringless",     4, 10.0, 199.00125 + 7.581),
+    # 15.975 um model side: 2.00 x 255.200625 + 0.19 x 63.9
+    ("arr_mim_ringless_one", 1, 16.0, 510.40125 + 12.141),
+])
+def test_ringless_cell_capacitance_from_the_kit_coefficients(name, count, side, unit_ff):
+    cell = RINGLESS_CELLS[name]()
+    assert (cell.rows * cell.columns, cell.unit.w_um) == (count, side)
+    assert cell.unit.l_um == side
+    assert cell.capacitance_ff() == pytest.approx(count * unit_ff, rel=1e-9)
+    assert cell.record["capacitance_ff"] == round(count * unit_ff, 3)
 
 
 def test_vref_cc_grid_has_the_least_area():
     chosen = vref_cells.cc()
     x0, y0, x1, y1 = chosen.box
     for count in range(1, vref_cells.CC_LARGEST_GRID + 1):
-        side = vref_cells.square_side(5000 / count ** 2)
+        side = vref_cells.square_side(10000 / count ** 2)
         if not 1.0 <= side <= 30.0:
             continue
         other = MimArray("vref_cc", side, side, count, count, top="cc_top",
-                         bottom="cc_bot")
+                         bottom="cc_bot", matched=False)
         a0, b0, a1, b1 = other.box
         assert (x1 - x0) * (y1 - y0) <= (a1 - a0) * (b1 - b0), count
 
@@ -451,14 +659,15 @@ def test_model_coefficients_match_the_kit():
 
 
 @pytest.mark.parametrize("sizes, pf", [
-    ({},                                 5.0),
-    ({"buffer": {"gm_us": 10.0}},        5.0),
+    ({},                                 10.0),
+    ({"buffer": {"gm_us": 10.0}},        10.0),
     ({"buffer": {"cc_pf": 2.0}},         2.0),
     ({"buffer": {"cc_pf": 12}},          12.0),
 ])
 def test_cc_value(sizes, pf):
     assert vref_cells.cc_value(sizes) == pf
     assert vref_cells.cc(sizes).capacitance_ff() == pytest.approx(pf * 1000, rel=0.005)
+    assert vref_cells.cc(sizes).matched is False
 
 
 @pytest.mark.parametrize("sizes, message", [
@@ -489,7 +698,7 @@ def test_cc_that_no_grid_gives(pf):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, pf", [("mim_sizes_cc_2pf.json", 2.0),
-                                      ("mim_sizes_no_cc.json", 5.0)])
+                                      ("mim_sizes_no_cc.json", 10.0)])
 def test_cc_from_a_sizes_file(case, pf):
     array = vref_cells.cc(vref_cells.load_sizes(str(CASES / case)))
     assert array.capacitance_ff() == pytest.approx(pf * 1000, rel=0.005)

@@ -10,7 +10,9 @@ bench diode-connects ma and holds the output drains at the diode voltage.
 The resistor cells hold a resistor ra and a resistor rb with a trim section
 of four taps, at the shortest, a middle and the longest segment that the
 project's model range allows, and the MIM cells 2 x 2 units of the
-smallest, a middle and the largest plate.
+smallest, a middle and the largest plate inside their dummy ring. Two
+ringless MIM cells hold 2 x 2 units of the middle plate and one unit of the
+start-up kick capacitor's plate.
 """
 
 import argparse
@@ -138,12 +140,30 @@ def _mim_cell(name, side):
                             ground="vss")
 
 
+# ----------------------------------------------------------------------------
+# MIM arrays without a dummy ring
+# ----------------------------------------------------------------------------
+
+RINGLESS_CELLS = [
+    # cell                    plate side (um)  rows  columns
+    ("arr_mim_ringless",      10.0,            2,    2),
+    ("arr_mim_ringless_one",  16.0,            1,    1),
+]
+
+
+def _ringless_cell(name, side, rows, columns):
+    return lambda: MimArray(name, side, side, rows, columns, top="top",
+                            bottom="bot", matched=False)
+
+
 CELLS = {mirror.name: mirror.array for mirror in MIRRORS}
 CELLS["arr_p_pair"] = pair
 for _name, *_shape in RESISTOR_CELLS:
     CELLS[_name] = _resistor_cell(_name, *_shape)
 for _name, _side in MIM_CELLS:
     CELLS[_name] = _mim_cell(_name, _side)
+for _name, *_shape in RINGLESS_CELLS:
+    CELLS[_name] = _ringless_cell(_name, *_shape)
 
 
 def main(argv=None):

@@ -128,14 +128,15 @@ def res_circuit():
 
 
 # ----------------------------------------------------------------------------
-# Compensation capacitor of the buffer: square units in a square grid
+# Compensation capacitor of the buffer: square units in a square grid, with
+# no dummy ring because it is matched to nothing
 # ----------------------------------------------------------------------------
 
 SIDES = sky130.PASSIVE_MODELS[mim.MODEL]["w"]
 
-# The sizing does not give the buffer's cc yet, so the cell takes 5 pF until
+# The sizing does not give the buffer's cc yet, so the cell takes 10 pF until
 # sizes.buffer.cc_pf exists.
-CC_DEFAULT_PF = 5.0
+CC_DEFAULT_PF = 10.0
 CC_LARGEST_GRID = 12
 
 
@@ -168,8 +169,8 @@ def square_side(unit_ff):
 
 
 def cc(sizes=None):
-    """The MimArray of vref_cc: the square grid of square units that gives the
-    capacitance in the least drawn area."""
+    """The unmatched MimArray of vref_cc: the square grid of square units that
+    gives the capacitance in the least drawn area."""
     sizes = load_sizes() if sizes is None else sizes
     target_pf = cc_value(sizes)
     best, best_area = None, None
@@ -178,7 +179,7 @@ def cc(sizes=None):
         if not SIDES[0] <= side <= SIDES[1]:
             continue
         array = MimArray("vref_cc", side, side, count, count, top="cc_top",
-                         bottom="cc_bot", ground="vss")
+                         bottom="cc_bot", matched=False)
         x0, y0, x1, y1 = array.box
         area = (x1 - x0) * (y1 - y0)
         if best is None or area < best_area:
