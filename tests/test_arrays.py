@@ -10,19 +10,59 @@ import pytest
 
 from blocks.arrays import cells as test_cells
 from blocks.vref import cells
-from daptile.arrays.mos_array import ArrayDevice, ArrayError, MosArray, build
+from daptile.arrays.mos_array import (COLUMN_GAP, TAP_TO_DIFF, ArrayDevice, ArrayError,
+                                      MosArray, build)
 from daptile.arrays.pattern import PatternError
 from daptile.netlist import lvs_netlist
 from daptile.primitives.mos import SizeError
 from daptile.primitives.ring import TAP_WIDTH
 from daptile.tech.sky130 import LAYERS, METALS, PIN_PURPOSE
 
+SOURCE = "tests/test_arrays.py"
+ROUTING = ("li1", "mcon", "met1", "via", "met2")
+
+
+# ----------------------------------------------------------------------------
+# Unmatched arrays of this test only
+# ----------------------------------------------------------------------------
+
+def cascodes():
+    """Four cascodes of one unit, each on its own gate, source and drain."""
+    devices = [ArrayDevice(f"mc{k}", f"d{k}", f"g{k}", f"s{k}", 1) for k in range(4)]
+    ports = ["vss"] + [f"{kind}{k}" for k in range(4) for kind in "dgs"]
+    return MosArray("arr_t_cascodes", "nfet_01v8", 2.0, 1.0, devices, bulk="vss",
+                    ports=ports, matched=False)
+
+
+def stack():
+    """A series stack of four long PMOS devices, drain to source, on one gate."""
+    nets = ["vdd", "n1", "n2", "n3", "out"]
+    devices = [ArrayDevice(f"ms{k}", nets[k + 1], "vnc", nets[k], 1) for k in range(4)]
+    return MosArray("arr_t_stack", "pfet_01v8", 0.42, 10.0, devices, bulk="vdd",
+                    ports=nets + ["vnc"], matched=False)
+
+
+def stack_of_fingers():
+    """The stack again with units of three fingers, rows given."""
+    nets = ["vss", "n1", "n2", "n3", "out"]
+    devices = [ArrayDevice(f"ms{k}", nets[k + 1], f"g{k}", nets[k], 1) for k in range(4)]
+    return MosArray("arr_t_stackf", "nfet_01v8", 1.0, 0.5, devices, bulk="vss",
+                    ports=nets + [f"g{k}" for k in range(4)], rows=4, columns=1,
+                    fingers=3, matched=False)
+
+
+UNMATCHED = {"arr_t_cascodes": cascodes, "arr_t_stack": stack,
+             "arr_t_stackf": stack_of_fingers}
+
 # the MOS array cells; the resistor and MIM cells have tests of their own
 FACTORIES = {name: make for table in (cells, test_cells)
              for name, make in table.CELLS.items()
              if isinstance(make(), MosArray)}
+FACTORIES.update(UNMATCHED)
 NAMES = list(FACTORIES)
-ROUTING = ("li1", "mcon", "met1", "via", "met2")
+MATCHED = [name for name in NAMES if name not in UNMATCHED]
+WIDE = [name for name in NAMES if FACTORIES[name]().unit.fingers > 1]
+NARROW = [name for name in NAMES if FACTORIES[name]().unit.fingers == 1]
 
 
 # ----------------------------------------------------------------------------
@@ -36,6 +76,8 @@ class Built:
         self.folder = folder
         gds, netlist = folder / "gds", folder / "netlist"
         source = cells.SOURCE if name in cells.CELLS else test_cells.SOURCE
+        if name in UNMATCHED:
+            source = SOURCE
         build(FACTORIES[name](), str(gds), str(netlist), source)
         self.array = FACTORIES[name]()
         self.array.draw()
@@ -92,6 +134,11 @@ def places(built):
     return built.record["units"] + built.record["dummies"]
 
 
+def shape_of(built, place):
+    """The unit drawn at a place: one finger at a row end, else the whole unit."""
+    return built.array.end if place.get("end") else built.array.unit
+
+
 def centre(span):
     return sum(span) // 2
 
@@ -106,6 +153,7 @@ def test_top_cell_and_record(builds, name):
     assert built.top.name == name
     assert built.record["cell"] == name
     assert built.record["ring"]["net"] == built.bulk
+    assert built.record["matched"] is (name not in UNMATCHED)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -116,16 +164,23 @@ def test_every_device_is_one_record_unit(builds, name):
     fingers = built.array.unit.fingers
     assert sorted(device.name for device in real) == sorted(
         finger for unit in units for finger in unit["fingers"])
-    assert all(len(unit["fingers"]) == fingers for unit in places(built))
+    assert all(len(unit["fingers"]) == fingers for unit in units)
     assert len({unit["name"] for unit in units}) == len(units)
     groups = {device.name: device.group for device in real}
     assert all(groups[finger] == unit["device"] for unit in units
                for finger in unit["fingers"])
 
+    for dummy in built.record["dummies"]:
+        assert len(dummy["fingers"]) == (1 if dummy["end"] else fingers), dummy["name"]
     dummies = built.devices("dummy")
-    assert len(dummies) == len(built.record["dummies"]) * fingers
     assert sorted(device.name for device in dummies) == sorted(
         finger for dummy in built.record["dummies"] for finger in dummy["fingers"])
+    ends = [dummy for dummy in built.record["dummies"] if dummy["end"]]
+    assert len(ends) == 2 * (built.record["rows"] + 2)
+    for dummy in ends:
+        [device] = [device for device in dummies if device.name in dummy["fingers"]]
+        assert (device.params["w"], device.params["l"]) == (
+            built.array.unit.w / 1000, built.array.unit.l / 1000)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -179,8 +234,12 @@ def test_dummies_close_the_array(builds, name):
     for unit in built.record["units"]:
         assert 1 <= unit["row"] <= rows and 1 <= unit["column"] <= columns, unit["name"]
 
+    # one-finger dummies at both ends of every band, the dummy rows included
+    for dummy in built.record["dummies"]:
+        assert dummy["end"] is (dummy["column"] in (0, columns + 1)), dummy["name"]
 
-@pytest.mark.parametrize("name", NAMES)
+
+@pytest.mark.parametrize("name", MATCHED)
 def test_exact_centroid(builds, name):
     units = builds[name].record["units"]
     xs = [unit["x_um"] for unit in units]
@@ -233,7 +292,61 @@ def test_gate_count(builds, name):
     built = builds[name]
     gates = (built.region("diff") & built.region("poly")).merged()
     assert gates.count() == len(built.circuit.devices)
-    assert gates.count() == len(places(built)) * built.array.unit.fingers
+    assert gates.count() == sum(len(place["fingers"]) for place in places(built))
+
+
+def bands_of_diffusion(built):
+    """Diffusions of each band, left to right, bands from the bottom."""
+    bands = {}
+    for polygon in built.region("diff").merged().each():
+        bands.setdefault(polygon.bbox().bottom, []).append(polygon)
+    return [sorted(line, key=lambda polygon: polygon.bbox().left)
+            for _, line in sorted(bands.items())]
+
+
+def gates_over(built, polygon):
+    gates = (built.region("diff") & built.region("poly")).merged()
+    return gates.interacting(kdb.Region(polygon)).count()
+
+
+@pytest.mark.parametrize("name", WIDE)
+def test_row_end_dummy_is_one_finger(builds, name):
+    built = builds[name]
+    unit, end = built.array.unit, built.array.end
+    bands = bands_of_diffusion(built)
+    assert len(bands) == built.record["rows"] + 2
+    for line in bands:
+        assert len(line) == built.record["columns"] + 2
+        for polygon in (line[0], line[-1]):
+            assert gates_over(built, polygon) == 1
+            assert polygon.bbox().width() == end.width
+        for polygon in line[1:-1]:
+            assert gates_over(built, polygon) == unit.fingers
+            assert polygon.bbox().width() == unit.width
+
+    # the ring follows the narrower ends
+    x0, _, x1, _ = built.record["ring"]["box_um"]
+    columns = built.record["columns"]
+    row = 2 * end.width + COLUMN_GAP + columns * (unit.width + COLUMN_GAP)
+    assert round((x1 - x0) * 1000) == 2 * (TAP_WIDTH + TAP_TO_DIFF) + row
+
+
+@pytest.mark.parametrize("name", NARROW)
+def test_one_finger_unit_draws_as_before(builds, name):
+    built = builds[name]
+    unit = built.array.unit
+    assert (built.array.end.width, built.array.end.height) == (unit.width, unit.height)
+    pitch = unit.width + COLUMN_GAP
+    slots = built.record["columns"] + 2
+    for line in bands_of_diffusion(built):
+        lefts = [polygon.bbox().left for polygon in line]
+        assert lefts == [lefts[0] + slot * pitch for slot in range(slots)]
+        assert all(polygon.bbox().width() == unit.width for polygon in line)
+        assert all(gates_over(built, polygon) == 1 for polygon in line)
+    x0, _, x1, _ = built.record["ring"]["box_um"]
+    assert round((x1 - x0) * 1000) == 2 * (TAP_WIDTH + TAP_TO_DIFF) + slots * pitch \
+        - COLUMN_GAP
+    assert all(dummy["fingers"] == [dummy["name"]] for dummy in built.record["dummies"])
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -292,19 +405,18 @@ def test_no_two_ports_joined_in_metal(builds, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_fingers_reach_their_nets(builds, name):
     built = builds[name]
-    unit = built.array.unit
     terminals = {device.name: device.terminals for device in built.circuit.devices}
     for place in places(built):
-        left = round(place["x_um"] * 1000 - unit.width / 2)
-        bottom = round(place["y_um"] * 1000 - unit.height / 2)
-        middle = bottom + unit.height // 2
-        first = place["name"] if unit.fingers == 1 else place["name"] + "f0"
-        wanted = terminals[first]
-        for column, kind in enumerate(unit.column_kinds()):
-            found = built.net_at("li1", left + unit.column_x(column), middle)
+        shape = shape_of(built, place)
+        left = round(place["x_um"] * 1000 - shape.width / 2)
+        bottom = round(place["y_um"] * 1000 - shape.height / 2)
+        middle = bottom + shape.height // 2
+        wanted = terminals[place["fingers"][0]]
+        for column, kind in enumerate(shape.column_kinds()):
+            found = built.net_at("li1", left + shape.column_x(column), middle)
             assert found == wanted[kind], (place["name"], column)
-        bar = bottom + centre(unit.bar_li_y)
-        assert built.net_at("li1", left + unit.centre, bar) == wanted["g"], place["name"]
+        bar = bottom + centre(shape.bar_li_y)
+        assert built.net_at("li1", left + shape.centre, bar) == wanted["g"], place["name"]
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -533,3 +645,123 @@ def test_size_that_the_kit_model_fails_at_a_corner():
                                         r"the kit model's parameter check at ss"):
         array(devices, model="pfet_01v8", w=0.45, l=20.0, bulk="vdd",
               ports=["vdd", "g", "da", "db"])
+
+
+# ----------------------------------------------------------------------------
+# Unmatched arrays
+# ----------------------------------------------------------------------------
+
+def lvs_elements(built):
+    lines = [line.split() for line in built.lvs.splitlines() if line.startswith("X")]
+    return {tokens[0]: tokens[1:5] for tokens in lines}
+
+
+def test_cascodes_draw_and_netlist(builds):
+    built = builds["arr_t_cascodes"]
+    assert (built.record["rows"], built.record["columns"]) == (2, 2)
+    assert built.array.grid == [["mc0", "mc1"], ["mc2", "mc3"]]
+    elements = lvs_elements(built)
+    for k in range(4):
+        assert elements[f"Xmc{k}_0"] == [f"d{k}", f"g{k}", f"s{k}", "vss"]
+    dummies = [name for name in elements if name.startswith("Xdummy_")]
+    assert len(dummies) == len(built.record["dummies"])
+    assert all(elements[name] == ["vss"] * 4 for name in dummies)
+    assert len(elements) == 4 + len(dummies)
+
+
+@pytest.mark.parametrize("name", ["arr_t_stack", "arr_t_stackf"])
+def test_stack_draws_with_chained_nets(builds, name):
+    built = builds[name]
+    elements = lvs_elements(built)
+    bulk = built.bulk
+    chain = [bulk, "n1", "n2", "n3", "out"]
+    units = sorted(built.record["units"], key=lambda unit: unit["device"])
+    assert len(units) == 4
+    for k, unit in enumerate(units):
+        for finger in unit["fingers"]:
+            drain, gate, source, body = elements[f"X{finger}"]
+            assert (drain, source, body) == (chain[k + 1], chain[k], bulk), finger
+            assert gate == built.array.devices[unit["device"]].gate
+    assert sorted(pin.string for _, pin in pin_texts(built)) == sorted(built.circuit.ports)
+
+
+def gds_tracks(built):
+    """y centres of the met1 tracks inside the ring, read near its left side."""
+    x0, y0, _, y1 = (round(value * 1000) for value in built.record["ring"]["box_um"])
+    x = x0 + built.array._inner() + 100
+    probe = kdb.Region(kdb.Box(x, y0 + TAP_WIDTH, x + 10, y1 - TAP_WIDTH))
+    tracks = (built.region("met1") & probe).merged()
+    return sorted(polygon.bbox().center().y for polygon in tracks.each())
+
+
+@pytest.mark.parametrize("name", list(UNMATCHED))
+def test_unmatched_rows_carry_only_their_own_tracks(builds, name):
+    built = builds[name]
+    array = built.array
+    everywhere = {"g": array.gate_nets, "sd": array.sd_nets}
+    x = round(built.record["ring"]["box_um"][0] * 1000) + array._inner() + 100
+    recorded = []
+    for row, tracks in zip(array.grid, built.record["tracks"]):
+        devices = [array.devices[device] for device in row if device is not None]
+        own = {"g": {device.gate for device in devices},
+               "sd": {net for device in devices for net in (device.source, device.drain)}}
+        for channel, nets in own.items():
+            if built.bulk in everywhere[channel]:
+                nets = nets | {built.bulk}
+            assert set(tracks[channel]) == nets, (tracks["row"], channel)
+            for net, y in tracks[channel].items():
+                recorded.append(round(y * 1000))
+                assert built.net_at("met1", x, round(y * 1000)) == net, (tracks["row"], net)
+    assert gds_tracks(built) == sorted(recorded)
+
+    # a row holds fewer tracks than if every row held every net
+    full = len(array.gate_nets) + len(array.sd_nets)
+    assert max(len(tracks["g"]) + len(tracks["sd"])
+               for tracks in built.record["tracks"]) < full
+
+
+@pytest.mark.parametrize("name", MATCHED)
+def test_matched_rows_carry_every_track(builds, name):
+    built = builds[name]
+    for tracks in built.record["tracks"]:
+        assert list(tracks["g"]) == built.array.gate_nets
+        assert list(tracks["sd"]) == built.array.sd_nets
+    count = len(built.array.gate_nets) + len(built.array.sd_nets)
+    assert len(gds_tracks(built)) == built.record["rows"] * count
+
+
+def test_unmatched_stack_is_shorter_than_every_net_in_every_row():
+    unmatched = stack_of_fingers()
+    unmatched.draw()
+
+    # the same stack with every net in every row, as a matched array routes it
+    everywhere = stack_of_fingers()
+    everywhere.row_nets = [(everywhere.gate_nets, everywhere.sd_nets)] * everywhere.rows
+    everywhere.draw()
+    assert unmatched.box[3] < everywhere.box[3]
+    assert unmatched.box[2] == everywhere.box[2]
+
+
+ODD = [ArrayDevice("ma", "da", "g", "vss", 3), ArrayDevice("mb", "db", "g", "vss", 2)]
+
+
+def test_matched_array_refuses_an_odd_count():
+    with pytest.raises(PatternError, match="device ma has an odd count of 3"):
+        array(ODD)
+    with pytest.raises(PatternError, match="device ma has an odd count of 3"):
+        array(ODD, matched=True, rows=1, columns=5)
+
+
+def test_unmatched_array_takes_an_odd_count():
+    built = array(ODD, matched=False)
+    assert (built.rows, built.columns) == (1, 5)
+    assert built.grid == [["ma", "ma", "ma", "mb", "mb"]]
+    built.draw()
+    assert built.record["matched"] is False
+
+
+def test_unmatched_rows_and_columns_kept():
+    built = array(ODD, matched=False, rows=5, columns=1)
+    assert built.grid == [["ma"], ["ma"], ["ma"], ["mb"], ["mb"]]
+    built.draw()
+    assert len(built.record["tracks"]) == 5

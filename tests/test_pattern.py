@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_pattern.py: common-centroid unit patterns and their refusals
+# test_pattern.py: common-centroid and in-order patterns, their refusals
 # ----------------------------------------------------------------------------
 
 import pytest
 
-from daptile.arrays.pattern import PatternError, centroid, choose_grid, common_centroid
+from daptile.arrays.pattern import (PatternError, centroid, choose_grid, common_centroid,
+                                    in_order)
 
 CORE = ({"mn1": 1, "mn2": 8}, 3, 3)
 MIRROR = ({name: 2 for name in ("mp1", "mp2", "mpo", "mpb0", "mpb1",
@@ -28,6 +29,10 @@ def twinned(grid):
     rows, columns = len(grid), len(grid[0])
     return all(grid[r][c] == grid[rows - 1 - r][columns - 1 - c]
                for r in range(rows) for c in range(columns))
+
+
+def reversed_order(units):
+    return dict(reversed(list(units.items())))
 
 
 def side_by_side(grid):
@@ -188,3 +193,102 @@ def test_choose_grid_takes_the_square_of_equal_area():
 def test_choose_grid_refused(units, message):
     with pytest.raises(PatternError, match=message):
         choose_grid(units)
+
+
+# ----------------------------------------------------------------------------
+# Unequal counts in both orders
+# ----------------------------------------------------------------------------
+
+UNEQUAL = [
+    {"ma": 1, "mb": 8},
+    {"ma": 2, "mb": 8},
+    {"ma": 1, "mb": 4},
+    {"ma": 2, "mb": 4, "mc": 6},
+    {"ma": 1, "mb": 2, "mc": 4, "md": 6},
+    {"ma": 8, "mb": 10},
+]
+
+
+@pytest.mark.parametrize("units", UNEQUAL)
+@pytest.mark.parametrize("matched", [True, False])
+def test_choose_grid_does_not_follow_the_order(units, matched):
+    grid = choose_grid(units, matched)
+    assert choose_grid(reversed_order(units), matched) == grid
+    place = common_centroid if matched else in_order
+    for order in (units, reversed_order(units)):
+        assert counts(place(order, *grid)) == units
+
+
+@pytest.mark.parametrize("units", UNEQUAL)
+def test_choose_grid_is_the_least_that_holds_the_units(units):
+    for order in (units, reversed_order(units)):
+        rows, columns = choose_grid(order)
+        for smaller in range(1, rows * columns):
+            for shape_rows in range(1, smaller + 1):
+                if smaller % shape_rows:
+                    continue
+                with pytest.raises(PatternError):
+                    common_centroid(order, shape_rows, smaller // shape_rows)
+
+
+@pytest.mark.parametrize("units", UNEQUAL)
+def test_unmatched_grid_is_no_greater_than_matched(units):
+    for order in (units, reversed_order(units)):
+        rows, columns = choose_grid(order, matched=False)
+        assert rows * columns == sum(units.values())
+        matched = choose_grid(order)
+        assert rows * columns <= matched[0] * matched[1]
+
+
+# ----------------------------------------------------------------------------
+# Units in order
+# ----------------------------------------------------------------------------
+
+def test_in_order_fills_row_by_row():
+    grid = in_order({"ma": 3, "mb": 1, "mc": 2}, 2, 4)
+    assert grid == [["ma", "ma", "ma", "mb"], ["mc", "mc", None, None]]
+
+
+def test_in_order_keeps_the_order_given():
+    units = {f"m{k}": 1 for k in range(8)}
+    assert in_order(units, 2, 4) == [["m0", "m1", "m2", "m3"], ["m4", "m5", "m6", "m7"]]
+    assert in_order(reversed_order(units), 2, 4) == [["m7", "m6", "m5", "m4"],
+                                                     ["m3", "m2", "m1", "m0"]]
+
+
+@pytest.mark.parametrize("units, grid", [
+    ({"ma": 1, "mb": 1, "mc": 1, "md": 1}, (2, 2)),
+    ({f"m{k}": 1 for k in range(8)}, (2, 4)),
+    ({"ma": 3}, (1, 3)),
+    ({"ma": 3, "mb": 2}, (1, 5)),
+    ({"ma": 3, "mb": 3}, (2, 3)),
+    ({"ma": 5, "mb": 4}, (3, 3)),
+    ({f"m{k}": 1 for k in range(7)}, (1, 7)),
+    ({"ma": 1}, (1, 1)),
+])
+def test_choose_grid_unmatched(units, grid):
+    assert choose_grid(units, matched=False) == grid
+    assert grid[0] <= grid[1]
+    assert counts(in_order(units, *grid)) == units
+
+
+@pytest.mark.parametrize("units, rows, columns, reason", [
+    ({"ma": 5},            2, 2, "5 units do not fit"),
+    ({"ma": 0},            2, 2, "has 0 units"),
+    ({"ma": 2, "mb": -1},  2, 2, "has -1 units"),
+    ({"ma": 2},            0, 2, "no cells"),
+    ({},                   2, 2, "no device"),
+])
+def test_in_order_refused(units, rows, columns, reason):
+    with pytest.raises(PatternError, match=reason):
+        in_order(units, rows, columns)
+
+
+@pytest.mark.parametrize("units, message", [
+    ({}, "no device to place"),
+    ({"ma": 0}, "0 units have no grid"),
+    ({"ma": 2, "mb": 0}, "device mb has 0 units"),
+])
+def test_choose_grid_unmatched_refused(units, message):
+    with pytest.raises(PatternError, match=message):
+        choose_grid(units, matched=False)

@@ -1,23 +1,28 @@
 # ----------------------------------------------------------------------------
-# mos_array.py: common-centroid MOS mirror and pair arrays
+# mos_array.py: ringed MOS arrays of identical units
 # ----------------------------------------------------------------------------
-"""A ringed, common-centroid array of identical MOS units.
+"""A ringed array of identical MOS units, common-centroid or in order.
 
 Each row of units is a band between two tap strips. Below the diffusion lies
 the gate channel, one met1 track for each gate net; above it the source and
-drain channel, one met1 track for each source or drain net. A unit's gate
+drain channel, one met1 track for each source or drain net. A matched array
+has the same tracks in every row; an unmatched one gives each row only the
+tracks of its own devices' nets, with the bulk track. A unit's gate
 leaves downward and its columns upward in li1, each to an mcon on its own
 net's track. Every net but the bulk leaves the array on one met2 trunk that
 crosses all rows and ends in a pin above the ring; the trunks are spread over
 the width of the tracks, so their room grows with the columns and not with
 the gate length. A source on the bulk net goes to a bulk track that joins the
 ring's met1 strap at both sides.
+
+A dummy of one finger of the unit's finger geometry closes each row end,
+the dummy rows included; every other dummy is a whole unit.
 """
 
 from dataclasses import dataclass
 
 from daptile.arrays.cell import build
-from daptile.arrays.pattern import PatternError, choose_grid, common_centroid
+from daptile.arrays.pattern import PatternError, choose_grid, common_centroid, in_order
 from daptile.circuit import NET, Circuit, size
 from daptile.primitives.contacts import mcon_at, via_at
 from daptile.primitives.drawing import Drawing
@@ -66,16 +71,18 @@ class ArrayDevice:
 
 
 class MosArray:
-    """A ringed, common-centroid array of identical MOS units.
+    """A ringed array of identical MOS units.
 
     w and l are the size of one finger in um, fingers the fingers of a unit.
-    rows and columns are chosen when not given (the smallest grid, closest
-    to square, that the pattern fills). An nfet_01v8 array sits on the
-    substrate, so its bulk must be the cell's ground net.
+    A matched array is placed common-centroid; an unmatched one takes the
+    devices' units in the order given, row by row. rows and columns are
+    chosen when not given (the smallest grid, closest to square, that the
+    pattern fills). An nfet_01v8 array sits on the substrate, so its bulk
+    must be the cell's ground net.
     """
 
     def __init__(self, name, model, w, l, devices, *, bulk, ports, rows=None,
-                 columns=None, fingers=1, ground="vss"):
+                 columns=None, fingers=1, ground="vss", matched=True):
         self.name = name
         devices = list(devices)
         names = [device.name for device in devices]
@@ -84,8 +91,10 @@ class MosArray:
                 raise ArrayError(f"cell {name}: device {device} is listed twice")
         self.devices = {device.name: device for device in devices}
         w, l = size(name, "w", w), size(name, "l", l)
-        self.unit = MosUnit(model, w, l, fingers,
-                            where=f"cell {name}, devices {' '.join(names)}")
+        where = f"cell {name}, devices {' '.join(names)}"
+        self.unit = MosUnit(model, w, l, fingers, where=where)
+        self.end = MosUnit(model, w, l, 1, where=where)
+        self.matched = matched
         self.bulk = bulk
         self.ports = list(ports)
         self._check_nets(ground)
@@ -94,16 +103,19 @@ class MosArray:
         if (rows is None) != (columns is None):
             raise ArrayError(f"cell {name}: give both rows and columns, or neither")
         if rows is None:
-            rows, columns = choose_grid(counts)
+            rows, columns = choose_grid(counts, matched)
         self.rows, self.columns = rows, columns
-        self.grid = common_centroid(counts, rows, columns)
+        place = common_centroid if matched else in_order
+        self.grid = place(counts, rows, columns)
         self.gate_nets, self.sd_nets = self._track_nets()
+        self.row_nets = [self._nets_of_row(row) for row in range(rows)]
         self.circuit = Circuit(name, ports=self.ports)
         self.record = {"cell": name, "model": self.unit.model,
                        "w_um": w, "l_um": l, "fingers": fingers,
                        "unit_um": [self.unit.width / 1000, self.unit.height / 1000],
-                       "rows": rows, "columns": columns,
-                       "units": [], "dummies": [], "ring": None}
+                       "end_um": [self.end.width / 1000, self.end.height / 1000],
+                       "matched": matched, "rows": rows, "columns": columns,
+                       "units": [], "dummies": [], "tracks": [], "ring": None}
 
     # ------------------------------------------------------------------------
     # Checks of the description
@@ -148,6 +160,17 @@ class MosArray:
                 nets.append(self.bulk)
         return gates, sds
 
+    def _nets_of_row(self, row):
+        """Gate and source or drain nets that the tracks of one row carry."""
+        if self.matched:
+            return self.gate_nets, self.sd_nets
+        devices = [self.devices[name] for name in self.grid[row] if name is not None]
+        gates = {device.gate for device in devices} | {self.bulk}
+        sds = {net for device in devices for net in (device.source, device.drain)}
+        sds.add(self.bulk)
+        return ([net for net in self.gate_nets if net in gates],
+                [net for net in self.sd_nets if net in sds])
+
     def trunk_nets(self):
         nets = []
         for net in self.gate_nets + self.sd_nets:
@@ -162,14 +185,20 @@ class MosArray:
     def pitch(self):
         return self.unit.width + COLUMN_GAP
 
+    def slot_x(self, slot):
+        """Left edge of a slot's diffusion from the first diffusion of a row."""
+        if slot == 0:
+            return 0
+        return self.end.width + COLUMN_GAP + (slot - 1) * self.pitch()
+
     def _inner(self):
         """Distance of a track's end from the ring's outer edge."""
         inset = (TAP_WIDTH - STRAP_WIDTH) // 2
         return TAP_WIDTH - inset + RING_TO_TRACK
 
     def _width(self, columns):
-        slots = columns + 2
-        return 2 * (TAP_WIDTH + TAP_TO_DIFF) + slots * self.pitch() - COLUMN_GAP
+        row = 2 * self.end.width + COLUMN_GAP + columns * self.pitch()
+        return 2 * (TAP_WIDTH + TAP_TO_DIFF) + row
 
     def _trunk_room(self, columns):
         """Lowest and highest trunk centre, and how many trunks fit."""
@@ -177,14 +206,17 @@ class MosArray:
         high = self._width(columns) - self._inner() - LANDING
         return low, high, max(0, (high - low) // TRUNK_PITCH + 1)
 
-    def _band(self, real):
-        """Heights of a band: tap to diffusion, diffusion, diffusion to next tap."""
+    def _band(self, row):
+        """Heights of a band: tap to diffusion, diffusion, diffusion to next tap.
+
+        row is the real row of the band, None for a dummy row.
+        """
         unit = self.unit
-        if not real:
+        if row is None:
             return DUMMY_BELOW, unit.height, TAP_TO_DIFF
-        below = GATE_FIRST + (len(self.gate_nets) - 1) * TRACK_PITCH + GATE_TO_BAR \
-            + unit.below
-        above = SD_FIRST + (len(self.sd_nets) - 1) * TRACK_PITCH + SD_TO_TAP
+        gates, sds = self.row_nets[row]
+        below = GATE_FIRST + (len(gates) - 1) * TRACK_PITCH + GATE_TO_BAR + unit.below
+        above = SD_FIRST + (len(sds) - 1) * TRACK_PITCH + SD_TO_TAP
         return max(below, DUMMY_BELOW), unit.height, max(above, TAP_TO_DIFF)
 
     def draw(self):
@@ -192,7 +224,7 @@ class MosArray:
         unit = self.unit
         polarity = unit.polarity
         tap_polarity = "n" if polarity == "p" else "p"
-        pitch = self.pitch()
+        end = self.end
         slots = self.columns + 2
         nets = self.trunk_nets()
         low, high, room = self._trunk_room(self.columns)
@@ -204,9 +236,9 @@ class MosArray:
         bands = []                   # (tap strip bottom, diffusion bottom, real row)
         y = 0
         for band in range(self.rows + 2):
-            real = 1 <= band <= self.rows
-            below, height, above = self._band(real)
-            bands.append((y, y + TAP_WIDTH + below, band - 1 if real else None))
+            row = band - 1 if 1 <= band <= self.rows else None
+            below, height, above = self._band(row)
+            bands.append((y, y + TAP_WIDTH + below, row))
             y += TAP_WIDTH + below + height + above
         y1 = y + TAP_WIDTH
         self.box = (0, 0, x1, y1)
@@ -230,25 +262,29 @@ class MosArray:
         diff_implant = "psdm" if polarity == "p" else "nsdm"
         tops = [tap_y for tap_y, _, _ in bands[1:]] + [y1 - TAP_WIDTH]
         for band, ((tap_y, diff_y, row), next_tap) in enumerate(zip(bands, tops)):
-            right = left + slots * pitch - COLUMN_GAP
+            last = left + self.slot_x(slots - 1)
             drawing.box(diff_implant, left - implant, diff_y - implant,
-                        right + implant, diff_y + unit.height + implant)
-            unit.npc(drawing, left + unit.bar_x[0] - 20,
-                     right - unit.width + unit.bar_x[1] + 20, diff_y)
+                        last + end.width + implant, diff_y + unit.height + implant)
+            end.npc(drawing, left + end.bar_x[0] - 20, last + end.bar_x[1] + 20, diff_y)
             if row is not None:
-                tracks[row] = self._row_tracks(tap_y, diff_y)
+                tracks[row] = self._row_tracks(row, tap_y, diff_y)
+                self.record["tracks"].append({"row": band, **{
+                    channel: {net: at / 1000 for net, at in found.items()}
+                    for channel, found in tracks[row].items()}})
             for slot in range(slots):
-                x = left + slot * pitch
+                x = left + self.slot_x(slot)
+                at_end = slot in (0, slots - 1)
+                shape = end if at_end else unit
                 device = None
-                if row is not None and 1 <= slot <= self.columns:
+                if row is not None and not at_end:
                     device = self.grid[row][slot - 1]
-                terminals = unit.draw(drawing, x, diff_y)
+                terminals = shape.draw(drawing, x, diff_y)
                 where = {"row": band, "column": slot,
-                         "x_um": (x + unit.width / 2) / 1000,
-                         "y_um": (diff_y + unit.height / 2) / 1000}
+                         "x_um": (x + shape.width / 2) / 1000,
+                         "y_um": (diff_y + shape.height / 2) / 1000}
                 if device is None:
                     self._strap_dummy(drawing, terminals, tap_y, next_tap)
-                    self._add_dummy(where)
+                    self._add_dummy(shape, where, at_end)
                 else:
                     self._connect(drawing, terminals, tracks[row], self.devices[device])
                     self._add_unit(device, where)
@@ -268,14 +304,13 @@ class MosArray:
                 f"{self.pitch() / 1000:g} um, which leave room for {room}; "
                 f"an array of {self.rows} rows and {columns} columns would fit")
 
-    def _row_tracks(self, tap_y, diff_y):
+    def _row_tracks(self, row, tap_y, diff_y):
         """y centres of the tracks of one real row, by channel and net."""
+        gates, sds = self.row_nets[row]
         first_gate = tap_y + TAP_WIDTH + GATE_FIRST
         first_sd = diff_y + self.unit.height + SD_FIRST
-        return {"g": {net: first_gate + k * TRACK_PITCH
-                      for k, net in enumerate(self.gate_nets)},
-                "sd": {net: first_sd + k * TRACK_PITCH
-                       for k, net in enumerate(self.sd_nets)}}
+        return {"g": {net: first_gate + k * TRACK_PITCH for k, net in enumerate(gates)},
+                "sd": {net: first_sd + k * TRACK_PITCH for k, net in enumerate(sds)}}
 
     # ------------------------------------------------------------------------
     # Routing
@@ -339,8 +374,8 @@ class MosArray:
     # Circuit and record
     # ------------------------------------------------------------------------
 
-    def _fingers(self, name):
-        unit = self.unit
+    @staticmethod
+    def _fingers(unit, name):
         if unit.fingers == 1:
             return [name]
         return [f"{name}f{finger}" for finger in range(unit.fingers)]
@@ -350,7 +385,7 @@ class MosArray:
         count = sum(1 for unit in self.record["units"] if unit["device"] == device)
         name = f"{device}_{count}"
         unit = self.unit
-        fingers = self._fingers(name)
+        fingers = self._fingers(unit, name)
         for finger in fingers:
             self.circuit.mos(finger, unit.model, d=spec.drain, g=spec.gate,
                              s=spec.source, b=self.bulk, w=unit.w / 1000,
@@ -358,12 +393,12 @@ class MosArray:
         self.record["units"].append({"device": device, "name": name,
                                      "fingers": fingers, **where})
 
-    def _add_dummy(self, where):
+    def _add_dummy(self, unit, where, at_end):
         name = f"dummy_{len(self.record['dummies'])}"
         b = self.bulk
-        unit = self.unit
-        fingers = self._fingers(name)
+        fingers = self._fingers(unit, name)
         for finger in fingers:
             self.circuit.mos(finger, unit.model, d=b, g=b, s=b, b=b,
                              w=unit.w / 1000, l=unit.l / 1000, group="dummy")
-        self.record["dummies"].append({"name": name, "fingers": fingers, **where})
+        self.record["dummies"].append({"name": name, "fingers": fingers, **where,
+                                       "end": at_end})

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pattern.py: common-centroid unit patterns
+# pattern.py: common-centroid and in-order unit patterns
 # ----------------------------------------------------------------------------
 
 
@@ -67,26 +67,52 @@ def common_centroid(units, rows, columns):
     return grid
 
 
-def choose_grid(units):
-    """The smallest grid, closest to square, that common_centroid fills.
+def in_order(units, rows, columns):
+    """Place device units on a rows by columns grid in the order given.
+
+    The units of the first device fill row 0 from the left, the next device
+    follows on, and each row starts where the one below it ended. Any count
+    is taken, since no centroid is kept. Cells left over are None.
+    """
+    if not units:
+        raise PatternError("no device to place")
+    if rows < 1 or columns < 1:
+        raise PatternError(f"grid of {rows} by {columns} has no cells")
+    for device, count in units.items():
+        if count < 1:
+            raise PatternError(f"device {device} has {count} units")
+    total = sum(units.values())
+    if total > rows * columns:
+        raise PatternError(f"{total} units do not fit a {rows} by {columns} grid")
+
+    cells = [device for device, count in units.items() for _ in range(count)]
+    cells += [None] * (rows * columns - total)
+    return [cells[row * columns:(row + 1) * columns] for row in range(rows)]
+
+
+def choose_grid(units, matched=True):
+    """The smallest grid, closest to square, that the pattern fills.
 
     Grids are tried by cell count, then by the difference of rows and
     columns, with no more rows than columns (a row costs its two routing
-    channels). The search stops at four times the unit count plus one
-    centre, past which no grid holds a pattern that a smaller one refused.
+    channels). A matched grid must hold a common_centroid pattern, and the
+    search stops at four times the unit count plus one centre, past which
+    no grid holds a pattern that a smaller one refused. An unmatched grid
+    holds the units in_order, so the first cell count is the unit count.
     """
     if not units:
         raise PatternError("no device to place")
     total = sum(units.values())
     if total < 1:
         raise PatternError(f"{total} units have no grid")
+    place = common_centroid if matched else in_order
     reasons = []
     for cells in range(total, 4 * total + 2):
         shapes = [(rows, cells // rows) for rows in range(1, cells + 1)
                   if cells % rows == 0 and rows <= cells // rows]
         for rows, columns in sorted(shapes, key=lambda shape: shape[1] - shape[0]):
             try:
-                common_centroid(units, rows, columns)
+                place(units, rows, columns)
             except PatternError as error:
                 reasons.append(str(error))
                 continue
