@@ -8,7 +8,7 @@ import re
 import pytest
 
 from blocks.vref import cells
-from blocks.vref.circuit import PORTS, PROBES
+from blocks.vref.circuit import PORTS, PROBES, mirror_diode
 from daptile.circuit import CircuitError
 from daptile.netlist import lvs_netlist, sim_netlist
 
@@ -109,6 +109,43 @@ def test_unused_mirror_branches_are_held_off(top, sizes):
         else:
             assert net == "vdd"
     assert "ppc" not in mirror.circuit.ports
+    assert "pbf" not in mirror.circuit.ports
+
+
+# ----------------------------------------------------------------------------
+# The mirror's diode device, the target of the mirror-finger fault
+# ----------------------------------------------------------------------------
+
+def test_mirror_diode_is_the_branch_that_closes_pg(top):
+    assert mirror_diode(top) == "mp2"
+
+
+def rewired(top, changes):
+    """A copy of the circuit with some cascode drains moved."""
+    circuit = copy.deepcopy(top)
+    for device in circuit.devices:
+        if device.name in changes:
+            device.terminals["d"] = changes[device.name]
+    return circuit
+
+
+def test_mirror_diode_follows_the_cascode(top):
+    # pg closed through the mn1 branch instead: the diode is then mp1
+    assert mirror_diode(rewired(top, {"mpc1": "pg", "mpc2": "ng"})) == "mp1"
+
+
+@pytest.mark.parametrize("changes", [{"mpc2": "ng"}, {"mpc1": "pg"}])
+def test_mirror_diode_refuses_none_or_two(top, changes):
+    with pytest.raises(CircuitError, match="cascodes"):
+        mirror_diode(rewired(top, changes))
+
+
+def test_mirror_diode_refuses_a_circuit_without_the_mirror(top):
+    circuit = copy.deepcopy(top)
+    circuit.instances = [instance for instance in circuit.instances
+                         if instance.name != "xmirror"]
+    with pytest.raises(CircuitError, match="mirror instances"):
+        mirror_diode(circuit)
 
 
 def test_probed_nets_exist(top):

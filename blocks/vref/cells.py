@@ -42,7 +42,7 @@ def _unit(sizes, kind):
 # ----------------------------------------------------------------------------
 
 # Branch drains of the mirror cell, each a device of two units. A branch that
-# the sizing turns into dummies leaves its two grid cells to dummy fingers.
+# the sizing turns into dummies leaves its two grid cells to dummy units.
 MIRROR_BRANCHES = [
     # device   drain   role
     ("mp1",    "p1",   "core branch of mn1"),
@@ -52,8 +52,6 @@ MIRROR_BRANCHES = [
     ("mpb1",   "pb1",  "bias source ibp1"),
     ("mpsf",   "psf",  "feed of the sink diode"),
     ("mpnc",   "pnc",  "feed of the NMOS cascode-bias branch"),
-    ("mppc",   "ppc",  "feed of the PMOS cascode-bias branch"),
-    ("mpbf",   "pbf",  "buffer bias"),
 ]
 
 
@@ -73,8 +71,7 @@ def mirror(sizes=None):
     devices = [ArrayDevice(name, drain, "pg", "vdd", units)
                for name, drain in branches]
     ports = ["vdd", "pg"] + [drain for _, drain in branches]
-    return MosArray("vref_mirror", model, w, l, devices, rows=3, columns=6,
-                    bulk="vdd", ports=ports)
+    return MosArray("vref_mirror", model, w, l, devices, bulk="vdd", ports=ports)
 
 
 # ----------------------------------------------------------------------------

@@ -103,3 +103,29 @@ def vref(sizes, core, mirror, res):
     for net in PROBES:
         circuit.probe(net)
     return circuit
+
+
+def mirror_diode(circuit):
+    """Name the core mirror's diode device: the mirror branch whose cascode
+    drain closes the gate line pg. Every mirrored branch copies its current."""
+    mirrors = [instance for instance in circuit.instances
+               if "pg" in instance.nets.values() and instance.nets.get("pg") == "pg"]
+    if len(mirrors) != 1:
+        raise CircuitError(f"circuit {circuit.name}: {len(mirrors)} mirror "
+                           f"instances on pg, not one")
+    [mirror] = mirrors
+    branches = {net: port for port, net in mirror.nets.items()
+                if port not in ("vdd", "pg") and net not in ("vdd", "pg")}
+    cascodes = [device for device in circuit.devices
+                if device.kind == "mos" and device.terminals.get("d") == "pg"
+                and device.terminals.get("s") in branches]
+    if len(cascodes) != 1:
+        raise CircuitError(f"circuit {circuit.name}: {len(cascodes)} cascodes "
+                           f"from a mirror branch to pg, not one")
+    port = branches[cascodes[0].terminals["s"]]
+    devices = {device.group for device in mirror.circuit.devices
+               if device.terminals.get("d") == port}
+    if len(devices) != 1:
+        raise CircuitError(f"cell {mirror.circuit.name}: drain {port} belongs to "
+                           f"{sorted(devices) or 'no device'}, not one device")
+    return devices.pop()
