@@ -60,7 +60,10 @@ FACTORIES = {name: make for table in (cells, test_cells)
              if isinstance(make(), MosArray)}
 FACTORIES.update(UNMATCHED)
 NAMES = list(FACTORIES)
-MATCHED = [name for name in NAMES if name not in UNMATCHED]
+# the test cells of the arrays sign-off that are unmatched, and the ones above
+SIGNED_UNMATCHED = ["arr_p_stack", "arr_n_cascodes"]
+UNMATCHED_NAMES = list(UNMATCHED) + SIGNED_UNMATCHED
+MATCHED = [name for name in NAMES if name not in UNMATCHED_NAMES]
 WIDE = [name for name in NAMES if FACTORIES[name]().unit.fingers > 1]
 NARROW = [name for name in NAMES if FACTORIES[name]().unit.fingers == 1]
 
@@ -153,7 +156,7 @@ def test_top_cell_and_record(builds, name):
     assert built.top.name == name
     assert built.record["cell"] == name
     assert built.record["ring"]["net"] == built.bulk
-    assert built.record["matched"] is (name not in UNMATCHED)
+    assert built.record["matched"] is (name not in UNMATCHED_NAMES)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -176,7 +179,7 @@ def test_every_device_is_one_record_unit(builds, name):
     assert sorted(device.name for device in dummies) == sorted(
         finger for dummy in built.record["dummies"] for finger in dummy["fingers"])
     ends = [dummy for dummy in built.record["dummies"] if dummy["end"]]
-    assert len(ends) == 2 * (built.record["rows"] + 2)
+    assert len(ends) == 2 * (built.record["rows"] + 2 * built.record["dummy_rows"])
     for dummy in ends:
         [device] = [device for device in dummies if device.name in dummy["fingers"]]
         assert (device.params["w"], device.params["l"]) == (
@@ -222,17 +225,23 @@ def test_sources_keep_their_device_nets(builds, name):
 def test_dummies_close_the_array(builds, name):
     built = builds[name]
     rows, columns = built.record["rows"], built.record["columns"]
+
+    # a matched array has a dummy row at the top and the bottom, an unmatched none
+    edge = built.record["dummy_rows"]
+    assert edge == (1 if built.record["matched"] else 0)
     cells_taken = [(place["row"], place["column"]) for place in places(built)]
-    assert sorted(cells_taken) == [(r, c) for r in range(rows + 2) for c in range(columns + 2)]
+    assert sorted(cells_taken) == [(r, c) for r in range(rows + 2 * edge)
+                                   for c in range(columns + 2)]
 
     # inside the border, a dummy stands only where the pattern left a cell empty
     for dummy in built.record["dummies"]:
-        inside = 1 <= dummy["row"] <= rows and 1 <= dummy["column"] <= columns
+        inside = edge <= dummy["row"] < rows + edge and 1 <= dummy["column"] <= columns
         if inside:
-            assert built.array.grid[dummy["row"] - 1][dummy["column"] - 1] is None, \
+            assert built.array.grid[dummy["row"] - edge][dummy["column"] - 1] is None, \
                 dummy["name"]
     for unit in built.record["units"]:
-        assert 1 <= unit["row"] <= rows and 1 <= unit["column"] <= columns, unit["name"]
+        assert edge <= unit["row"] < rows + edge and 1 <= unit["column"] <= columns, \
+            unit["name"]
 
     # one-finger dummies at both ends of every band, the dummy rows included
     for dummy in built.record["dummies"]:
@@ -314,7 +323,7 @@ def test_row_end_dummy_is_one_finger(builds, name):
     built = builds[name]
     unit, end = built.array.unit, built.array.end
     bands = bands_of_diffusion(built)
-    assert len(bands) == built.record["rows"] + 2
+    assert len(bands) == built.record["rows"] + 2 * built.record["dummy_rows"]
     for line in bands:
         assert len(line) == built.record["columns"] + 2
         for polygon in (line[0], line[-1]):
@@ -361,7 +370,7 @@ def test_guard_ring_closed(builds, name):
     holes = kdb.Region()
     for hole in range(ring.holes()):
         holes.insert(kdb.Polygon(list(ring.each_point_hole(hole))))
-    assert ring.holes() == built.record["rows"] + 2
+    assert ring.holes() == built.record["rows"] + 2 * built.record["dummy_rows"]
     diff = built.region("diff")
     assert not diff.is_empty()
     assert (diff - holes).is_empty()
@@ -694,7 +703,7 @@ def gds_tracks(built):
     return sorted(polygon.bbox().center().y for polygon in tracks.each())
 
 
-@pytest.mark.parametrize("name", list(UNMATCHED))
+@pytest.mark.parametrize("name", UNMATCHED_NAMES)
 def test_unmatched_rows_carry_only_their_own_tracks(builds, name):
     built = builds[name]
     array = built.array
@@ -706,18 +715,18 @@ def test_unmatched_rows_carry_only_their_own_tracks(builds, name):
         own = {"g": {device.gate for device in devices},
                "sd": {net for device in devices for net in (device.source, device.drain)}}
         for channel, nets in own.items():
-            if built.bulk in everywhere[channel]:
-                nets = nets | {built.bulk}
             assert set(tracks[channel]) == nets, (tracks["row"], channel)
             for net, y in tracks[channel].items():
                 recorded.append(round(y * 1000))
                 assert built.net_at("met1", x, round(y * 1000)) == net, (tracks["row"], net)
     assert gds_tracks(built) == sorted(recorded)
 
-    # a row holds fewer tracks than if every row held every net
+    # with more than one row, a row holds fewer tracks than if every row
+    # held every net
     full = len(array.gate_nets) + len(array.sd_nets)
-    assert max(len(tracks["g"]) + len(tracks["sd"])
-               for tracks in built.record["tracks"]) < full
+    if built.record["rows"] > 1:
+        assert max(len(tracks["g"]) + len(tracks["sd"])
+                   for tracks in built.record["tracks"]) < full
 
 
 @pytest.mark.parametrize("name", MATCHED)

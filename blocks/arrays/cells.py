@@ -97,6 +97,27 @@ def pair():
 
 
 # ----------------------------------------------------------------------------
+# Unmatched arrays: one unit a device, in order, with no dummy rows
+# ----------------------------------------------------------------------------
+
+def stack():
+    """Four long PMOS devices in series, one a row, as a start-up pull-up."""
+    chain = ["vdd", "s1", "s2", "s3", "out"]
+    devices = [ArrayDevice(f"mu{k}", chain[k + 1], "g", chain[k], 1) for k in range(4)]
+    return MosArray("arr_p_stack", PFET, 0.5, 20.0, devices, bulk="vdd",
+                    ports=["vdd", "g", "s1", "s2", "s3", "out"], rows=4, columns=1,
+                    matched=False)
+
+
+def cascodes():
+    """Three NMOS cascodes on one gate line, each on nets of its own."""
+    devices = [ArrayDevice(f"mc{k}", f"d{k}", "g", f"s{k}", 1) for k in range(3)]
+    ports = ["vss", "g"] + [net for k in range(3) for net in (f"d{k}", f"s{k}")]
+    return MosArray("arr_n_cascodes", NFET, 10.0, 1.0, devices, bulk="vss",
+                    ports=ports, matched=False)
+
+
+# ----------------------------------------------------------------------------
 # Resistor arrays: three rows, each with an equal share of every section
 # ----------------------------------------------------------------------------
 
@@ -158,6 +179,8 @@ def _ringless_cell(name, side, rows, columns):
 
 CELLS = {mirror.name: mirror.array for mirror in MIRRORS}
 CELLS["arr_p_pair"] = pair
+CELLS["arr_p_stack"] = stack
+CELLS["arr_n_cascodes"] = cascodes
 for _name, *_shape in RESISTOR_CELLS:
     CELLS[_name] = _resistor_cell(_name, *_shape)
 for _name, _side in MIM_CELLS:

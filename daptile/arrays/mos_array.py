@@ -7,7 +7,7 @@ Each row of units is a band between two tap strips. Below the diffusion lies
 the gate channel, one met1 track for each gate net; above it the source and
 drain channel, one met1 track for each source or drain net. A matched array
 has the same tracks in every row; an unmatched one gives each row only the
-tracks of its own devices' nets, with the bulk track. A unit's gate
+tracks of its own devices' nets. A unit's gate
 leaves downward and its columns upward in li1, each to an mcon on its own
 net's track. Every net but the bulk leaves the array on one met2 trunk that
 crosses all rows and ends in a pin above the ring; the trunks are spread over
@@ -16,7 +16,10 @@ the gate length. A source on the bulk net goes to a bulk track that joins the
 ring's met1 strap at both sides.
 
 A dummy of one finger of the unit's finger geometry closes each row end,
-the dummy rows included; every other dummy is a whole unit.
+the dummy rows included; every other dummy is a whole unit. A matched array
+has a dummy row at the top and the bottom, so its edge units see the same
+poly and diffusion as its centre; an unmatched array, which has no centroid
+to keep, has none.
 """
 
 from dataclasses import dataclass
@@ -95,6 +98,9 @@ class MosArray:
         self.unit = MosUnit(model, w, l, fingers, where=where)
         self.end = MosUnit(model, w, l, 1, where=where)
         self.matched = matched
+
+        # a dummy row protects the edge units of a matched array only
+        self.dummy_rows = 1 if matched else 0
         self.bulk = bulk
         self.ports = list(ports)
         self._check_nets(ground)
@@ -114,7 +120,8 @@ class MosArray:
                        "w_um": w, "l_um": l, "fingers": fingers,
                        "unit_um": [self.unit.width / 1000, self.unit.height / 1000],
                        "end_um": [self.end.width / 1000, self.end.height / 1000],
-                       "matched": matched, "rows": rows, "columns": columns,
+                       "matched": matched, "dummy_rows": self.dummy_rows,
+                       "rows": rows, "columns": columns,
                        "units": [], "dummies": [], "tracks": [], "ring": None}
 
     # ------------------------------------------------------------------------
@@ -165,9 +172,8 @@ class MosArray:
         if self.matched:
             return self.gate_nets, self.sd_nets
         devices = [self.devices[name] for name in self.grid[row] if name is not None]
-        gates = {device.gate for device in devices} | {self.bulk}
+        gates = {device.gate for device in devices}
         sds = {net for device in devices for net in (device.source, device.drain)}
-        sds.add(self.bulk)
         return ([net for net in self.gate_nets if net in gates],
                 [net for net in self.sd_nets if net in sds])
 
@@ -235,8 +241,9 @@ class MosArray:
         x1 = self._width(self.columns)
         bands = []                   # (tap strip bottom, diffusion bottom, real row)
         y = 0
-        for band in range(self.rows + 2):
-            row = band - 1 if 1 <= band <= self.rows else None
+        edge = self.dummy_rows
+        for band in range(self.rows + 2 * edge):
+            row = band - edge if edge <= band < self.rows + edge else None
             below, height, above = self._band(row)
             bands.append((y, y + TAP_WIDTH + below, row))
             y += TAP_WIDTH + below + height + above
