@@ -7,8 +7,8 @@ CELLS  := vref_core vref_mirror vref_res vref_cc vref
 TOOLS  := magic netgen ngspice signoff
 VENV   := build/venv
 
-.PHONY: all sizes cells test bench tools signoff check-resistors crossings \
-        falsestate clean
+.PHONY: all sizes cells area test bench tools signoff check-resistors \
+        crossings falsestate clean
 
 all: sizes cells
 
@@ -43,6 +43,10 @@ sizes: $(SETUP)
 cells: $(SETUP)
 	$(PYTHON) -m blocks.vref.cells $(CELLS) --gds build/gds --netlist build/netlist
 	$(PYTHON) -m blocks.arrays.cells --gds build/gds --netlist build/netlist
+
+# The floorplan's cells, rows and bounding box, from the committed sizes
+area: $(SETUP)
+	$(PYTHON) -m blocks.vref.floorplan
 
 # ----------------------------------------------------------------------------
 # Tests and benchmark

@@ -122,11 +122,14 @@ section are those of that review, and none of its runs was repeated here.
        40 000 µm².
      - Sizing solves K, the unit size and I_U against both budgets. Dummies
        are single fingers of the unit's own finger geometry.
-     - The sizing code refuses an area estimate over 40 000 µm² from the
-       drawn arrays and the estimates of the parts not drawn yet
-       (``tests/test_sizing.py``). The noise sum in the sizing code, the
-       ``noise`` and ``area`` rows are not built yet. The dummy fingers of
-       the arrays are drawn.
+     - The sizing code takes the area from the bounding box of the floorplan
+       and refuses one past 34 000 µm², the 15 % margin below the limit
+       (``tests/test_sizing.py``, ``tests/test_floorplan.py``). A row-end
+       dummy is one finger of the unit's finger geometry, also for a unit of
+       several fingers (``tests/test_arrays.py``, DRC and LVS of the
+       multi-finger test cells in ``signoff/arrays.toml``). The noise sum in
+       the sizing code, the ``noise`` row and the ``area`` row of the laid
+       out block are not built yet.
    * - 9
      - Dummy check blind to MIM dummies
      - medium
@@ -459,9 +462,10 @@ none of its runs was repeated here.
        200/10 µm pair with a 10/20 µm load gave 8.1 µVrms.
      - The sizing code sizes the pair and its load for noise first, and the
        area budget carries 9 500 µm² for the buffer and its capacitor.
-     - The sizing code's area estimate carries 4 500 µm² for the pair and
-       its load and the drawn area of ``vref_cc``. The noise sum and the
-       buffer sizing are not built yet.
+     - The floorplan carries the pair as the 60/5 µm candidate of the plan's
+       floorplan table, drawn, its load as an estimate of 1 500 µm², and
+       ``vref_cc`` over the pair and the sink (``make area``). The noise sum
+       and the buffer sizing are not built yet.
    * - 29
      - The CI budget assumed 8 cores
      - high
@@ -554,14 +558,18 @@ all 30 points. The start-up devices passed at most 0.95 pA after start-up.
      - The pattern generator places one odd-count device only, at the centre,
        so neither fits the core array beside ``mn1``.
      - Decided with the layout of the start-up and bias devices.
-     - Not built yet (their layout).
+     - The start-up candidate of the floorplan draws ``mnsd``, ``mnv`` and
+       ``mnout`` as one-unit devices of an unmatched array (``make area``).
+       Their layout in the block is not built yet.
    * - 34
      - ``cst`` was missing from the area budget
      - low
      - One 16 × 16 µm MIM unit with its ring of dummy units takes about
        2 500 µm².
-     - The sizing code's area estimate carries 2 500 µm² for it.
-     - ``blocks/vref/sizing.py`` (area budget).
+     - ``cst`` matches nothing, so it has no dummy ring and stands over the
+       start-up cell, where the floorplan places all of it.
+     - ``tests/test_floorplan.py`` (capacitors clear of the pin strips) and
+       ``make area``.
 
 7 Findings of the passive arrays
 --------------------------------
@@ -652,3 +660,88 @@ finding 30 (xhigh numerics, sections 1 and 2).
        new draw of the mismatch, because the dummy segments of finding 35
        take values of their own.
 
+9 Findings of the review of the block layout plan
+-------------------------------------------------
+
+The plan gained a block layout, capacitors without a dummy ring, one-finger
+row-end dummies and a remedy for the false state of the xhigh model. A fresh
+review of the requirements, the changed plan, the earlier findings and the
+landed project hunted faults between the parts (Design review of vref,
+section 6). Its findings carry the labels L1 to L5 there, and the figures of
+the failing cases are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - The mirror-finger fault named the wrong device
+     - high
+     - ``pg`` is the drain of ``mpc2`` and ``mnc2``, so the mirror's diode
+       is ``mp2``. One unit of ``mp1`` given to a dummy moved the output
+       branch by 0.02 %, which ``branch`` passes, and one unit of ``mp2`` by
+       99.6 %.
+     - The patch targets ``mp2``, and the target is taken from the circuit:
+       the mirror branch whose cascode drain closes ``pg``.
+     - ``mirror_diode`` and its tests in ``tests/test_vref_circuit.py``
+       (``mp2`` on the landed circuit, ``mp1`` when ``pg`` is closed through
+       the other cascode, and a refusal when no cascode or two close it).
+       The ``mirror_finger`` fault entries are not built yet (block layout).
+   * - L2
+     - Rows set by well type give a box past the refusal
+     - high
+     - NMOS cells in one row at a height of 68.14 µm, a PMOS row and a
+       middle row with only the resistor array gave a box of about
+       39 800 µm² while the sum of the cells read about 31 200 µm².
+     - Rows balanced by area, with the trim and start-up cells in the middle
+       row, and one function, the bounding box, for the print, the refusal
+       and the sizing record.
+     - ``make area`` and ``tests/test_floorplan.py``: the box of the landed
+       sizes is 33 784 µm² (150.83 × 223.99 µm), the widest row is found
+       whichever row is given first, and a box 1 µm² past 34 000 µm² is
+       refused. To reach it the NMOS cascodes stand over the PMOS cascodes
+       in the top row. The box stays an estimate until the block is laid
+       out (``area`` row of the pending list).
+   * - L3
+     - The MIM keep-outs fail DRC and 10 pF does not fit over the buffer's
+       cells
+     - high
+     - A met3 trunk 0.44 µm from capm breaks capm.11 (1.34 µm), via2 within
+       0.1 µm of capm breaks capm.8, and 10 pF needs about 4 945 µm² of capm
+       against 4 676 µm² of pair and sink.
+     - Unrelated met3 keeps 1.34 µm and via2 keeps the project's 0.14 µm of
+       capm.8 from capm, no pin strip lies under a capacitor, and the part
+       that the cells cannot hold stands beside them and is counted.
+     - ``tests/test_floorplan.py`` (each keep-out broken by 0.01 µm, and a
+       cover reaching into the pair's pin strip refused). In the landed
+       floorplan 8.28 pF of ``vref_cc`` stands over the pair and the sink
+       and 1.72 pF beside them (``make area``). DRC of the block is not
+       built yet.
+   * - L4
+     - One straight trunk a net cannot join nets with pins in two rows
+     - high
+     - ``pg``, ``vnc`` and ``vpc`` have pins in the top and the bottom row,
+       so one met3 or met4 segment leaves them open and LVS of ``vref``
+       fails.
+     - One met3 spine in each channel that a net uses, met4 risers to its
+       pins and to the other channel, every segment listed in the floorplan.
+     - The floorplan lists the spines of each channel for its height
+       (24 upper, 14 lower). The risers, the tiler and LVS of the block are
+       not built yet (``cells:tiler`` of the pending list).
+   * - L5
+     - The CI budget left no time beside the simulations
+     - medium
+     - About 300 runs at 20 s on 2 cores fill the 50 minutes, and the
+       schematic sign-off already took 1 112 s on 2 cores.
+     - Runs average under 14 s, 15 minutes are held for the rest, and a
+       remedy that changes every run's time step is timed on one
+       ``startup`` run first.
+     - Wall time of ``signoff run -j 2 signoff/vref.toml`` before and after
+       the step ladder (687 s and 482 s, README, build time). The time of
+       the extracted block is not measured yet.

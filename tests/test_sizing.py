@@ -125,10 +125,21 @@ def test_supply_takes_the_largest_corner_current(facts, first, second):
 def test_current_range(facts, current, ok):
     facts["pair"]["design_current_na"] = current
     if ok:
-        sizing.size(facts)
+        try:
+            sizing.size(facts)
+        except SizingError as error:
+            assert "current budget" not in str(error)
     else:
         with pytest.raises(SizingError, match=f"current budget.*{current}"):
             sizing.size(facts)
+
+
+def test_lowest_current_passes_the_area_refusal(facts):
+    # R1 and R2 grow as 1/I_U, so at 60 nA the resistor array is taller and
+    # the bounding box passes the refusal
+    facts["pair"]["design_current_na"] = 60.0
+    with pytest.raises(SizingError, match="area budget.*widest row is top"):
+        sizing.size(facts)
 
 
 def test_stack_just_past_a_third(facts):
@@ -159,13 +170,25 @@ def test_supply_just_past_the_limit(facts):
                 sizing.size(trial)
 
 
-def test_area_just_past_the_limit(facts, monkeypatch):
+def test_area_from_the_floorplan(facts):
+    from blocks.vref import floorplan
     record = sizing.size(copy.deepcopy(facts))
-    spare = sizing.AREA_LIMIT_UM2 - record["budgets"]["area_um2"]["estimate"]
-    estimates = dict(sizing.AREA_ESTIMATES_UM2)
-    estimates["routing and rings"] += spare + 10
-    monkeypatch.setattr(sizing, "AREA_ESTIMATES_UM2", estimates)
-    with pytest.raises(SizingError, match="area budget"):
+    plan = floorplan.plan(record)
+    area = record["budgets"]["area_um2"]
+    assert area["bounding_box"] == round(plan.area)
+    assert (area["limit"], area["refusal"]) == (40000, 34000)
+
+
+@pytest.mark.parametrize("refusal, refused", [(-1.0, True), (1.0, False)])
+def test_area_just_past_the_refusal(facts, monkeypatch, refusal, refused):
+    from blocks.vref import floorplan
+    record = sizing.size(copy.deepcopy(facts))
+    monkeypatch.setattr(floorplan, "REFUSAL_UM2",
+                        record["budgets"]["area_um2"]["bounding_box"] + refusal)
+    if refused:
+        with pytest.raises(SizingError, match="area budget.*widest row is middle"):
+            sizing.size(facts)
+    else:
         sizing.size(facts)
 
 

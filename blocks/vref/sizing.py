@@ -30,20 +30,8 @@ TARGETS = {
 SUPPLY_LIMIT_UA = 2.0
 SUPPLY_UNITS = 14               # core 2, cascode bias 2, output 1, bias 2,
                                 # sink feed 1, buffer tail 1, output sink 5
-AREA_LIMIT_UM2 = 40000.0
 STACK_SHARE = 1.0 / 3.0         # pull-up below a third of mnsd
 TRIM_RANGE = 0.10               # each side of code 32, as a share of V_R
-
-# Parts not drawn yet, at the estimates of the architecture, section 3.3.
-AREA_ESTIMATES_UM2 = {
-    "cascodes and sink arrays": 3000.0,
-    "trim tree":                1500.0,
-    "buffer pair and load":     4500.0,
-    "start-up stack":           1500.0,
-    # cst is one cap_mim_m3_1 unit, and a MIM unit is ringed by dummy units
-    "start-up capacitor and its dummy ring": 2500.0,
-    "routing and rings":        2500.0,
-}
 
 # Fixed sizes, each chosen for its role only.
 FIXED = {
@@ -65,7 +53,7 @@ FIXED = {
 }
 
 MIRROR_USED = ["p1", "p2", "po", "pnc"]
-MIRROR_DUMMIES = ["ppc"]
+MIRROR_DUMMIES = []
 
 
 class SizingError(ValueError):
@@ -288,21 +276,18 @@ def size(facts):
 
 
 def area(record):
-    """Estimate of the block area: drawn arrays plus the parts not drawn yet."""
-    from blocks.vref import cells
+    """The bounding box of the floorplan, refused past its 15 % margin."""
+    from blocks.vref import floorplan
 
-    drawn = {}
-    for name, make in cells.CELLS.items():
-        array = make(record)
-        array.draw()
-        x0, y0, x1, y1 = array.box
-        drawn[name] = (x1 - x0) * (y1 - y0) / 1e6
-    total = sum(drawn.values()) + sum(AREA_ESTIMATES_UM2.values())
-    if total > AREA_LIMIT_UM2:
-        raise SizingError(f"area budget: {total:.0f} um2 exceeds "
-                          f"{AREA_LIMIT_UM2:.0f} um2")
-    return {"estimate": round(total), "limit": AREA_LIMIT_UM2,
-            "drawn": {name: round(value) for name, value in sorted(drawn.items())}}
+    try:
+        plan = floorplan.check(floorplan.plan(record))
+    except floorplan.FloorplanError as error:
+        raise SizingError(str(error)) from None
+    return {"bounding_box": round(plan.area), "width_um": round(plan.width, 2),
+            "height_um": round(plan.height, 2), "limit": floorplan.LIMIT_UM2,
+            "refusal": floorplan.REFUSAL_UM2,
+            "rows_um": {row: round(width, 2)
+                        for row, (width, _) in plan.rows.items()}}
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,318 @@
+# ----------------------------------------------------------------------------
+# test_floorplan.py: vref rows, capacitor cover and bounding box
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+
+import pytest
+
+from blocks.vref import cells, floorplan, sizing
+from blocks.vref.floorplan import FloorplanError, Plan
+
+# ----------------------------------------------------------------------------
+# The landed floorplan
+# ----------------------------------------------------------------------------
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return cells.load_sizes()
+
+
+@pytest.fixture(scope="module")
+def landed(sizes):
+    return floorplan.plan(sizes)
+
+
+def named(plan, name):
+    [found] = [cell for cell in plan.cells if cell.name == name]
+    return found
+
+
+def test_every_row_holds_its_cells(landed):
+    for row, entries in floorplan.ROWS.items():
+        names = [name for entry in entries
+                 for name in ([entry] if isinstance(entry, str) else entry)]
+        in_row = [cell.name for cell in landed.cells
+                  if cell.row == row and cell.name not in floorplan.CAPACITORS]
+        assert in_row == names
+
+
+def test_column_cells_stack_inside_their_row(landed):
+    pcasc, ncasc = named(landed, "vref_pcasc"), named(landed, "vref_ncasc")
+    assert pcasc.x == ncasc.x
+    assert ncasc.y == pytest.approx(pcasc.y + pcasc.height + floorplan.CELL_GAP_UM)
+    _, height = landed.rows["top"]
+    assert ncasc.y + ncasc.height <= pcasc.y + height
+
+
+def test_sources(landed):
+    sources = {cell.name: cell.source for cell in landed.cells}
+    for name in ("vref_mirror", "vref_core", "vref_res", "vref_cc"):
+        assert sources[name] == "drawn"
+    for name in ("vref_pcasc", "vref_ncasc", "vref_start", "vref_cst"):
+        assert sources[name] == "candidate"
+    for name in ("vref_pload", "vref_trim", "vref_sink", "vref_pair"):
+        assert sources[name] == "estimate"
+
+
+def test_box_is_the_widest_row_times_the_stack(landed):
+    widths = [width for width, _ in landed.rows.values()]
+    assert landed.width == max(widths)
+    stack = sum(height for _, height in landed.rows.values()) \
+        + sum(landed.channels.values()) + 2 * floorplan.RAIL_UM
+    assert landed.height == pytest.approx(stack)
+    assert landed.area == pytest.approx(landed.width * landed.height)
+
+
+def test_row_width_is_its_columns_and_gaps(landed):
+    for row, (width, _) in landed.rows.items():
+        columns = {}
+        for cell in landed.cells:
+            if cell.row == row and cell.width > 0:
+                columns[cell.x] = max(columns.get(cell.x, 0.0), cell.width)
+        total = sum(columns.values()) + (len(columns) - 1) * floorplan.CELL_GAP_UM
+        assert width == pytest.approx(total)
+
+
+def test_landed_box_is_under_the_refusal(landed):
+    assert landed.area < floorplan.REFUSAL_UM2
+    floorplan.check(landed)
+
+
+def test_capacitors_clear_of_the_pin_strips(landed):
+    need, over, beside, hosts = landed.capacitors["vref_cc"]
+    assert hosts == ["vref_pair", "vref_sink"]
+    assert need == pytest.approx(cells.cc().capacitance_ff())
+    assert sum(over.values()) + beside == pytest.approx(need, abs=1e-6)
+    assert min(over.values()) > 0
+    need, over, beside, _ = landed.capacitors["vref_cst"]
+    assert beside == 0 and sum(over.values()) >= need
+
+
+def test_sizing_record_holds_the_box(sizes, landed):
+    area = sizes["budgets"]["area_um2"]
+    assert area["bounding_box"] == round(landed.area)
+    assert area["width_um"] == round(landed.width, 2)
+    assert area["height_um"] == round(landed.height, 2)
+
+
+# ----------------------------------------------------------------------------
+# One cell against a calculation from the unit pitch, dummies and ring
+# ----------------------------------------------------------------------------
+
+def test_core_size_by_calculation(landed):
+    # A 10/10 um unit is 10.7 um wide (0.35 um of diffusion past each gate),
+    # so the pitch is 11.3 um with 0.6 um between units. Three columns and a
+    # dummy at each row end make five slots, inside a 0.41 um tap ring with
+    # 0.5 um from tap to diffusion and the 0.125 um of p+ implant past the
+    # tap: 2 x (0.125 + 0.91) + 5 x 11.3 - 0.6 = 57.97 um.
+    # Upward, from the implant's 0.125 um under the ring, the two dummy rows
+    # are 0.41 + 1.0 + 10 + 0.5 = 11.91 um each, the three unit rows
+    # 0.41 + 1.29 (gate track and bar) + 10 + 2.66 (four source and drain
+    # tracks) = 14.36 um each, the top tap 0.41 um and the pins 0.7 um:
+    # 0.125 + 23.82 + 43.08 + 0.41 + 0.7 = 68.135 um. A missing dummy row
+    # would take 11.91 um off, a missing row-end dummy 11.3 um.
+    core = named(landed, "vref_core")
+    assert core.width == pytest.approx(57.97, abs=0.05)
+    assert core.height == pytest.approx(68.135, abs=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Refusal just past the margin
+# ----------------------------------------------------------------------------
+
+def widened(sizes, landed, target):
+    """The landed plan with the trim estimate grown to give a box of target um2."""
+    width, height = landed.rows["middle"]
+    estimates = dict(floorplan.ESTIMATES_UM2)
+    area, note = estimates["vref_trim"]
+    grow = target / landed.height - width
+    estimates["vref_trim"] = (area + grow * height, note)
+    return estimates
+
+
+@pytest.mark.parametrize("offset, refused", [(-1.0, False), (1.0, True)])
+def test_box_at_the_refusal(sizes, landed, monkeypatch, offset, refused):
+    estimates = widened(sizes, landed, floorplan.REFUSAL_UM2 + offset)
+    monkeypatch.setattr(floorplan, "ESTIMATES_UM2", estimates)
+    plan = floorplan.plan(sizes)
+    assert plan.area == pytest.approx(floorplan.REFUSAL_UM2 + offset, abs=0.01)
+    assert plan.widest()[0] == "middle"
+    if refused:
+        with pytest.raises(FloorplanError, match="widest row is middle.*largest cell vref_start"):
+            floorplan.check(plan)
+    else:
+        floorplan.check(plan)
+
+
+def test_sizing_refuses_past_the_margin(sizes, landed, monkeypatch):
+    estimates = widened(sizes, landed, floorplan.REFUSAL_UM2 + 1.0)
+    monkeypatch.setattr(floorplan, "ESTIMATES_UM2", estimates)
+    with pytest.raises(sizing.SizingError, match="area budget.*34000"):
+        sizing.area(copy.deepcopy(sizes))
+
+
+def plan_of(rows):
+    """A plan of two cells whose rows are given in the order of rows."""
+    members = [floorplan.Cell("wide", "top", "", 10.0, 5.0, "drawn"),
+               floorplan.Cell("wider", "top", "", 20.0, 5.0, "drawn"),
+               floorplan.Cell("small", "bottom", "", 5.0, 5.0, "drawn")]
+    return Plan(members, rows, {}, 30.0, 20.0, {})
+
+
+@pytest.mark.parametrize("rows", [
+    {"top": (31.27, 5.0), "middle": (12.0, 5.0), "bottom": (5.0, 5.0)},
+    {"bottom": (5.0, 5.0), "middle": (12.0, 5.0), "top": (31.27, 5.0)},
+])
+def test_widest_row_in_either_order(rows):
+    row, largest = plan_of(rows).widest()
+    assert (row, largest.name) == ("top", "wider")
+
+
+def test_widest_row_when_it_is_last():
+    rows = {"top": (5.0, 5.0), "middle": (12.0, 5.0), "bottom": (31.0, 5.0)}
+    assert plan_of(rows).widest()[0] == "bottom"
+
+
+# ----------------------------------------------------------------------------
+# Keep-outs of a capacitor, each broken by 0.01 um
+# ----------------------------------------------------------------------------
+
+CAPM = [("cap", (0.0, 0.0, 10.0, 10.0))]
+
+
+def test_met3_keepout():
+    assert floorplan.keepout_faults(CAPM, met3=[("spine", (11.34, 0, 12, 10))]) == []
+    [fault] = floorplan.keepout_faults(CAPM, met3=[("spine", (11.33, 0, 12, 10))])
+    assert "capm.11" in fault and "spine" in fault
+
+
+def test_via2_keepout():
+    assert floorplan.keepout_faults(CAPM, via2=[("cut", (0, 10.14, 1, 11))]) == []
+    [fault] = floorplan.keepout_faults(CAPM, via2=[("cut", (0, 10.13, 1, 11))])
+    assert "capm.8" in fault and "cut" in fault
+
+
+def test_pin_strip_under_a_capacitor():
+    assert floorplan.keepout_faults(CAPM, strips=[("pins", (10.0, 0, 11, 1))]) == []
+    [fault] = floorplan.keepout_faults(CAPM, strips=[("pins", (9.99, 0, 11, 1))])
+    assert "pin strip of pins" in fault
+
+
+def test_keepout_corner_distance():
+    # diagonal neighbours are measured corner to corner
+    near = (10.9, 10.9, 12, 12)
+    assert floorplan.keepout_faults(CAPM, met3=[("m", near)])
+    far = (10.95, 10.95, 12, 12)
+    assert floorplan.keepout_faults(CAPM, met3=[("m", far)]) == []
+
+
+def test_plan_refuses_a_cover_into_the_strip(sizes, monkeypatch):
+    cover = floorplan._cover
+
+    # the pair's cover reaching 0.5 um into the keep-out of its pin strip
+    def reaching(host):
+        x0, y0, x1, y1 = cover(host)
+        return (x0, y0, x1, y1 + 0.5)
+
+    monkeypatch.setattr(floorplan, "_cover", reaching)
+    with pytest.raises(FloorplanError, match="over vref_pair.*capm.11"):
+        floorplan.plan(sizes)
+
+
+def test_cover_keeps_capm_11_from_the_pin_strip(landed):
+    # the capm of the units over the pair stands at least 1.34 um below the
+    # lowest edge of its pin strip
+    pair = named(landed, "vref_pair")
+    x0, y0, x1, y1 = floorplan._cover(pair)
+    lowest = min(t0 for _, t0, _, _ in pair.strips)
+    assert lowest - (y1 - floorplan.PLATE_UM) == pytest.approx(1.34, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_unknown_cell(sizes):
+    rows = dict(floorplan.ROWS, middle=["vref_res", "vref_nothing"])
+    with pytest.raises(FloorplanError, match="vref_nothing"):
+        floorplan.plan(sizes, rows=rows)
+
+
+def test_row_with_no_cells(sizes):
+    rows = dict(floorplan.ROWS, top=[])
+    with pytest.raises(FloorplanError, match="row top has no cells"):
+        floorplan.plan(sizes, rows=rows)
+
+
+def test_candidate_with_no_sizes(sizes):
+    broken = copy.deepcopy(sizes)
+    del broken["cascode"]["pmos"]
+    with pytest.raises(FloorplanError, match="cascode.pmos is missing"):
+        floorplan.plan(broken)
+
+
+def test_cell_with_no_drawing(sizes):
+    broken = copy.deepcopy(sizes)
+    broken["core"]["k"] = 7
+    with pytest.raises(FloorplanError, match="vref_core: no drawing"):
+        floorplan.plan(broken)
+
+
+def test_garbled_record(tmp_path, capsys):
+    garbled = tmp_path / "sizes.json"
+    garbled.write_text('{"unit": ')
+    assert floorplan.main(["--sizes", str(garbled)]) == 1
+    assert "sizes.json" in capsys.readouterr().err
+
+
+def test_missing_record(tmp_path, capsys):
+    assert floorplan.main(["--sizes", str(tmp_path / "none.json")]) == 1
+    assert "none.json" in capsys.readouterr().err
+
+
+def test_record_that_is_not_a_table(tmp_path, capsys):
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps([1, 2]))
+    assert floorplan.main(["--sizes", str(path)]) == 1
+    assert "not a sizing record" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Print
+# ----------------------------------------------------------------------------
+
+def test_print(capsys):
+    assert floorplan.main([]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == floorplan.COLUMNS
+    assert lines[-1].startswith("bounding box")
+    assert "limit 40000 um2" in lines[-1] and "margin" in lines[-1]
+    table = lines[1:lines.index(next(line for line in lines if line.startswith("row ")))]
+    names = [line.split()[0] for line in table]
+    assert len(names) == len(set(names))
+    for line in table:
+        assert line.split()[-1] in ("drawn", "candidate", "estimate")
+    for row in floorplan.ROW_ORDER:
+        assert any(line.startswith(f"row {row}: width") for line in lines)
+
+
+@pytest.mark.parametrize("rows, says", [
+    (dict(floorplan.ROWS, middle=["vref_res", "vref_nothing"]), "vref_nothing"),
+    (dict(floorplan.ROWS, bottom=[]), "row bottom has no cells"),
+])
+def test_command_line_refuses_a_bad_floorplan(monkeypatch, capsys, rows, says):
+    monkeypatch.setattr(floorplan, "ROWS", rows)
+    assert floorplan.main([]) == 1
+    assert says in capsys.readouterr().err
+
+
+def test_command_line_refuses_a_candidate_with_no_sizes(sizes, tmp_path, capsys):
+    broken = copy.deepcopy(sizes)
+    del broken["startup"]["stack"]
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(broken))
+    assert floorplan.main(["--sizes", str(path)]) == 1
+    assert "startup.stack.count is missing" in capsys.readouterr().err

@@ -1,6 +1,6 @@
 # daptile
 
-daptile is a Python library of SKY130 analog layout primitives with an array compiler, its own netlister and a tiler. A block is described once in Python as devices with sizes and the nets between them. From that description daptile writes a simulation netlist with ammeters, an LVS netlist with the ammeters shorted, and the GDS of common-centroid MOS arrays with dummies and guard rings, segmented res_xhigh_po_0p35 arrays with trim taps, and cap_mim_m3_1 arrays with a ring of dummy units. Magic, netgen and ngspice judge the result through the `signoff` command.
+daptile is a Python library of SKY130 analog layout primitives with an array compiler, its own netlister and a tiler. A block is described once in Python as devices with sizes and the nets between them. From that description daptile writes a simulation netlist with ammeters, an LVS netlist with the ammeters shorted, and the GDS of common-centroid MOS arrays with dummies and guard rings, segmented res_xhigh_po_0p35 arrays with trim taps, and cap_mim_m3_1 arrays, with a ring of dummy units for a matched capacitor and without one for a capacitor that matches nothing. Magic, netgen and ngspice judge the result through the `signoff` command.
 
 The first block is `vref`, a self-biased subthreshold CMOS voltage reference with a self-switching start-up and matched bias outputs.
 
@@ -8,25 +8,48 @@ The first block is `vref`, a self-biased subthreshold CMOS voltage reference wit
 
 The core of `vref` is designed at schematic level: the beta-multiplier core with PMOS and NMOS cascodes, the output branch into R2, and the DC start-up. Until the buffer exists, the `vref` port is the unbuffered V_R at the top of the R2 string. The bias outputs, the trim selector and the buffer are not built yet. Every item that is still open is listed in `signoff/pending`.
 
-The sizes come from code. `daptile.characterize` measures kit facts with ngspice (`build/vref/kit_facts.json`), and `blocks/vref/sizing.py` turns them into `blocks/vref/sizes.json`, which the sign-off compares with a fresh build. The sizing refuses a result that misses a budget and names the budget.
+The sizes come from code. `daptile.characterize` measures kit facts with ngspice (`build/vref/kit_facts.json`), and `blocks/vref/sizing.py` turns them into `blocks/vref/sizes.json`, which the sign-off compares with a fresh build. The sizing refuses a result that misses a budget and names the budget. Its area budget is the bounding box of the floorplan (section 1.1).
 
-Four cells of the block are drawn, and each passes DRC, LVS and extraction in `signoff run`. The rest of the circuit is described in `blocks/vref/circuit.py` and has no layout yet. The segment length and the segment counts of `vref_res` are taken from `blocks/vref/sizes.json`, and the 5 pF of `vref_cc` is a placeholder until the sizing gives the buffer's compensation capacitor.
+Four cells of the block are drawn, and each passes DRC, LVS and extraction in `signoff run`. The rest of the circuit is described in `blocks/vref/circuit.py` and has no layout yet. The segment length and the segment counts of `vref_res` are taken from `blocks/vref/sizes.json`, and the 10 pF of `vref_cc` is a placeholder until the sizing gives the buffer's compensation capacitor.
 
 | cell | contents |
 |---|---|
 | `vref_core` | NMOS core pair in a p+ ring on `vss`: `mn1` (one unit at the centre, gate on `ng`, drain on `d1` under its cascode, source on `vss`) and `mn2` (eight units around it, gate on `ng`, drain on `d2`, source on its own net `r1top`) |
-| `vref_mirror` | PMOS mirror in an n+ ring on `vdd`: eight branches of two units each on the gate line `pg`, sources on `vdd` (core branches `p1` and `p2`, output branch `po`, bias sources `pb0` and `pb1`, sink feed `psf`, cascode-bias feed `pnc`, buffer bias `pbf`); the PMOS cascode-bias feed is turned into dummies |
+| `vref_mirror` | PMOS mirror in an n+ ring on `vdd`: seven branches of two units each on the gate line `pg`, sources on `vdd` (core branches `p1` and `p2`, output branch `po`, bias sources `pb0` and `pb1`, sink feed `psf`, cascode-bias feed `pnc`), in two rows of seven |
 | `vref_res` | R1 and R2 in a p+ ring on `vss`: 135 segments of res_xhigh_po_0p35, 4.925 um long, in three rows with an equal share of each section, so that the centroids of R1 and R2 coincide; R1 (24 segments) from `r1top` to `vss`, R2 from `gout` through 48 fixed segments to a trim section of 63 segments whose 64 joints are the tap pins `t0` to `t63`, on met2 at the left of the ring; one dummy segment closes each end of every row, strapped to the ring and in the circuit with both ends and its body on `vss` |
-| `vref_cc` | the buffer's compensation capacitor, not yet used by the circuit: 8 by 8 cap_mim_m3_1 units of 6.09 um, 5.0 pF at tt by the kit model's area and perimeter coefficients (a calculation that `tests/test_mim.py` repeats), between `cc_top` and `cc_bot`, inside a ring of dummy units on `vss` |
+| `vref_cc` | the buffer's compensation capacitor, not yet used by the circuit: 3 by 3 cap_mim_m3_1 units of 23.405 um with no dummy ring, 10.0 pF at tt by the kit model's area and perimeter coefficients (a calculation that `tests/test_mim.py` repeats), between `cc_top` and `cc_bot` |
 | `vref` | schematic only: the core, mirror and resistor cells, the cascodes, `mnout`, the cascode bias lines, and the start-up (pull-up stack on `vnc`, `mnsd`, the kick capacitor `cst`, `mnst` and `mnst2`); the output branch feeds tap `t32` |
 
-Each unit is one finger of W = 10 um and L = 10 um. Both arrays are closed by a dummy unit at every row end and a dummy row at the top and the bottom. The branches `pb0`, `pb1`, `psf` and `pbf` are held at `vdd` until the bias outputs and the buffer use them.
+Each unit is one finger of W = 10 um and L = 10 um. Both arrays are closed by a dummy finger at every row end and a dummy row at the top and the bottom. The branches `pb0`, `pb1` and `psf` are held at `vdd` until the bias outputs and the buffer use them. The mirror's diode device, the input of every mirrored branch, is the branch whose cascode drain closes `pg` (today `mp2`), and `mirror_diode` in `blocks/vref/circuit.py` names it from the circuit.
 
-The MOS array compiler draws every gate length from 0.15 um to 20 um and every width from 0.42 um that the kit's 1.8 V models cover, with one or more fingers to a unit. Twenty test cells in `blocks/arrays/` exercise it at the corners of that range (both device types at gate lengths of 0.15, 0.5, 1, 2.08, 2.09 and 20 um, at the narrowest width and at a wide unit of four fingers, a 1:4 mirror, a pair with its common source on its own net, one unit at the centre with eight around it, and a six-device array). `signoff/arrays.toml` signs them off with DRC, LVS and RC extraction, and its `ratio` bench judges the output-to-input current ratio of every test mirror after extraction. Six more test cells sign off the passive arrays at three sizes each: resistor arrays of 1 um, 31.6 um and 1000 um segments (the range that the project allows the kit model) and MIM arrays of 1 um, 10 um and 30 um plates. These six hold no MOS and are extracted with capacitance only.
+The MOS array compiler draws every gate length from 0.15 um to 20 um and every width from 0.42 um that the kit's 1.8 V models cover, with one or more fingers to a unit. Twenty-two test cells in `blocks/arrays/` exercise it at the corners of that range (both device types at gate lengths of 0.15, 0.5, 1, 2.08, 2.09 and 20 um, at the narrowest width and at a wide unit of four fingers, a 1:4 mirror, a pair with its common source on its own net, one unit at the centre with eight around it, a six-device array, and two unmatched arrays: a series stack of four 0.5/20 um PMOS devices and three NMOS cascodes on nets of their own). `signoff/arrays.toml` signs them off with DRC, LVS and RC extraction, and its `ratio` bench judges the output-to-input current ratio of every test mirror after extraction. Eight more test cells sign off the passive arrays: resistor arrays of 1 um, 31.6 um and 1000 um segments (the range that the project allows the kit model), MIM arrays of 1 um, 10 um and 30 um plates inside their dummy ring, and two ringless MIM arrays (2 by 2 units of 10 um, and one 16 um unit as the start-up kick capacitor uses). These eight hold no MOS and are extracted with capacitance only.
 
 `make check-resistors` extracts `vref_res` with `signoff extract` and compares every resistor of its circuit, a series chain of segments between two ports, with Magic's extraction: the same number of segments and the same total body length within 1 %. `.ci/run` runs it on the clean build.
 
 The findings of the reviews of the plan are kept in the vref design review, each with its failing case, its fix and the test or run that covers it.
+
+### 1.1 Floorplan and area
+
+The block will stand in three rows of cells, each cell with its own ring and well, placed by `blocks/vref/floorplan.py`: PMOS cells under the vdd rail, the resistor array with the trim switches against its tap side and the start-up cell in the middle row, and NMOS cells over the vss rail, balanced by area to a common width. Between the rows run two channels of met3 spines. The compensation capacitor `vref_cc` and the start-up kick capacitor `cst` match nothing, so they have no dummy ring and stand over cells: `vref_cc` over the buffer's pair and sink, clear of their pin strips by the 1.34 um of capm.11, with the part that they cannot hold beside them, and `cst` over the start-up cell. The area of the specification is judged on the bounding box of the rows, which one function gives: the widest row times the sum of the row heights, the two channels and the two rails. `make area` prints it, the sizing refuses a box past 34 000 um2 (15 % below the limit) and names the widest row and its largest cell, and `blocks/vref/sizes.json` records it.
+
+Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). A part with sizes in the sizing record but no cell yet is drawn as a candidate array of unmatched one-unit devices with its row-end dummies and ring (`candidate`), and the parts that the later issues size (the buffer, the bias outputs and the trim switches) stand at the estimates of the plan's floorplan table (`estimate`). The estimate of the buffer pair is the plan's 60/5 um candidate, six 10/5 um units a device, drawn. The table below is the output of `make area` on 2026-12-25 at the commit that brought the floorplan, in um and um2.
+
+| cell | row | devices | width | height | area | source |
+|---|---|---|---|---|---|---|
+| `vref_mirror` | top | mp1, mp2, mpo, mpb0, mpb1, mpsf, mpnc, two units each | 103.52 | 58.75 | 6082 | drawn |
+| `vref_pcasc` | top | mpc1, mpc2, mpco, mpcn, and mpcb0, mpcb1 of the bias outputs at the core's cascode size | 13.32 | 32.53 | 433 | candidate |
+| `vref_ncasc` | top, over `vref_pcasc` | mnc1, mnc2, and mncs, mncb0, mncb1 of the sink diode and bias sinks at the core's cascode size | 17.57 | 19.20 | 337 | candidate |
+| `vref_pload` | top | buffer mirror load and output PMOS | 25.53 | 58.75 | 1500 | estimate |
+| `vref_trim` | middle | 126 pass switches and six inverters | 38.07 | 65.67 | 2500 | estimate |
+| `vref_res` | middle | R1 and R2, 135 segments | 44.49 | 65.67 | 2922 | drawn |
+| `vref_start` | middle | mnsd, mnv, mnout; mnst, mnst2, mnd; the eight pull-up devices and mpd | 65.72 | 65.30 | 4292 | candidate |
+| `vref_cst` | middle | 0.52 pF, all over `vref_start` | 0 | 0 | 0 | candidate |
+| `vref_core` | bottom | mn1, eight mn2 units | 57.97 | 68.14 | 3950 | drawn |
+| `vref_sink` | bottom | sink diode, tail, output sink, ibn0 and ibn1 on vns | 29.35 | 68.14 | 2000 | estimate |
+| `vref_pair` | bottom | buffer input pair, 60/5 um | 39.27 | 68.14 | 2676 | estimate |
+| `vref_cc` | bottom | 10.00 pF, 8.28 pF over `vref_pair` and `vref_sink`, 1.72 pF beside them | 14.02 | 68.14 | 955 | drawn |
+
+The rows are 149.16 um (top), 150.83 um (middle) and 144.42 um (bottom) wide. The upper channel holds 24 spines in 16.62 um and the lower 14 in 9.82 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 150.83 by 223.99 um, 33 784 um2 against the 40 000 um2 limit, a margin of 15.5 %, and 216 um2 below the sizing's refusal. The long devices of the start-up and bias lines (0.5/20 um) set the width of the middle row, because each row end of an array costs a dummy finger of the full 20 um gate. Until the block is laid out, the `area` row stays in `signoff/pending` with this box as its best figure.
 
 ## 2 Required tools
 
@@ -41,7 +64,7 @@ On a fresh machine, these two commands are the whole set-up. The first creates `
     make
     make test
 
-`make PYTHON=...` uses a given interpreter instead of `build/venv`; it must have klayout and pytest. `make signoff` checks the tools, builds the cells and runs `signoff run` on `signoff/vref.toml` and `signoff/arrays.toml`. `.ci/run` builds and tests through the same `build/venv`, signs off every configuration in `signoff/`, then prints `signoff/pending` and the wall time of each sign-off. `make crossings` runs the startup bench at the corners that cross the transistors with the kit's resistor and capacitor corners, outside CI, and its result is recorded in the crossings report under `doc/`.
+`make PYTHON=...` uses a given interpreter instead of `build/venv`; it must have klayout and pytest. `make signoff` checks the tools, builds the cells and runs `signoff run` on `signoff/vref.toml` and `signoff/arrays.toml`. `.ci/run` builds and tests through the same `build/venv`, signs off every configuration in `signoff/`, then prints `signoff/pending` and the wall time of each sign-off. `make area` prints the floorplan's cells, rows and bounding box from the committed sizes (section 1.1). `make crossings` runs the startup bench at the corners that cross the transistors with the kit's resistor and capacitor corners, outside CI, and its result is recorded in the crossings report under `doc/`.
 
 The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/`, and `daptile.measure` computes their figures from the tables that the decks write.
 
@@ -70,7 +93,17 @@ for cell in (mirror, pair):
     build(cell, "build/gds", "build/netlist", source="my_cells.py")
 ```
 
-The devices are placed common-centroid about both axes. A device with an odd unit count is refused unless it has one unit, which then takes the centre of an odd grid. Rows and columns may be given together; otherwise the smallest grid closest to square is chosen. Every unit is `fingers` gates of W by L on one diffusion with shared source and drain, dummies included, and a dummy unit closes every row end, with a dummy row at the top and the bottom. The gates are contacted on a poly bar below the diffusion, so the shortest gate is drawn as readily as the longest. Every net but the bulk leaves the array on a met2 pin above its guard ring, and the bulk is a met1 pin on the ring.
+The devices are placed common-centroid about both axes. A device with an odd unit count is refused unless it has one unit, which then takes the centre of an odd grid. Rows and columns may be given together; otherwise the smallest grid closest to square is chosen. Every unit is `fingers` gates of W by L on one diffusion with shared source and drain, and the dummy units inside the grid and in the dummy rows at the top and the bottom are whole units. Each row end, the dummy rows included, is closed by a dummy of one finger of the same W and L, so a unit of several fingers does not pay a whole unit of dummy at each end. The gates are contacted on a poly bar below the diffusion, so the shortest gate is drawn as readily as the longest. Every net but the bulk leaves the array on a met2 pin above its guard ring, and the bulk is a met1 pin on the ring.
+
+An array with `matched=False` places its devices' units in the order given, row by row, with no centroid rule, so it can hold devices of one unit each (cascodes, or a series stack whose drains and sources are distinct nets). Without rows and columns, it takes the grid of exactly its unit count closest to square, with no more rows than columns. Each row of an unmatched array carries tracks only for the nets of its own devices, and the array has its row-end dummies but no dummy rows, because it keeps no centroid. The placement record states `matched` and `dummy_rows`, and marks the row-end dummies with `end`.
+
+The one-finger row-end dummy shrank the three multi-finger test cells and left every one-finger cell as it was. Their GDS bounding boxes, before (commit 2a4ef5e) and after, were measured with klayout.db on 2026-12-25.
+
+| cell | fingers | before (um) | after (um) | area before (um2) | area after (um2) |
+|---|---|---|---|---|---|
+| `arr_n_wide` | 4 | 19.590 x 32.575 | 14.130 x 32.575 | 638.1 | 460.3 |
+| `arr_p_wide` | 4 | 19.940 x 32.750 | 14.480 x 32.750 | 653.0 | 474.2 |
+| `arr_p_pair` | 2 | 24.080 x 29.950 | 21.260 x 29.950 | 721.2 | 636.7 |
 
 The cell is refused, with a message that names the cell and the device, net or size, and every file of an earlier build is left as it was, when:
 
@@ -79,13 +112,13 @@ The cell is refused, with a message that names the cell and the device, net or s
 - a net of a device is not a port, a port is used by no device, or a device is listed twice,
 - the met2 trunks do not fit over the width of the array, in which case the message names an array size that fits.
 
-A resistor array is a `ResistorArray` of `Resistor` chains (daptile.arrays.resistor_array): a segment length, the resistors with their end nets and segment counts, an optional trim section whose tap count must be a power of two, and the number of rows. It is refused when a length is outside 1 um to 1000 um or off the grid, a resistor has no segments, the taps are not a power of two, or the centroids of two resistors differ by more than one segment pitch (0.83 um). A MIM array is a `MimArray` (daptile.arrays.mim_array) of rows by columns units of one plate size from 1 um to 30 um, with a top net, a bottom net and the ground of its dummy ring. Both have a `build` function with the same four files.
+A resistor array is a `ResistorArray` of `Resistor` chains (daptile.arrays.resistor_array): a segment length, the resistors with their end nets and segment counts, an optional trim section whose tap count must be a power of two, and the number of rows. It is refused when a length is outside 1 um to 1000 um or off the grid, a resistor has no segments, the taps are not a power of two, or the centroids of two resistors differ by more than one segment pitch (0.83 um). A MIM array is a `MimArray` (daptile.arrays.mim_array) of rows by columns units of one plate size from 1 um to 30 um, with a top net and a bottom net. A matched array (the default) is closed by a ring of dummy units on its ground net (`vss` unless given). An unmatched array (`matched=False`) has no ring and no ground net, its units stand 0.84 um apart (capm.2a), and it draws nothing below met3, so it may stand over a MOS array. Both have a `build` function with the same four files.
 
 To sign off cells of your own, list them in a configuration like `signoff/arrays.toml` and run `signoff run` on it.
 
 ## 5 Build time
 
-`make bench` times three clean builds of the cells and netlists (`make cells`: the four vref cells `vref_core`, `vref_mirror`, `vref_res` and `vref_cc` with the `vref` netlists, and the 26 array test cells, without the sizing). On the 8-core x86_64 machine of this project, one `make bench` run on 2026-12-25 at the commit that kept the resistor dummies out of the circuit, with no other run on the machine, gave 2.81 s, 2.51 s and 2.80 s of wall time.
+`make bench` times three clean builds of the cells and netlists (`make cells`: the four vref cells `vref_core`, `vref_mirror`, `vref_res` and `vref_cc` with the `vref` netlists, and the array test cells, 26 at the time of the run, without the sizing). On the 8-core x86_64 machine of this project, one `make bench` run on 2026-12-25 at the commit that kept the resistor dummies out of the circuit, with no other run on the machine, gave 2.81 s, 2.51 s and 2.80 s of wall time.
 
 The sign-off is budgeted on 2 cores, the smallest machine that CI may get. On 2026-12-25, on a fresh clone of main at the commit that kept the resistor dummies out of the circuit, after its `.ci/run`, `signoff run -j 2 signoff/arrays.toml` took 94 s of wall time (DRC 87 s), and `signoff run -j 2 signoff/vref.toml` took 1112 s (spec 689 s with the 30 mismatch samples of the startup bench, faults 423 s with five fault entries). The `.ci/run` of that clone, with every core, reported sign-off wall times of 94 s for the arrays and 548 s for vref.
 
