@@ -31,7 +31,7 @@ def cascodes():
     devices = [ArrayDevice(f"mc{k}", f"d{k}", f"g{k}", f"s{k}", 1) for k in range(4)]
     ports = ["vss"] + [f"{kind}{k}" for k in range(4) for kind in "dgs"]
     return MosArray("arr_t_cascodes", "nfet_01v8", 2.0, 1.0, devices, bulk="vss",
-                    ports=ports, matched=False)
+                    ports=ports, rows=1, columns=4, matched=False)
 
 
 def stack():
@@ -47,7 +47,7 @@ def stack_of_fingers():
     nets = ["vss", "n1", "n2", "n3", "out"]
     devices = [ArrayDevice(f"ms{k}", nets[k + 1], f"g{k}", nets[k], 1) for k in range(4)]
     return MosArray("arr_t_stackf", "nfet_01v8", 1.0, 0.5, devices, bulk="vss",
-                    ports=nets + [f"g{k}" for k in range(4)], rows=4, columns=1,
+                    ports=nets + [f"g{k}" for k in range(4)], rows=2, columns=2,
                     fingers=3, matched=False)
 
 
@@ -64,8 +64,8 @@ NAMES = list(FACTORIES)
 SIGNED_UNMATCHED = ["arr_p_stack", "arr_n_cascodes"]
 UNMATCHED_NAMES = list(UNMATCHED) + SIGNED_UNMATCHED
 MATCHED = [name for name in NAMES if name not in UNMATCHED_NAMES]
-WIDE = [name for name in NAMES if FACTORIES[name]().unit.fingers > 1]
-NARROW = [name for name in NAMES if FACTORIES[name]().unit.fingers == 1]
+WIDE = [name for name in MATCHED if FACTORIES[name]().unit.fingers > 1]
+NARROW = [name for name in MATCHED if FACTORIES[name]().unit.fingers == 1]
 
 
 # ----------------------------------------------------------------------------
@@ -179,7 +179,8 @@ def test_every_device_is_one_record_unit(builds, name):
     assert sorted(device.name for device in dummies) == sorted(
         finger for dummy in built.record["dummies"] for finger in dummy["fingers"])
     ends = [dummy for dummy in built.record["dummies"] if dummy["end"]]
-    assert len(ends) == 2 * (built.record["rows"] + 2 * built.record["dummy_rows"])
+    assert len(ends) == 2 * built.record["end_dummies"] * (
+        built.record["rows"] + 2 * built.record["dummy_rows"])
     for dummy in ends:
         [device] = [device for device in dummies if device.name in dummy["fingers"]]
         assert (device.params["w"], device.params["l"]) == (
@@ -226,21 +227,22 @@ def test_dummies_close_the_array(builds, name):
     built = builds[name]
     rows, columns = built.record["rows"], built.record["columns"]
 
-    # a matched array has a dummy row at the top and the bottom, an unmatched none
-    edge = built.record["dummy_rows"]
-    assert edge == (1 if built.record["matched"] else 0)
+    # a matched array has a dummy row at the top and the bottom and a dummy
+    # at each row end, an unmatched array neither
+    edge, end = built.record["dummy_rows"], built.record["end_dummies"]
+    assert edge == end == (1 if built.record["matched"] else 0)
     cells_taken = [(place["row"], place["column"]) for place in places(built)]
     assert sorted(cells_taken) == [(r, c) for r in range(rows + 2 * edge)
-                                   for c in range(columns + 2)]
+                                   for c in range(columns + 2 * end)]
 
     # inside the border, a dummy stands only where the pattern left a cell empty
     for dummy in built.record["dummies"]:
-        inside = edge <= dummy["row"] < rows + edge and 1 <= dummy["column"] <= columns
+        inside = edge <= dummy["row"] < rows + edge and end <= dummy["column"] < columns + end
         if inside:
-            assert built.array.grid[dummy["row"] - edge][dummy["column"] - 1] is None, \
+            assert built.array.grid[dummy["row"] - edge][dummy["column"] - end] is None, \
                 dummy["name"]
     for unit in built.record["units"]:
-        assert edge <= unit["row"] < rows + edge and 1 <= unit["column"] <= columns, \
+        assert edge <= unit["row"] < rows + edge and end <= unit["column"] < columns + end, \
             unit["name"]
 
     # one-finger dummies at both ends of every band, the dummy rows included
@@ -356,6 +358,24 @@ def test_one_finger_unit_draws_as_before(builds, name):
     assert round((x1 - x0) * 1000) == 2 * (TAP_WIDTH + TAP_TO_DIFF) + slots * pitch \
         - COLUMN_GAP
     assert all(dummy["fingers"] == [dummy["name"]] for dummy in built.record["dummies"])
+
+
+@pytest.mark.parametrize("name", UNMATCHED_NAMES)
+def test_unmatched_array_has_no_end_dummies(builds, name):
+    built = builds[name]
+    unit = built.array.unit
+    pitch = unit.width + COLUMN_GAP
+    columns = built.record["columns"]
+    bands = bands_of_diffusion(built)
+    assert len(bands) == built.record["rows"]
+    for line in bands:
+        lefts = [polygon.bbox().left for polygon in line]
+        assert lefts == [lefts[0] + slot * pitch for slot in range(columns)]
+        assert all(gates_over(built, polygon) == unit.fingers for polygon in line)
+    assert not any(dummy["end"] for dummy in built.record["dummies"])
+    x0, _, x1, _ = built.record["ring"]["box_um"]
+    assert round((x1 - x0) * 1000) == 2 * (TAP_WIDTH + TAP_TO_DIFF) + columns * pitch \
+        - COLUMN_GAP
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -667,8 +687,8 @@ def lvs_elements(built):
 
 def test_cascodes_draw_and_netlist(builds):
     built = builds["arr_t_cascodes"]
-    assert (built.record["rows"], built.record["columns"]) == (2, 2)
-    assert built.array.grid == [["mc0", "mc1"], ["mc2", "mc3"]]
+    assert (built.record["rows"], built.record["columns"]) == (1, 4)
+    assert built.array.grid == [["mc0", "mc1", "mc2", "mc3"]]
     elements = lvs_elements(built)
     for k in range(4):
         assert elements[f"Xmc{k}_0"] == [f"d{k}", f"g{k}", f"s{k}", "vss"]

@@ -39,22 +39,51 @@ def test_every_row_holds_its_cells(landed):
         assert in_row == names
 
 
-def test_column_cells_stack_inside_their_row(landed):
-    pcasc, ncasc = named(landed, "vref_pcasc"), named(landed, "vref_ncasc")
-    assert pcasc.x == ncasc.x
-    assert ncasc.y == pytest.approx(pcasc.y + pcasc.height + floorplan.CELL_GAP_UM)
-    _, height = landed.rows["top"]
-    assert ncasc.y + ncasc.height <= pcasc.y + height
+def test_middle_row_pairs_stack_inside_their_row(landed):
+    lower, upper = named(landed, "vref_ncasc"), named(landed, "vref_pcasc")
+    assert lower.x == upper.x
+    assert upper.y == pytest.approx(lower.y + lower.height + floorplan.CELL_GAP_UM)
+    _, height = landed.rows["middle"]
+    assert upper.y + upper.height <= lower.y + height + 1e-9
+    assert lower.pins[0][0] == "down" and upper.pins[0][0] == "up"
+
+
+def test_every_pin_strip_looks_onto_a_channel(landed):
+    # a strip of a cell facing up ends at its top, facing down at its bottom
+    for cell in landed.cells:
+        faces = [face for face, _ in cell.pins]
+        for (face, _), (s0, t0, s1, t1) in zip(cell.pins, cell.strips):
+            if cell.name == "vref_res":
+                # the taps' strip runs the array's height on its left
+                assert t0 <= 1.5 and t1 >= cell.height - 1.5
+            elif face == "up":
+                assert t1 == pytest.approx(cell.height, abs=0.2), (cell.name, faces)
+            else:
+                assert t0 == pytest.approx(0.0, abs=0.2), (cell.name, faces)
+        if cell.row == "top":
+            assert faces and set(faces) == {"down"}, cell.name
+        if cell.row == "bottom":
+            assert set(faces) <= {"up"}, cell.name
 
 
 def test_sources(landed):
     sources = {cell.name: cell.source for cell in landed.cells}
-    for name in ("vref_mirror", "vref_core", "vref_res", "vref_cc"):
+    for name in ("vref_mirror", "vref_core", "vref_res"):
         assert sources[name] == "drawn"
-    for name in ("vref_pcasc", "vref_ncasc", "vref_start", "vref_cst"):
+
+    # vref_cc stands as arrays compiled from its drawn capacitance
+    for name in ("vref_pcasc", "vref_ncasc", "vref_start", "vref_cst", "vref_cc"):
         assert sources[name] == "candidate"
-    for name in ("vref_pload", "vref_trim", "vref_sink", "vref_pair"):
+    for name in ("vref_pload", "vref_trim", "vref_sink", "vref_pair", "vref_pbias",
+                 "vref_nbias"):
         assert sources[name] == "estimate"
+
+
+def test_candidates_hold_only_sized_devices(landed, sizes):
+    # the bias outputs' cascodes have no sizes yet and stand as estimates
+    for name in ("vref_pcasc", "vref_ncasc", "vref_start"):
+        devices = named(landed, name).devices.split()
+        assert not any(device.startswith(("mpcb", "mncb", "mncs")) for device in devices)
 
 
 def test_box_is_the_widest_row_times_the_stack(landed):
@@ -82,13 +111,18 @@ def test_landed_box_is_under_the_refusal(landed):
 
 
 def test_capacitors_clear_of_the_pin_strips(landed):
-    need, over, beside, hosts = landed.capacitors["vref_cc"]
+    need, over, beside, hosts, _ = landed.capacitors["vref_cc"]
     assert hosts == ["vref_pair", "vref_sink"]
     assert need == pytest.approx(cells.cc().capacitance_ff())
     assert sum(over.values()) + beside == pytest.approx(need, abs=1e-6)
     assert min(over.values()) > 0
-    need, over, beside, _ = landed.capacitors["vref_cst"]
-    assert beside == 0 and sum(over.values()) >= need
+
+
+def test_kick_capacitor_is_the_sized_unit(landed, sizes):
+    need, over, beside, hosts, pieces = landed.capacitors["vref_cst"]
+    cst = sizes["startup"]["cst"]
+    assert pieces == [(cst["w_um"], cst["l_um"], 1, 1)]
+    assert beside == 0 and over == {"vref_start": need}
 
 
 def test_sizing_record_holds_the_box(sizes, landed):
@@ -127,9 +161,9 @@ def widened(sizes, landed, target):
     """The landed plan with the trim estimate grown to give a box of target um2."""
     width, height = landed.rows["middle"]
     estimates = dict(floorplan.ESTIMATES_UM2)
-    area, note = estimates["vref_trim"]
+    area, note, nets = estimates["vref_trim"]
     grow = target / landed.height - width
-    estimates["vref_trim"] = (area + grow * height, note)
+    estimates["vref_trim"] = (area + grow * height, note, nets)
     return estimates
 
 
@@ -140,8 +174,11 @@ def test_box_at_the_refusal(sizes, landed, monkeypatch, offset, refused):
     plan = floorplan.plan(sizes)
     assert plan.area == pytest.approx(floorplan.REFUSAL_UM2 + offset, abs=0.01)
     assert plan.widest()[0] == "middle"
+    largest = max((cell for cell in plan.cells if cell.row == "middle"),
+                  key=lambda cell: cell.area)
     if refused:
-        with pytest.raises(FloorplanError, match="widest row is middle.*largest cell vref_start"):
+        with pytest.raises(FloorplanError,
+                           match=f"widest row is middle.*largest cell {largest.name}"):
             floorplan.check(plan)
     else:
         floorplan.check(plan)
@@ -159,7 +196,7 @@ def plan_of(rows):
     members = [floorplan.Cell("wide", "top", "", 10.0, 5.0, "drawn"),
                floorplan.Cell("wider", "top", "", 20.0, 5.0, "drawn"),
                floorplan.Cell("small", "bottom", "", 5.0, 5.0, "drawn")]
-    return Plan(members, rows, {}, 30.0, 20.0, {})
+    return Plan(members, rows, {}, {}, 30.0, 20.0, {})
 
 
 @pytest.mark.parametrize("rows", [
@@ -174,6 +211,48 @@ def test_widest_row_in_either_order(rows):
 def test_widest_row_when_it_is_last():
     rows = {"top": (5.0, 5.0), "middle": (12.0, 5.0), "bottom": (31.0, 5.0)}
     assert plan_of(rows).widest()[0] == "bottom"
+
+
+# ----------------------------------------------------------------------------
+# Spines of the channels, from the nets at the pins
+# ----------------------------------------------------------------------------
+
+def pins(name, row, *groups):
+    return floorplan.Cell(name, row, "", 1.0, 1.0, "drawn", pins=list(groups))
+
+
+def test_spine_in_each_channel_that_a_net_looks_onto():
+    cells = [pins("a", "top", ("down", ["x", "y"])),
+             pins("b", "bottom", ("up", ["x", "z"])),
+             pins("c", "middle", ("down", ["z"]), ("up", ["y"]))]
+    found = floorplan.spines(cells)
+    assert found == {"upper": ["x", "y"], "lower": ["x", "z"]}
+    # the same cells in the other order give the same spines
+    found = floorplan.spines(cells[::-1])
+    assert sorted(found["upper"]) == ["x", "y"] and sorted(found["lower"]) == ["x", "z"]
+
+
+def test_net_of_one_pin_group_takes_no_spine_unless_a_port():
+    cells = [pins("a", "middle", ("up", ["inside", "vref"]))]
+    assert floorplan.spines(cells) == {"upper": ["vref"], "lower": []}
+
+
+def test_supplies_on_their_rails_or_spines():
+    cells = [pins("a", "top", ("down", ["vdd", "vss"])),
+             pins("b", "bottom", ("up", ["vss", "vdd"])),
+             pins("c", "middle", ("down", ["vdd"]), ("up", ["vss"]))]
+    found = floorplan.spines(cells)
+    assert sorted(found["upper"]) == ["vss"] and sorted(found["lower"]) == ["vdd"]
+
+
+def test_landed_channels_hold_the_supplies_of_the_middle_row(landed):
+    middle = {net for cell in landed.cells if cell.row == "middle"
+              for _, nets in cell.pins for net in nets}
+    assert {"vdd", "vss"} <= middle
+    both = set(landed.spines["upper"]) | set(landed.spines["lower"])
+    assert {"vdd", "vss"} <= both
+    for net in ("pg", "vnc", "vpc", "ng"):
+        assert net in landed.spines["upper"] and net in landed.spines["lower"]
 
 
 # ----------------------------------------------------------------------------

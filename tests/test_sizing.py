@@ -125,21 +125,10 @@ def test_supply_takes_the_largest_corner_current(facts, first, second):
 def test_current_range(facts, current, ok):
     facts["pair"]["design_current_na"] = current
     if ok:
-        try:
-            sizing.size(facts)
-        except SizingError as error:
-            assert "current budget" not in str(error)
+        sizing.size(facts)
     else:
         with pytest.raises(SizingError, match=f"current budget.*{current}"):
             sizing.size(facts)
-
-
-def test_lowest_current_passes_the_area_refusal(facts):
-    # R1 and R2 grow as 1/I_U, so at 60 nA the resistor array is taller and
-    # the bounding box passes the refusal
-    facts["pair"]["design_current_na"] = 60.0
-    with pytest.raises(SizingError, match="area budget.*widest row is top"):
-        sizing.size(facts)
 
 
 def test_stack_just_past_a_third(facts):
@@ -179,14 +168,22 @@ def test_area_from_the_floorplan(facts):
     assert (area["limit"], area["refusal"]) == (40000, 34000)
 
 
+def plan_widest(record):
+    from blocks.vref import floorplan
+    row, largest = floorplan.plan(record).widest()
+    return row, largest.name
+
+
 @pytest.mark.parametrize("refusal, refused", [(-1.0, True), (1.0, False)])
 def test_area_just_past_the_refusal(facts, monkeypatch, refusal, refused):
     from blocks.vref import floorplan
     record = sizing.size(copy.deepcopy(facts))
     monkeypatch.setattr(floorplan, "REFUSAL_UM2",
                         record["budgets"]["area_um2"]["bounding_box"] + refusal)
+    row, largest = plan_widest(record)
     if refused:
-        with pytest.raises(SizingError, match="area budget.*widest row is middle"):
+        with pytest.raises(SizingError,
+                           match=f"area budget.*widest row is {row}.*{largest}"):
             sizing.size(facts)
     else:
         sizing.size(facts)

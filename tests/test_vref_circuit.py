@@ -9,7 +9,7 @@ import pytest
 
 from blocks.vref import cells
 from blocks.vref.circuit import PORTS, PROBES, mirror_diode
-from daptile.circuit import CircuitError
+from daptile.circuit import Circuit, CircuitError
 from daptile.netlist import lvs_netlist, sim_netlist
 
 
@@ -144,8 +144,30 @@ def test_mirror_diode_refuses_a_circuit_without_the_mirror(top):
     circuit = copy.deepcopy(top)
     circuit.instances = [instance for instance in circuit.instances
                          if instance.name != "xmirror"]
-    with pytest.raises(CircuitError, match="mirror instances"):
+    with pytest.raises(CircuitError, match="0 cascodes"):
         mirror_diode(circuit)
+
+
+def test_mirror_diode_through_a_cascode_cell(top):
+    # the PMOS cascodes moved into a cell of their own, as the block layout
+    # will draw them
+    circuit = copy.deepcopy(top)
+    moved = [device for device in circuit.devices if device.name.startswith("mpc")]
+    ports = list(dict.fromkeys(net for device in moved
+                               for net in device.terminals.values()))
+    cell = Circuit("casc", ports=ports)
+    for device in moved:
+        cell.mos(device.name, "pfet_01v8", **device.terminals, **device.params)
+    circuit.devices = [device for device in circuit.devices if device not in moved]
+    circuit.instance("xcasc", cell, {port: port for port in ports})
+    assert mirror_diode(circuit) == "mp2"
+
+
+def test_mirror_diode_through_an_ammeter(top):
+    # an ammeter between the cascode's drain and pg, as vam_core meters ng
+    circuit = rewired(top, {"mpc2": "pgc"})
+    circuit.ammeter("vam_diode", "pg", "pgc")
+    assert mirror_diode(circuit) == "mp2"
 
 
 def test_probed_nets_exist(top):

@@ -105,27 +105,53 @@ def vref(sizes, core, mirror, res):
     return circuit
 
 
-def mirror_diode(circuit):
+def _flat(circuit, nets=None, path=""):
+    """Every MOS of a circuit and its instances, with its group and its
+    terminals on the nets of the top circuit, and every ammeter's two nets."""
+    nets = {} if nets is None else nets
+
+    def net(name):
+        return nets.get(name, f"{path}{name}" if path else name)
+
+    devices = [(device.group, {key: net(value) for key, value in device.terminals.items()})
+               for device in circuit.devices if device.kind == "mos"]
+    ammeters = [(net(ammeter.plus), net(ammeter.minus)) for ammeter in circuit.ammeters]
+    for instance in circuit.instances:
+        inner = {port: net(outer) for port, outer in instance.nets.items()}
+        more, meters = _flat(instance.circuit, inner, f"{path}{instance.name}/")
+        devices += more
+        ammeters += meters
+    return devices, ammeters
+
+
+def mirror_diode(circuit, gate="pg"):
     """Name the core mirror's diode device: the mirror branch whose cascode
-    drain closes the gate line pg. Every mirrored branch copies its current."""
-    mirrors = [instance for instance in circuit.instances
-               if "pg" in instance.nets.values() and instance.nets.get("pg") == "pg"]
-    if len(mirrors) != 1:
-        raise CircuitError(f"circuit {circuit.name}: {len(mirrors)} mirror "
-                           f"instances on pg, not one")
-    [mirror] = mirrors
-    branches = {net: port for port, net in mirror.nets.items()
-                if port not in ("vdd", "pg") and net not in ("vdd", "pg")}
-    cascodes = [device for device in circuit.devices
-                if device.kind == "mos" and device.terminals.get("d") == "pg"
-                and device.terminals.get("s") in branches]
+    drain closes the gate line, through any level of the hierarchy and any
+    ammeter. Every mirrored branch copies its current."""
+    devices, ammeters = _flat(circuit)
+
+    # an ammeter joins its two nets
+    joined = {}
+
+    def root(name):
+        while joined.get(name, name) != name:
+            name = joined[name]
+        return name
+
+    for plus, minus in ammeters:
+        joined[root(plus)] = root(minus)
+    line = root(gate)
+    mirror = [(group, root(terminals["d"])) for group, terminals in devices
+              if root(terminals["g"]) == line]
+    drains = {drain for _, drain in mirror}
+    cascodes = [terminals for _, terminals in devices
+                if root(terminals["d"]) == line and root(terminals["s"]) in drains]
     if len(cascodes) != 1:
         raise CircuitError(f"circuit {circuit.name}: {len(cascodes)} cascodes "
-                           f"from a mirror branch to pg, not one")
-    port = branches[cascodes[0].terminals["s"]]
-    devices = {device.group for device in mirror.circuit.devices
-               if device.terminals.get("d") == port}
-    if len(devices) != 1:
-        raise CircuitError(f"cell {mirror.circuit.name}: drain {port} belongs to "
-                           f"{sorted(devices) or 'no device'}, not one device")
-    return devices.pop()
+                           f"from a mirror branch to {gate}, not one")
+    branch = root(cascodes[0]["s"])
+    groups = sorted({group for group, drain in mirror if drain == branch})
+    if len(groups) != 1:
+        raise CircuitError(f"circuit {circuit.name}: the diode branch belongs to "
+                           f"{groups}, not one device")
+    return groups[0]

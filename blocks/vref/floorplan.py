@@ -7,10 +7,11 @@ import math
 import sys
 from dataclasses import dataclass, field
 
-from daptile.arrays import mim_array
+from daptile.arrays import mim_array, mos_array
 from daptile.arrays.mim_array import MimArray
 from daptile.arrays.mos_array import ArrayDevice, MosArray
 from daptile.primitives import mim
+from daptile.primitives.ring import STRAP_WIDTH, TAP_WIDTH
 from daptile.tech import sky130
 from daptile.tech.sky130 import PIN_PURPOSE, rule
 from blocks.vref import cells as vref_cells
@@ -22,17 +23,25 @@ REFUSAL_UM2 = 34000.0            # 15 % margin below it
 # Rows, channels and rails
 # ----------------------------------------------------------------------------
 
-# Cells in each row from left to right, a list being a column of cells
-# stacked upward. The trim switches stand against the tap side of the
-# resistor array, which brings its taps out on its left. The NMOS cascodes
-# stand over the PMOS cascodes in the top row, where the mirror leaves room
-# above them, because the bottom row is the widest without them.
+# Cells in each row from left to right. In the middle row, which has a
+# channel on each side, an entry may be a pair [lower, upper]: the lower cell
+# faces the lower channel and the upper cell the upper one. The trim
+# switches stand against the tap side of the resistor array, which brings
+# its taps out on its left. The cascodes stand in the middle row between the
+# devices that they cascode, the PMOS ones facing the mirror's channel and
+# the NMOS ones the core's, because the bottom row is the widest without them.
 ROWS = {
-    "top":    ["vref_mirror", ["vref_pcasc", "vref_ncasc"], "vref_pload"],
-    "middle": ["vref_trim", "vref_res", "vref_start"],
+    "top":    ["vref_mirror", "vref_pload"],
+    "middle": ["vref_trim", "vref_res", "vref_start", ["vref_ncasc", "vref_pcasc"],
+               ["vref_nbias", "vref_pbias"]],
     "bottom": ["vref_core", "vref_sink", "vref_pair"],
 }
 ROW_ORDER = ["top", "middle", "bottom"]
+CHANNEL_OF = {"up": "upper", "down": "lower"}
+
+# A lone middle-row cell faces the upper channel unless named here. The
+# resistor array's ends go to the core, the pair and mnout below it.
+FACING = {"vref_res": "down"}
 
 # Capacitors that match nothing, and the cells that they stand over.
 CAPACITORS = {
@@ -40,16 +49,10 @@ CAPACITORS = {
     "vref_cst": ["vref_start"],
 }
 
-# met3 spines of each channel, one a net that has pins on both sides of it
-# or that joins cells of one row through it. The trim inputs enter the trim
-# cell from the block's left edge and take no spine.
-CHANNELS = {
-    "upper": ["p1", "p2", "po", "pnc", "pb0", "pb1", "psf", "ng", "pg", "vpc",
-              "vnc", "tap", "ibp0", "ibp1", "ibn0", "ibn1", "d1", "d2", "ds",
-              "db0", "db1", "n1", "out1", "vref"],
-    "lower": ["ng", "psf", "n1", "out1", "vref", "r1top", "vr", "gout", "d1",
-              "d2", "ds", "db0", "db1", "tail"],
-}
+# The trim inputs enter the trim cell at the block's left edge, and the taps
+# of the resistor array run straight to the trim cell beside it, so neither
+# takes a spine. Every other block port reaches the edge along a channel.
+EDGE_PORTS = ["vref", "ibp0", "ibp1", "ibn0", "ibn1"]
 
 # A spine is wide enough for a via3 landing, and the spines keep the met3
 # space from each other and from the pin strips beside the channel.
@@ -59,9 +62,11 @@ SPINE_EDGE_UM = SPINE_UM / 2 + rule("met3_space") / 1000
 RAIL_UM = 2.5                    # a 2 um met1 rail 0.5 um outside the rings
 CELL_GAP_UM = rule("nwell_space") / 1000   # between two cells of a row
 
-# A cell with no drawing brings its pins out in a strip of the depth that
-# the MOS array compiler draws above its ring.
-ESTIMATE_STRIP_UM = 0.7
+# A cell with no drawing brings its pins out in a strip as deep as the one
+# that the MOS array compiler draws: the pins above the ring and the bulk
+# pin on the ring's strap.
+ESTIMATE_STRIP_UM = (mos_array.PIN_GAP + mos_array.PIN_LENGTH + TAP_WIDTH
+                     - (TAP_WIDTH - STRAP_WIDTH) // 2) / 1000
 
 
 class FloorplanError(ValueError):
@@ -69,13 +74,17 @@ class FloorplanError(ValueError):
 
 
 # ----------------------------------------------------------------------------
-# Cells that are not drawn yet, from the floorplan table of the plan
+# Cells that are not sized yet, from the floorplan table of the plan
 # ----------------------------------------------------------------------------
 
+# area (um2), contents, and the block nets at the cell's pins
 ESTIMATES_UM2 = {
-    "vref_pload": (1500.0, "buffer mirror load and output PMOS"),
-    "vref_trim":  (2500.0, "126 pass switches and six inverters"),
-    "vref_sink":  (2000.0, "sink diode, tail, output sink, ibn0 and ibn1 on vns"),
+    "vref_pload": (1500.0, "buffer mirror load and output PMOS",
+                   ["vdd", "n1", "out1", "vref"]),
+    "vref_trim":  (2500.0, "126 pass switches and six inverters",
+                   ["vdd", "vss", "tap"]),
+    "vref_sink":  (2000.0, "sink diode, tail, output sink, ibn0 and ibn1 on vns",
+                   ["vss", "psf", "tail", "vref", "ds", "db0", "db1"]),
 }
 
 
@@ -87,8 +96,29 @@ def buffer_pair():
                     ports=["vss", "vr", "vref", "n1", "out1", "tail"])
 
 
-DRAWN_ESTIMATES = {"vref_pair": (buffer_pair, "buffer input pair, 60/5 um "
-                                 "as six 10/5 um units a device")}
+def bias_cascodes(sizes, kind):
+    """The bias outputs' cascodes, at the core's cascode size until the bias
+    outputs are sized."""
+    if kind == "pmos":
+        devices = [("mpcb0", "ibp0", "vpc", "pb0"), ("mpcb1", "ibp1", "vpc", "pb1")]
+        return _array("vref_pbias", "pfet_01v8", _wl(sizes, "cascode", "pmos"),
+                      "vdd", devices, (1, len(devices)))
+    devices = [("mncs", "psf", "vnc", "ds"), ("mncb0", "ibn0", "vnc", "db0"),
+               ("mncb1", "ibn1", "vnc", "db1")]
+    return _array("vref_nbias", "nfet_01v8", _wl(sizes, "cascode", "nmos"),
+                  "vss", devices, (1, len(devices)))
+
+
+# estimates drawn by the compiler: maker and contents
+DRAWN_ESTIMATES = {
+    "vref_pair":  (lambda sizes: buffer_pair(),
+                   "buffer input pair, 60/5 um as six 10/5 um units a device"),
+    "vref_pbias": (lambda sizes: bias_cascodes(sizes, "pmos"),
+                   "PMOS cascodes of ibp0 and ibp1 at the core's cascode size"),
+    "vref_nbias": (lambda sizes: bias_cascodes(sizes, "nmos"),
+                   "NMOS cascodes of the sink diode, ibn0 and ibn1 at the core's "
+                   "cascode size"),
+}
 
 # ----------------------------------------------------------------------------
 # Candidate cells from the sizing record
@@ -111,8 +141,8 @@ def _wl(sizes, *keys):
 
 
 def _array(name, model, size, bulk, devices, grid):
-    """An unmatched array of one unit a device, with its row-end dummies and
-    ring. devices are (name, drain, gate, source), grid (rows, columns)."""
+    """An unmatched array of one unit a device with its ring. devices are
+    (name, drain, gate, source), grid (rows, columns)."""
     ports = [bulk]
     for _, drain, gate, source in devices:
         for net in (drain, gate, source):
@@ -129,11 +159,12 @@ def _array(name, model, size, bulk, devices, grid):
 
 
 def candidates(sizes):
-    """The arrays of every candidate cell, stacked upward in the cell.
+    """The arrays of every candidate cell, as columns from left to right of
+    one array, or of two arrays [lower, upper] with the lower one facing down
+    (middle row only).
 
-    Devices of one size share an array. The grids are chosen to fit the
-    rows: the long devices (20 um gates) one a row in one column, since each
-    row end costs a dummy finger of the full gate length.
+    Devices of one size share an array. The long devices (20 um gates) stand
+    one a row in one column, so the cell stays narrow.
     """
     pcas = _wl(sizes, "cascode", "pmos")
     ncas = _wl(sizes, "cascode", "nmos")
@@ -143,27 +174,19 @@ def candidates(sizes):
         raise FloorplanError(f"sizes: startup.stack.count={stack!r} is not a "
                              f"whole number of devices")
     chain = ["vdd"] + [f"su_{k}" for k in range(1, stack)] + ["nst"]
-    pull_up = _wl(sizes, "startup", "stack")
     long_p = _wl(sizes, "bias", "vpc_diode")
     long_n = _wl(sizes, "startup", "mnst")
-    for key, size in (("startup.stack", pull_up), ("bias.vnc_diode",
-                      _wl(sizes, "bias", "vnc_diode")),
-                      ("startup.mnst2", _wl(sizes, "startup", "mnst2"))):
-        if size != (long_p if key == "startup.stack" else long_n):
-            raise FloorplanError(f"sizes: {key} is {size[0]:g}/{size[1]:g} um, "
-                                 f"not the size of the long devices it shares "
-                                 f"an array with")
-    if _wl(sizes, "mnout") != unit:
-        raise FloorplanError("sizes: mnout is not the unit size that it shares "
-                             "an array with")
+    for key, size, shared in (("startup.stack", _wl(sizes, "startup", "stack"), long_p),
+                              ("bias.vnc_diode", _wl(sizes, "bias", "vnc_diode"), long_n),
+                              ("startup.mnst2", _wl(sizes, "startup", "mnst2"), long_n),
+                              ("mnout", _wl(sizes, "mnout"), unit)):
+        if size != shared:
+            raise FloorplanError(f"sizes: {key} is {size[0]:g}/{size[1]:g} um, not "
+                                 f"the size of the devices it shares an array with")
 
-    # the bias outputs' cascodes take the core's cascode size
-    pcasc = [(name, drain, "vpc", source) for name, drain, source in (
-        ("mpc1", "ng", "p1"), ("mpc2", "pg", "p2"), ("mpco", "tap", "po"),
-        ("mpcn", "vnc", "pnc"), ("mpcb0", "ibp0", "pb0"), ("mpcb1", "ibp1", "pb1"))]
-    ncasc = [(name, drain, "vnc", source) for name, drain, source in (
-        ("mnc1", "ngc", "d1"), ("mnc2", "pg", "d2"), ("mncs", "psf", "ds"),
-        ("mncb0", "ibn0", "db0"), ("mncb1", "ibn1", "db1"))]
+    pcasc = [("mpc1", "ng", "vpc", "p1"), ("mpc2", "pg", "vpc", "p2"),
+             ("mpco", "tap", "vpc", "po"), ("mpcn", "vnc", "vpc", "pnc")]
+    ncasc = [("mnc1", "ng", "vnc", "d1"), ("mnc2", "pg", "vnc", "d2")]
     pull = [(f"mpu_{k}", chain[k + 1], "vnc", chain[k]) for k in range(stack)]
     pull.append(("mpd", "vpc", "vpc", "vdd"))
     kick = [("mnst", "pg", "nst", "vss"), ("mnst2", "vpc", "nst", "vss"),
@@ -172,21 +195,21 @@ def candidates(sizes):
              ("mnout", "gout", "gout", "vss")]
     cst = _wl(sizes, "startup", "cst")
     try:
-        capacitor = MimArray("vref_cst", cst[0], cst[1], 1, 1, top="nst",
-                             bottom="vdd", matched=False)
+        kick_capacitor = MimArray("vref_cst", cst[0], cst[1], 1, 1, top="nst",
+                                  bottom="vdd", matched=False)
     except ValueError as error:
         raise FloorplanError(f"cell vref_cst: no drawing: {error}") from None
     return {
-        "vref_pcasc": [_array("vref_pcasc", "pfet_01v8", pcas, "vdd", pcasc,
-                              (2, len(pcasc) // 2))],
-        "vref_ncasc": [_array("vref_ncasc", "nfet_01v8", ncas, "vss", ncasc,
-                              (1, len(ncasc)))],
+        "vref_pcasc": [[_array("vref_pcasc", "pfet_01v8", pcas, "vdd", pcasc,
+                               (1, len(pcasc)))]],
+        "vref_ncasc": [[_array("vref_ncasc", "nfet_01v8", ncas, "vss", ncasc,
+                               (1, len(ncasc)))]],
         "vref_start": [
-            _array("vref_start_sense", "nfet_01v8", unit, "vss", sense, (1, len(sense))),
-            _array("vref_start_kick", "nfet_01v8", long_n, "vss", kick, (len(kick), 1)),
-            _array("vref_start_pull", "pfet_01v8", long_p, "vdd", pull, (len(pull), 1)),
+            [_array("vref_start_kick", "nfet_01v8", long_n, "vss", kick, (len(kick), 1)),
+             _array("vref_start_pull", "pfet_01v8", long_p, "vdd", pull, (len(pull), 1))],
+            [_array("vref_start_sense", "nfet_01v8", unit, "vss", sense, (len(sense), 1))],
         ],
-        "vref_cst": [capacitor],
+        "vref_cst": [[kick_capacitor]],
     }
 
 
@@ -196,8 +219,9 @@ def candidates(sizes):
 
 @dataclass
 class Cell:
-    """One cell of a row, in um. strips are its pin strips, in its own frame
-    with the channel side up."""
+    """One cell of a row, in um, in its own frame as placed. strips are its
+    pin strips, and pins its groups of pins as (facing, block nets), facing
+    "up" or "down" to the channel that the strip looks onto."""
 
     name: str
     row: str
@@ -206,6 +230,7 @@ class Cell:
     height: float
     source: str
     strips: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
     note: str = ""
     estimate_um2: float = 0.0     # an estimate's area, its width set by its row
     x: float = 0.0
@@ -217,8 +242,14 @@ class Cell:
 
 
 def _draw(array):
-    """Width, height and pin strip (um) of one array, from its drawing."""
-    drawing = array.draw()
+    """Width, height and pin strip (um) of one array, from its drawing, with
+    its pins along the top."""
+    try:
+        drawing = array.draw()
+    except FloorplanError:
+        raise
+    except ValueError as error:
+        raise FloorplanError(f"cell {array.name}: no drawing: {error}") from None
     x0, y0, x1, y1 = drawing.bbox()
     pins = []
     for metal in sky130.METALS:
@@ -238,22 +269,45 @@ def _draw(array):
                   for value, origin in zip(strip, (x0, y0, x0, y0))))
 
 
-def _stacked(arrays):
-    """Arrays of one cell stacked upward in the order given, left aligned."""
-    measured = []
-    for array in arrays:
-        try:
-            measured.append(_draw(array))
-        except FloorplanError:
-            raise
-        except ValueError as error:
-            raise FloorplanError(f"cell {array.name}: no drawing: {error}") from None
-    width = max(w for w, _, _ in measured)
-    strips, y = [], 0.0
-    for w, h, (s0, t0, s1, t1) in measured:
-        strips.append((s0, y + t0, s1, y + t1))
-        y += h + CELL_GAP_UM
-    return width, y - CELL_GAP_UM, strips
+def _turned(strip, height):
+    """A strip of a box of the given height after the box is turned over."""
+    s0, t0, s1, t1 = strip
+    return (s0, height - t1, s1, height - t0)
+
+
+def _nets(array):
+    """The block nets at an array's pins: its ports, as the arrays here are
+    drawn on block nets."""
+    return list(array.ports)
+
+
+def _columns_of_arrays(columns, facing):
+    """Width, height, strips and pin groups of arrays in columns, each of one
+    array facing the cell's way or of a pair [lower, upper] facing apart."""
+    width, height, strips, pins = 0.0, 0.0, [], []
+    for column in columns:
+        if len(column) not in (1, 2) or (len(column) == 2 and facing != "both"):
+            raise FloorplanError(f"cell {column[0].name}: a column of "
+                                 f"{len(column)} arrays leaves one facing no "
+                                 f"channel")
+        # a lone array of a cell that faces both ways faces down
+        if len(column) == 2:
+            faces = ["down", "up"]
+        else:
+            faces = ["down" if facing == "both" else facing]
+        y, right = 0.0, width
+        for array, face in zip(column, faces):
+            w, h, strip = _draw(array)
+            if face == "down":
+                strip = _turned(strip, h)
+            strips.append((width + strip[0], y + strip[1], width + strip[2],
+                           y + strip[3]))
+            pins.append((face, _nets(array)))
+            y += h + CELL_GAP_UM
+            right = max(right, width + w)
+        height = max(height, y - CELL_GAP_UM)
+        width = right + CELL_GAP_UM
+    return width - CELL_GAP_UM, height, strips, pins
 
 
 def _devices(array):
@@ -266,30 +320,39 @@ def _devices(array):
                     for name, count in counts.items())
 
 
-def cell(name, row, sizes, found=None):
-    """One cell of the floorplan, drawn, drawn as a candidate or estimated."""
+# The resistor array's taps run straight to the trim cell beside it, so only
+# its ends reach a channel: R1's top, and R2's bottom and top (V_R).
+DRAWN_NETS = {"vref_res": ["vss", "r1top", "gout", "vr"]}
+
+
+def cell(name, row, sizes, facing, found=None):
+    """One cell of the floorplan, drawn, drawn as a candidate or estimated.
+    facing is "up", "down" or, for a cell of arrays facing apart, "both"."""
     found = candidates(sizes) if found is None else found
     if name in vref_cells.CELLS:
         try:
             array = vref_cells.CELLS[name](sizes)
         except ValueError as error:
             raise FloorplanError(f"cell {name}: no drawing: {error}") from None
-        width, height, strips = _stacked([array])
-        return Cell(name, row, _devices(array), width, height, "drawn", strips)
+        width, height, strips, pins = _columns_of_arrays([[array]], facing)
+        nets = DRAWN_NETS.get(name, array.ports)
+        return Cell(name, row, _devices(array), width, height, "drawn", strips,
+                    [(facing, list(nets))])
     if name in found:
-        arrays = found[name]
-        width, height, strips = _stacked(arrays)
-        devices = " ".join(_devices(array) for array in arrays)
-        return Cell(name, row, devices, width, height, "candidate", strips)
+        columns = found[name]
+        width, height, strips, pins = _columns_of_arrays(columns, facing)
+        devices = " ".join(_devices(array) for column in columns for array in column)
+        return Cell(name, row, devices, width, height, "candidate", strips, pins)
     if name in DRAWN_ESTIMATES:
         make, note = DRAWN_ESTIMATES[name]
-        array = make()
-        width, height, strips = _stacked([array])
+        array = make(sizes)
+        width, height, strips, pins = _columns_of_arrays([[array]], facing)
         return Cell(name, row, _devices(array), width, height, "estimate",
-                    strips, note)
+                    strips, pins, note)
     if name in ESTIMATES_UM2:
-        area, note = ESTIMATES_UM2[name]
-        return Cell(name, row, "", 0.0, 0.0, "estimate", [], note, area)
+        area, note, nets = ESTIMATES_UM2[name]
+        return Cell(name, row, "", 0.0, 0.0, "estimate", [], [(facing, list(nets))],
+                    note, area)
     raise FloorplanError(f"floorplan: cell {name} is neither drawn, nor a "
                          f"candidate of the sizing record, nor an estimate")
 
@@ -310,7 +373,7 @@ def _capacitor(name, sizes, found):
     if name in vref_cells.CELLS:
         array = vref_cells.CELLS[name](sizes)
     elif name in found:
-        [array] = found[name]
+        [[array]] = found[name]
     else:
         raise FloorplanError(f"floorplan: capacitor {name} is neither drawn nor "
                              f"a candidate of the sizing record")
@@ -372,7 +435,9 @@ def _piece(name, width, height, need, top, bottom):
             w = _up((share - 2 * mim.PERIMETER_FF_PER_UM * side_l) / per_w
                     - mim.SIDE_BIAS_UM)
             w = min(max(w, low, l_max / 20), w_max)
-            if w > w_max or l_max > 20 * w:
+
+            # capm.6 bounds the aspect of a unit both ways
+            if l_max > 20 * w or w > 20 * l_max:
                 continue
             held = rows * columns * mim.capacitance_ff(w, l_max)
             span = 2 * plate + columns * w + (columns - 1) * gap
@@ -439,9 +504,11 @@ class Plan:
     cells: list
     rows: dict            # row: (width, height)
     channels: dict        # channel: height
+    spines: dict          # channel: nets
     width: float
     height: float
-    capacitors: dict      # capacitor: (fF, {host: fF over it}, fF beside, hosts)
+    capacitors: dict      # capacitor: (fF, {host: fF over it}, fF beside,
+                          # hosts, [(unit w, unit l, rows, columns) a piece])
 
     @property
     def area(self):
@@ -465,37 +532,78 @@ def channel_height(nets):
     return (len(nets) - 1) * SPINE_PITCH_UM + 2 * SPINE_EDGE_UM
 
 
-def _flip(cell, box):
-    """A box of a cell's own frame in the plan, the top row turned over so
-    that its pin strips face the channel below it."""
-    s0, t0, s1, t1 = box
-    if cell.row == "top":
-        return (cell.x + s0, cell.y + cell.height - t1, cell.x + s1,
-                cell.y + cell.height - t0)
-    return (cell.x + s0, cell.y + t0, cell.x + s1, cell.y + t1)
+def channel(row, face):
+    """The channel that a pin strip of a cell of a row looks onto."""
+    if row == "top":
+        return "upper"
+    if row == "bottom":
+        return "lower"
+    return CHANNEL_OF[face]
 
 
-def _columns(row, entries):
-    """A row's entries as columns, each a list of cell names stacked upward."""
+def spines(cells):
+    """The met3 spines of each channel, from the nets at the cells' pins.
+
+    A net takes a spine in every channel that one of its pin groups looks
+    onto, when it has pins in two groups or more or is a port at the block's
+    edge. vdd is on its rail over the top row and vss on theirs under the
+    bottom row; elsewhere each takes a spine like any net.
+    """
+    rails = {"top": "vdd", "bottom": "vss"}
+    faced, groups = {}, {}
+    for member in cells:
+        for face, nets in member.pins:
+            for net in dict.fromkeys(nets):
+                if rails.get(member.row) == net:
+                    continue
+                faced.setdefault(net, [])
+                where = channel(member.row, face)
+                if where not in faced[net]:
+                    faced[net].append(where)
+                groups[net] = groups.get(net, 0) + 1
+    result = {"upper": [], "lower": []}
+    for net, channels in faced.items():
+        if groups[net] >= 2 or net in EDGE_PORTS or net in ("vdd", "vss"):
+            for where in channels:
+                result[where].append(net)
+    return result
+
+
+def _entries(row, entries):
+    """A row's entries as columns of (name, facing), lowest first."""
     columns = []
     for entry in entries:
         names = [entry] if isinstance(entry, str) else list(entry)
         if not names or not all(isinstance(name, str) for name in names):
             raise FloorplanError(f"floorplan: row {row} holds {entry!r}, not a "
-                                 f"cell name or a column of them")
-        columns.append(names)
+                                 f"cell name or a pair of them")
+        if len(names) == 2 and row == "middle":
+            columns.append([(names[0], "down"), (names[1], "up")])
+        elif len(names) == 1:
+            face = {"top": "down", "bottom": "up"}.get(row, FACING.get(names[0], "up"))
+            columns.append([(names[0], face)])
+        else:
+            raise FloorplanError(f"floorplan: row {row} holds {names}, but only "
+                                 f"the middle row stacks a pair of cells, one "
+                                 f"facing each channel")
     return columns
 
 
-def plan(sizes, rows=None, capacitors=None, channels=None):
-    """Place the rows and capacitors, or raise FloorplanError naming the fault.
+def _fit_or_split(array, cover, left, name, host):
+    """The capacitor array itself where its box fits the cover and its
+    capacitance is all that is left, else a piece compiled for the cover."""
+    width, height = cover[2] - cover[0], cover[3] - cover[1]
+    if array.capacitance_ff() <= left + 1e-6:
+        w, h, _ = _draw(array)
+        if w <= width + 1e-9 and h <= height + 1e-9:
+            return array
+    return _piece(f"{name}_over_{host}", width, height, left, array.top, array.bottom)
 
-    A row is a list of entries from left to right, each a cell or a column
-    of cells stacked upward.
-    """
+
+def plan(sizes, rows=None, capacitors=None):
+    """Place the rows and capacitors, or raise FloorplanError naming the fault."""
     rows = ROWS if rows is None else rows
     capacitors = CAPACITORS if capacitors is None else capacitors
-    channels = CHANNELS if channels is None else channels
     if not isinstance(sizes, dict):
         raise FloorplanError(f"sizes: {type(sizes).__name__} is not a sizing record")
     for row in ROW_ORDER:
@@ -506,9 +614,18 @@ def plan(sizes, rows=None, capacitors=None, channels=None):
         raise FloorplanError(f"floorplan: rows {unknown} are not {ROW_ORDER}")
 
     found = candidates(sizes)
-    placed = {row: [[cell(name, row, sizes, found) for name in column]
-                    for column in _columns(row, rows[row])]
-              for row in ROW_ORDER}
+    placed = {}
+    for row in ROW_ORDER:
+        placed[row] = []
+        for column in _entries(row, rows[row]):
+            built = []
+            for name, face in column:
+                # a lone middle-row candidate of arrays facing apart faces both ways
+                if (row == "middle" and len(column) == 1 and name in found
+                        and any(len(arrays) == 2 for arrays in found[name])):
+                    face = "both"
+                built.append(cell(name, row, sizes, face, found))
+            placed[row].append(built)
 
     # row heights from the drawings, estimates alone in a column at the
     # height of their row
@@ -518,9 +635,9 @@ def plan(sizes, rows=None, capacitors=None, channels=None):
         for column in columns:
             if any(member.height == 0 for member in column):
                 if len(column) > 1:
-                    raise FloorplanError(f"floorplan: estimate "
-                                         f"{column[0].name} must stand alone in "
-                                         f"its column of row {row}")
+                    raise FloorplanError(f"floorplan: estimate {column[0].name} "
+                                         f"must stand alone in its column of "
+                                         f"row {row}")
                 continue
             stacks.append(sum(member.height for member in column)
                           + (len(column) - 1) * CELL_GAP_UM)
@@ -533,8 +650,11 @@ def plan(sizes, rows=None, capacitors=None, channels=None):
                 if member.height == 0:
                     member.height = heights[row]
                     member.width = member.estimate_um2 / heights[row]
-                    member.strips = [(0.0, member.height - ESTIMATE_STRIP_UM,
-                                      member.width, member.height)]
+                    face = member.pins[0][0]
+                    strip = (0.0, member.height - ESTIMATE_STRIP_UM, member.width,
+                             member.height)
+                    member.strips = [strip if face != "down"
+                                     else _turned(strip, member.height)]
 
     # capacitors over their hosts, the rest beside the last host
     capms, placed_caps = [], {}
@@ -553,21 +673,20 @@ def plan(sizes, rows=None, capacitors=None, channels=None):
             raise FloorplanError(f"capacitor {name}: its host cells are not in "
                                  f"one row")
         members = {member.name: member for column in placed[row] for member in column}
-        left, over = need, {}
+        left, over, pieces = need, {}, []
         for host in hosts:
             cover = _cover(members[host])
             piece = None
             if cover is not None and left > 1e-6:
-                piece = _piece(f"{name}_over_{host}", cover[2] - cover[0],
-                               cover[3] - cover[1], left, array.top, array.bottom)
+                piece = _fit_or_split(array, cover, left, name, host)
             held = 0.0 if piece is None else piece.capacitance_ff()
             over[host] = held
             left -= held
             if piece is not None:
+                pieces.append(piece)
                 capms += [((name, host, k), box) for k, box in
                           enumerate(_units(piece, cover[0], cover[1]))]
-        source = "drawn" if name in vref_cells.CELLS else "candidate"
-        beside = Cell(name, row, "", 0.0, 0.0, source)
+        beside = Cell(name, row, "", 0.0, 0.0, "candidate")
         if left > 1e-6:
             # clear of the channels above and below the row, as over a host
             keep = CAPM_TO_MET3_UM
@@ -577,25 +696,34 @@ def plan(sizes, rows=None, capacitors=None, channels=None):
                 raise FloorplanError(f"capacitor {name}: {left / 1000:.2f} pF "
                                      f"does not fit beside its hosts in the "
                                      f"{row} row")
+            pieces.append(piece)
             beside.width, _, (s0, t0, s1, t1) = _draw(piece)
             beside.height = heights[row]
             beside.strips = [(s0, t0 + keep, s1, t1 + keep)]
             capms += [((name, name, k), box) for k, box in
                       enumerate(_units(piece, 0.0, keep))]
-        beside.devices = (f"{need / 1000:.2f} pF, {(need - max(left, 0)) / 1000:.2f} "
-                          f"pF over {' and '.join(hosts)}, "
-                          f"{max(left, 0) / 1000:.2f} pF beside")
+        if all(piece is array for piece in pieces):
+            beside.source = "drawn" if name in vref_cells.CELLS else "candidate"
+        beside.devices = (f"{need / 1000:.2f} pF in {len(pieces)} "
+                          f"{'array' if len(pieces) == 1 else 'arrays'}, "
+                          f"{(need - max(left, 0)) / 1000:.2f} pF over "
+                          f"{' and '.join(hosts)}, {max(left, 0) / 1000:.2f} pF beside")
         last = max(where[host][1] for host in hosts)
         placed[row].insert(last + 1, [beside])
-        placed_caps[name] = (need, over, max(left, 0.0), hosts)
+        placed_caps[name] = (need, over, max(left, 0.0), hosts,
+                             [(piece.record["w_um"], piece.record["l_um"],
+                               piece.rows, piece.columns) for piece in pieces])
 
-    # y up the rows from the vss rail, x along each row
-    gaps = {"lower": channel_height(channels["lower"]),
-            "upper": channel_height(channels["upper"])}
+    # channels from the nets at the pins, then y up the rows from the vss
+    # rail and x along each row
+    everything = [member for row in ROW_ORDER for column in placed[row]
+                  for member in column]
+    nets = spines(everything)
+    gaps = {where: channel_height(found_nets) for where, found_nets in nets.items()}
     bottoms, y = {}, RAIL_UM
-    for row, channel in (("bottom", "lower"), ("middle", "upper"), ("top", None)):
+    for row, below in (("bottom", "lower"), ("middle", "upper"), ("top", None)):
         bottoms[row] = y
-        y += heights[row] + (gaps[channel] if channel else 0.0)
+        y += heights[row] + (gaps[below] if below else 0.0)
     height = y + RAIL_UM
     widths = {}
     for row, columns in placed.items():
@@ -611,28 +739,30 @@ def plan(sizes, rows=None, capacitors=None, channels=None):
         widths[row] = x - CELL_GAP_UM
     width = max(widths.values())
 
-    # capm of the capacitors over their hosts, in the plan
-    everything = [member for row in ROW_ORDER for column in placed[row]
-                  for member in column]
+    # every capm against the pin strips and the channels
+    def placed_box(member, box):
+        s0, t0, s1, t1 = box
+        return (member.x + s0, member.y + t0, member.x + s1, member.y + t1)
+
     hosts_of = {member.name: member for member in everything}
     global_capms = []
     for (name, host, k), box in capms:
         label = f"{name} unit {k}" + (f" over {host}" if host != name else "")
-        global_capms.append((label, _flip(hosts_of[host], box)))
-    strips = [(member.name, _flip(member, strip))
+        global_capms.append((label, placed_box(hosts_of[host], box)))
+    strips = [(member.name, placed_box(member, strip))
               for member in everything for strip in member.strips]
-    spines = []
+    channel_boxes = []
     y = bottoms["bottom"] + heights["bottom"]
-    spines.append(("the lower channel", (0.0, y, width, y + gaps["lower"])))
+    channel_boxes.append(("the lower channel", (0.0, y, width, y + gaps["lower"])))
     y = bottoms["middle"] + heights["middle"]
-    spines.append(("the upper channel", (0.0, y, width, y + gaps["upper"])))
-    faults = keepout_faults(global_capms, met3=strips + spines, via2=strips,
+    channel_boxes.append(("the upper channel", (0.0, y, width, y + gaps["upper"])))
+    faults = keepout_faults(global_capms, met3=strips + channel_boxes, via2=strips,
                             strips=strips)
     if faults:
         raise FloorplanError("floorplan: " + "; ".join(faults))
 
     return Plan(everything, {row: (widths[row], heights[row]) for row in ROW_ORDER},
-                gaps, width, height, placed_caps)
+                gaps, nets, width, height, placed_caps)
 
 
 def check(plan_):
@@ -671,9 +801,9 @@ def report(plan_):
     for row in ROW_ORDER:
         width, height = plan_.rows[row]
         lines.append(f"row {row}: width {width:.2f} um, height {height:.2f} um")
-    for channel, height in plan_.channels.items():
-        lines.append(f"channel {channel}: {height:.2f} um, "
-                     f"{len(CHANNELS[channel])} met3 spines (estimate)")
+    for where, height in plan_.channels.items():
+        lines.append(f"channel {where}: {height:.2f} um, "
+                     f"{len(plan_.spines[where])} met3 spines (estimate)")
     lines.append(f"rails: vdd and vss, {RAIL_UM:g} um each (estimate)")
     lines.append(f"bounding box: {plan_.width:.2f} x {plan_.height:.2f} um, "
                  f"{plan_.area:.0f} um2, limit {LIMIT_UM2:.0f} um2, margin "

@@ -281,7 +281,7 @@ def area(record):
 
     try:
         plan = floorplan.check(floorplan.plan(record))
-    except floorplan.FloorplanError as error:
+    except ValueError as error:
         raise SizingError(str(error)) from None
     return {"bounding_box": round(plan.area), "width_um": round(plan.width, 2),
             "height_um": round(plan.height, 2), "limit": floorplan.LIMIT_UM2,

@@ -15,11 +15,12 @@ the width of the tracks, so their room grows with the columns and not with
 the gate length. A source on the bulk net goes to a bulk track that joins the
 ring's met1 strap at both sides.
 
-A dummy of one finger of the unit's finger geometry closes each row end,
-the dummy rows included; every other dummy is a whole unit. A matched array
-has a dummy row at the top and the bottom, so its edge units see the same
-poly and diffusion as its centre; an unmatched array, which has no centroid
-to keep, has none.
+A dummy of one finger of the unit's finger geometry closes each row end of
+a matched array, the dummy rows included; every other dummy is a whole
+unit. A matched array has a dummy row at the top and the bottom, so its
+edge units see the same poly and diffusion as its centre. An unmatched
+array has no centroid to keep and draws neither, so a row of long devices
+does not pay two dummy fingers of the full gate length.
 """
 
 from dataclasses import dataclass
@@ -99,8 +100,10 @@ class MosArray:
         self.end = MosUnit(model, w, l, 1, where=where)
         self.matched = matched
 
-        # a dummy row protects the edge units of a matched array only
+        # dummy rows and row-end dummies protect the edge units of a matched
+        # array; an unmatched array keeps no centroid and draws neither
         self.dummy_rows = 1 if matched else 0
+        self.end_slots = 1 if matched else 0
         self.bulk = bulk
         self.ports = list(ports)
         self._check_nets(ground)
@@ -121,6 +124,7 @@ class MosArray:
                        "unit_um": [self.unit.width / 1000, self.unit.height / 1000],
                        "end_um": [self.end.width / 1000, self.end.height / 1000],
                        "matched": matched, "dummy_rows": self.dummy_rows,
+                       "end_dummies": self.end_slots,
                        "rows": rows, "columns": columns,
                        "units": [], "dummies": [], "tracks": [], "ring": None}
 
@@ -193,6 +197,8 @@ class MosArray:
 
     def slot_x(self, slot):
         """Left edge of a slot's diffusion from the first diffusion of a row."""
+        if not self.end_slots:
+            return slot * self.pitch()
         if slot == 0:
             return 0
         return self.end.width + COLUMN_GAP + (slot - 1) * self.pitch()
@@ -203,7 +209,9 @@ class MosArray:
         return TAP_WIDTH - inset + RING_TO_TRACK
 
     def _width(self, columns):
-        row = 2 * self.end.width + COLUMN_GAP + columns * self.pitch()
+        row = columns * self.pitch() - COLUMN_GAP
+        if self.end_slots:
+            row += 2 * (self.end.width + COLUMN_GAP)
         return 2 * (TAP_WIDTH + TAP_TO_DIFF) + row
 
     def _trunk_room(self, columns):
@@ -230,8 +238,9 @@ class MosArray:
         unit = self.unit
         polarity = unit.polarity
         tap_polarity = "n" if polarity == "p" else "p"
-        end = self.end
-        slots = self.columns + 2
+        ends = self.end_slots
+        end = self.end if ends else unit
+        slots = self.columns + 2 * ends
         nets = self.trunk_nets()
         low, high, room = self._trunk_room(self.columns)
         if room < len(nets):
@@ -280,11 +289,11 @@ class MosArray:
                     for channel, found in tracks[row].items()}})
             for slot in range(slots):
                 x = left + self.slot_x(slot)
-                at_end = slot in (0, slots - 1)
+                at_end = bool(ends) and slot in (0, slots - 1)
                 shape = end if at_end else unit
                 device = None
                 if row is not None and not at_end:
-                    device = self.grid[row][slot - 1]
+                    device = self.grid[row][slot - ends]
                 terminals = shape.draw(drawing, x, diff_y)
                 where = {"row": band, "column": slot,
                          "x_um": (x + shape.width / 2) / 1000,
