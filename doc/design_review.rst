@@ -703,11 +703,11 @@ the failing cases are those of that review.
        row, and one function, the bounding box, for the print, the refusal
        and the sizing record.
      - ``make area`` and ``tests/test_floorplan.py``: the box of the landed
-       sizes is 33 784 µm² (150.83 × 223.99 µm), the widest row is found
+       sizes is 32 681 µm² (144.59 × 226.03 µm), the widest row is found
        whichever row is given first, and a box 1 µm² past 34 000 µm² is
-       refused. To reach it the NMOS cascodes stand over the PMOS cascodes
-       in the top row. The box stays an estimate until the block is laid
-       out (``area`` row of the pending list).
+       refused. To reach it the cascodes stand in the middle row (finding
+       38). The box stays an estimate until the block is laid out (``area``
+       row of the pending list).
    * - L3
      - The MIM keep-outs fail DRC and 10 pF does not fit over the buffer's
        cells
@@ -720,8 +720,8 @@ the failing cases are those of that review.
        that the cells cannot hold stands beside them and is counted.
      - ``tests/test_floorplan.py`` (each keep-out broken by 0.01 µm, and a
        cover reaching into the pair's pin strip refused). In the landed
-       floorplan 8.28 pF of ``vref_cc`` stands over the pair and the sink
-       and 1.72 pF beside them (``make area``). DRC of the block is not
+       floorplan 8.26 pF of ``vref_cc`` stands over the pair and the sink
+       and 1.74 pF beside them (``make area``). DRC of the block is not
        built yet.
    * - L4
      - One straight trunk a net cannot join nets with pins in two rows
@@ -731,9 +731,11 @@ the failing cases are those of that review.
        fails.
      - One met3 spine in each channel that a net uses, met4 risers to its
        pins and to the other channel, every segment listed in the floorplan.
-     - The floorplan lists the spines of each channel for its height
-       (24 upper, 14 lower). The risers, the tiler and LVS of the block are
-       not built yet (``cells:tiler`` of the pending list).
+     - The floorplan takes the spines of each channel from the nets at the
+       cells' pins (20 upper, 21 lower, ``tests/test_floorplan.py``), with
+       ``pg``, ``vnc``, ``vpc`` and ``ng`` in both. The risers, the tiler
+       and LVS of the block are not built yet (``cells:tiler`` of the
+       pending list).
    * - L5
      - The CI budget left no time beside the simulations
      - medium
@@ -745,3 +747,118 @@ the failing cases are those of that review.
      - Wall time of ``signoff run -j 2 signoff/vref.toml`` before and after
        the step ladder (687 s and 482 s, README, build time). The time of
        the extracted block is not measured yet.
+
+10 Findings of the review of the floorplan
+------------------------------------------
+
+The first floorplan of the area issue was reviewed by a fresh reviewer given
+the issue's requirements, the plan and the landed project, hunting faults
+that a scratch script or a calculation from the code could show. The box it
+reviewed was 33 784 µm², 216 µm² under the refusal. Every finding below was
+mended in the floorplan that landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 38
+     - Cells in the rows by device type give a box past the refusal
+     - high
+     - With the NMOS cascodes in the bottom row the bottom row was
+       163.26 µm wide and the box 36 235 µm². The reviewed floorplan had
+       stacked them over the PMOS cascodes in the top row, where their pins
+       faced no channel.
+     - Every cascode stands in the middle row, which has a channel on each
+       side: the NMOS cascodes face the core's channel and the PMOS
+       cascodes, stacked over them, the mirror's. The plan lets a row hold
+       both well types.
+     - ``tests/test_floorplan.py`` (pairs of the middle row, every pin strip
+       looks onto a channel, no cell of the top or the bottom row faces
+       away from its channel) and ``make area``.
+   * - 39
+     - The channels left out vdd and vss
+     - high
+     - The rings of the resistor array and the start-up arrays and the
+       n-well of the pull-up array stand in the middle row, away from both
+       rails, and no channel carried a supply. Adding them took the
+       reviewed box to 34 091 µm².
+     - The spines of each channel are taken from the nets at the cells'
+       pins, the supplies included where no rail serves them.
+     - ``tests/test_floorplan.py`` (the spine rules, each shown on small
+       cells, and the supplies of the middle row in the landed channels).
+   * - 40
+     - Unsized bias-output cascodes were drawn as candidates
+     - high
+     - ``mpcb0``, ``mpcb1``, ``mncs``, ``mncb0`` and ``mncb1`` have no
+       sizes in the sizing record, yet they stood in candidate cells.
+     - They stand in estimate cells of their own, drawn at the core's
+       cascode size and marked as estimates.
+     - ``tests/test_floorplan.py`` (sources, and candidates hold only sized
+       devices).
+   * - 41
+     - The capacitors placed were not the sized cells
+     - medium
+     - ``cst`` was placed as one 8.595 × 29.675 µm unit where the circuit
+       has 16 × 16 µm, and ``vref_cc`` printed as drawn while three compiled
+       arrays stood in its place.
+     - A capacitor stands as its sized cell where that fits, otherwise as
+       arrays compiled for the room, and prints as a candidate then.
+     - ``tests/test_floorplan.py`` (the kick capacitor is the sized unit,
+       ``vref_cc`` a candidate).
+   * - 42
+     - ``mirror_diode`` failed on a circuit with hierarchy or an ammeter
+     - medium
+     - With the PMOS cascodes in a cell of their own it reported two mirror
+       instances, and with an ammeter in the diode branch no cascode.
+     - It flattens the circuit through its instances and joins the two
+       nets of every ammeter.
+     - ``tests/test_vref_circuit.py`` (a cascode cell, an ammeter).
+   * - 43
+     - Stacked cells brought their pins out away from every channel
+     - medium
+     - The NMOS cascodes over the PMOS cascodes in the top row, and two of
+       the three start-up arrays, had pin strips inside the row.
+     - A pair [lower, upper] stands only in the middle row, the lower
+       facing down, and a cell of arrays is built of such pairs.
+     - ``tests/test_floorplan.py`` (every pin strip looks onto a channel).
+   * - 44
+     - A thin cover stopped the sizing with a size error
+     - medium
+     - A piece for a cover of 25 × 3.6 µm was a unit of 24.72 × 1.12 µm,
+       which capm.6 refuses, and the sizing passed the error on instead of
+       an area refusal.
+     - The piece search keeps capm.6 both ways, and the sizing turns any
+       floorplan error into a sizing refusal.
+     - The change and the floorplan tests; no test builds a cover that
+       thin.
+   * - 45
+     - The estimates' pin strips were shallower than the compiler's
+     - medium
+     - Estimates had 0.7 µm strips where every drawn array has 1.065 µm
+       with the bulk pin on the ring's strap.
+     - The depth is taken from the MOS compiler's constants.
+     - ``make area``.
+   * - 46
+     - The floorplan tests passed the faults above
+     - medium
+     - 32 tests passed with findings 38, 39 and 41 in the code, because they
+       compared the plan with its own inputs.
+     - Tests of the pin strips against the channels, of the spine rules on
+       small cells, of the sized kick capacitor and of the estimates'
+       sources.
+     - ``tests/test_floorplan.py``.
+
+The long devices of the start-up and bias lines (0.5/20 µm) had set the
+width of the middle row, because each row end of an array cost a dummy
+finger of the full gate length. An unmatched array now draws neither row-end
+dummies nor dummy rows: it keeps no centroid, and the dummy rule of the plan
+protects the edge units of a matched array. This is a change of the plan's
+dummy rule for arrays that the plan did not have, and it has not been
+reviewed by a fresh reviewer. Its drawing passes DRC, LVS and extraction in
+the two unmatched test cells of the arrays sign-off.

@@ -30,26 +30,28 @@ The findings of the reviews of the plan are kept in the vref design review, each
 
 ### 1.1 Floorplan and area
 
-The block will stand in three rows of cells, each cell with its own ring and well, placed by `blocks/vref/floorplan.py`: PMOS cells under the vdd rail, the resistor array with the trim switches against its tap side and the start-up cell in the middle row, and NMOS cells over the vss rail, balanced by area to a common width. Between the rows run two channels of met3 spines. The compensation capacitor `vref_cc` and the start-up kick capacitor `cst` match nothing, so they have no dummy ring and stand over cells: `vref_cc` over the buffer's pair and sink, clear of their pin strips by the 1.34 um of capm.11, with the part that they cannot hold beside them, and `cst` over the start-up cell. The area of the specification is judged on the bounding box of the rows, which one function gives: the widest row times the sum of the row heights, the two channels and the two rails. `make area` prints it, the sizing refuses a box past 34 000 um2 (15 % below the limit) and names the widest row and its largest cell, and `blocks/vref/sizes.json` records it.
+The block will stand in three rows of cells, each cell with its own ring and well, placed by `blocks/vref/floorplan.py`: the PMOS mirror and the buffer's PMOS cells under the vdd rail, the resistor array with the trim switches against its tap side, the start-up cell and the cascodes in the middle row, and the NMOS core, sink and pair over the vss rail, balanced by area to a common width. Between the rows run two channels of met3 spines, and every pin strip looks onto one of them. The middle row, which has a channel on each side, stacks the NMOS cascodes under the PMOS cascodes, each facing the channel of the devices that it cascodes. The compensation capacitor `vref_cc` and the start-up kick capacitor `cst` match nothing, so they have no dummy ring and stand over cells: `vref_cc` over the buffer's pair and sink, its capm 1.34 um clear of their pin strips and of the channels (capm.11), with the part that they cannot hold beside them, and `cst` over the start-up cell. The area of the specification is judged on the bounding box of the rows, which one function gives: the widest row times the sum of the row heights, the two channels and the two rails. `make area` prints it, the sizing refuses a box past 34 000 um2 (15 % below the limit) and names the widest row and its largest cell, and `blocks/vref/sizes.json` records it.
 
-Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). A part with sizes in the sizing record but no cell yet is drawn as a candidate array of unmatched one-unit devices with its row-end dummies and ring (`candidate`), and the parts that the later issues size (the buffer, the bias outputs and the trim switches) stand at the estimates of the plan's floorplan table (`estimate`). The estimate of the buffer pair is the plan's 60/5 um candidate, six 10/5 um units a device, drawn. The table below is the output of `make area` on 2026-12-25 at the commit that brought the floorplan, in um and um2.
+Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). Devices with sizes in the sizing record but no cell yet are drawn as candidate arrays of unmatched one-unit devices, one array for each size, with their ring (`candidate`); an unmatched array keeps no centroid, so it has neither dummy rows nor row-end dummies. The parts that later issues size stand as estimates (`estimate`): the buffer's load, the sink and the trim switches at the areas of the plan's floorplan table, the buffer pair as the plan's 60/5 um candidate (six 10/5 um units a device), drawn, and the cascodes of the bias outputs, which the table counts with the core's cascodes, drawn at the core's cascode size. A capacitor stands as its sized cell where that fits (`cst`), or as arrays compiled for the room over each cell and beside them (`vref_cc`). Each channel holds a spine for every net with pins in two pin groups or more that look onto it, every block port that leaves along it, and vdd or vss where a cell of the middle row needs them. The table below is the output of `make area` on 2026-12-25 at the commit that placed the cascodes in the middle row, in um and um2.
 
 | cell | row | devices | width | height | area | source |
 |---|---|---|---|---|---|---|
 | `vref_mirror` | top | mp1, mp2, mpo, mpb0, mpb1, mpsf, mpnc, two units each | 103.52 | 58.75 | 6082 | drawn |
-| `vref_pcasc` | top | mpc1, mpc2, mpco, mpcn, and mpcb0, mpcb1 of the bias outputs at the core's cascode size | 13.32 | 32.53 | 433 | candidate |
-| `vref_ncasc` | top, over `vref_pcasc` | mnc1, mnc2, and mncs, mncb0, mncb1 of the sink diode and bias sinks at the core's cascode size | 17.57 | 19.20 | 337 | candidate |
 | `vref_pload` | top | buffer mirror load and output PMOS | 25.53 | 58.75 | 1500 | estimate |
 | `vref_trim` | middle | 126 pass switches and six inverters | 38.07 | 65.67 | 2500 | estimate |
 | `vref_res` | middle | R1 and R2, 135 segments | 44.49 | 65.67 | 2922 | drawn |
-| `vref_start` | middle | mnsd, mnv, mnout; mnst, mnst2, mnd; the eight pull-up devices and mpd | 65.72 | 65.30 | 4292 | candidate |
-| `vref_cst` | middle | 0.52 pF, all over `vref_start` | 0 | 0 | 0 | candidate |
+| `vref_start` | middle | mnst, mnst2, mnd; the eight pull-up devices and mpd; mnsd, mnv, mnout | 37.16 | 47.84 | 1778 | candidate |
+| `vref_cst` | middle | 0.52 pF, one 16 by 16 um unit, all over `vref_start` | 0 | 0 | 0 | candidate |
+| `vref_ncasc` | middle, facing down | mnc1, mnc2 | 6.07 | 15.60 | 95 | candidate |
+| `vref_pcasc` | middle, over `vref_ncasc`, facing up | mpc1, mpc2, mpco, mpcn | 11.02 | 18.17 | 200 | candidate |
+| `vref_nbias` | middle, facing down | mncs, mncb0, mncb1 at the core's cascode size | 8.37 | 16.80 | 141 | estimate |
+| `vref_pbias` | middle, over `vref_nbias`, facing up | mpcb0, mpcb1 at the core's cascode size | 6.42 | 15.77 | 101 | estimate |
 | `vref_core` | bottom | mn1, eight mn2 units | 57.97 | 68.14 | 3950 | drawn |
 | `vref_sink` | bottom | sink diode, tail, output sink, ibn0 and ibn1 on vns | 29.35 | 68.14 | 2000 | estimate |
 | `vref_pair` | bottom | buffer input pair, 60/5 um | 39.27 | 68.14 | 2676 | estimate |
-| `vref_cc` | bottom | 10.00 pF, 8.28 pF over `vref_pair` and `vref_sink`, 1.72 pF beside them | 14.02 | 68.14 | 955 | drawn |
+| `vref_cc` | bottom | 10.00 pF in three arrays, 8.26 pF over `vref_pair` and `vref_sink`, 1.74 pF beside them | 14.19 | 68.14 | 966 | candidate |
 
-The rows are 149.16 um (top), 150.83 um (middle) and 144.42 um (bottom) wide. The upper channel holds 24 spines in 16.62 um and the lower 14 in 9.82 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 150.83 by 223.99 um, 33 784 um2 against the 40 000 um2 limit, a margin of 15.5 %, and 216 um2 below the sizing's refusal. The long devices of the start-up and bias lines (0.5/20 um) set the width of the middle row, because each row end of an array costs a dummy finger of the full 20 um gate. Until the block is laid out, the `area` row stays in `signoff/pending` with this box as its best figure.
+The rows are 130.32 um (top), 144.20 um (middle) and 144.59 um (bottom) wide. The upper channel holds 20 spines in 13.90 um and the lower 21 in 14.58 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 144.59 by 226.03 um, 32 681 um2 against the 40 000 um2 limit, a margin of 18.3 %, and 1 319 um2 below the sizing's refusal. Until the block is laid out, the `area` row stays in `signoff/pending` with this box as its best figure.
 
 ## 2 Required tools
 
@@ -95,7 +97,7 @@ for cell in (mirror, pair):
 
 The devices are placed common-centroid about both axes. A device with an odd unit count is refused unless it has one unit, which then takes the centre of an odd grid. Rows and columns may be given together; otherwise the smallest grid closest to square is chosen. Every unit is `fingers` gates of W by L on one diffusion with shared source and drain, and the dummy units inside the grid and in the dummy rows at the top and the bottom are whole units. Each row end, the dummy rows included, is closed by a dummy of one finger of the same W and L, so a unit of several fingers does not pay a whole unit of dummy at each end. The gates are contacted on a poly bar below the diffusion, so the shortest gate is drawn as readily as the longest. Every net but the bulk leaves the array on a met2 pin above its guard ring, and the bulk is a met1 pin on the ring.
 
-An array with `matched=False` places its devices' units in the order given, row by row, with no centroid rule, so it can hold devices of one unit each (cascodes, or a series stack whose drains and sources are distinct nets). Without rows and columns, it takes the grid of exactly its unit count closest to square, with no more rows than columns. Each row of an unmatched array carries tracks only for the nets of its own devices, and the array has its row-end dummies but no dummy rows, because it keeps no centroid. The placement record states `matched` and `dummy_rows`, and marks the row-end dummies with `end`.
+An array with `matched=False` places its devices' units in the order given, row by row, with no centroid rule, so it can hold devices of one unit each (cascodes, or a series stack whose drains and sources are distinct nets). Without rows and columns, it takes the grid of exactly its unit count closest to square, with no more rows than columns. Each row of an unmatched array carries tracks only for the nets of its own devices, and the array has neither row-end dummies nor dummy rows, because it keeps no centroid. The placement record states `matched`, `dummy_rows` and `end_dummies`, and marks the row-end dummies with `end`.
 
 The one-finger row-end dummy shrank the three multi-finger test cells and left every one-finger cell as it was. Their GDS bounding boxes, before (commit 2a4ef5e) and after, were measured with klayout.db on 2026-12-25.
 
