@@ -703,7 +703,7 @@ the failing cases are those of that review.
        row, and one function, the bounding box, for the print, the refusal
        and the sizing record.
      - ``make area`` and ``tests/test_floorplan.py``: the box of the landed
-       sizes is 32 681 µm² (144.59 × 226.03 µm), the widest row is found
+       sizes is 32 922 µm² (144.20 × 228.31 µm), the widest row is found
        whichever row is given first, and a box 1 µm² past 34 000 µm² is
        refused. To reach it the cascodes stand in the middle row (finding
        38). The box stays an estimate until the block is laid out (``area``
@@ -720,8 +720,8 @@ the failing cases are those of that review.
        that the cells cannot hold stands beside them and is counted.
      - ``tests/test_floorplan.py`` (each keep-out broken by 0.01 µm, and a
        cover reaching into the pair's pin strip refused). In the landed
-       floorplan 8.26 pF of ``vref_cc`` stands over the pair and the sink
-       and 1.74 pF beside them (``make area``). DRC of the block is not
+       floorplan 8.22 pF of ``vref_cc`` stands over the pair and the sink
+       and 1.78 pF beside them (``make area``). DRC of the block is not
        built yet.
    * - L4
      - One straight trunk a net cannot join nets with pins in two rows
@@ -854,11 +854,88 @@ mended in the floorplan that landed.
        sources.
      - ``tests/test_floorplan.py``.
 
-The long devices of the start-up and bias lines (0.5/20 µm) had set the
-width of the middle row, because each row end of an array cost a dummy
-finger of the full gate length. An unmatched array now draws neither row-end
-dummies nor dummy rows: it keeps no centroid, and the dummy rule of the plan
-protects the edge units of a matched array. This is a change of the plan's
-dummy rule for arrays that the plan did not have, and it has not been
-reviewed by a fresh reviewer. Its drawing passes DRC, LVS and extraction in
-the two unmatched test cells of the arrays sign-off.
+11 Findings of the review of the changed floorplan plan
+-------------------------------------------------------
+
+The mended floorplan changed the plan in four points: an unmatched MOS array
+draws neither row-end dummies nor dummy rows, because it keeps no centroid
+and a dummy finger of the full 20 µm gate tripled the width of the long
+start-up and bias devices; devices of one size share an unmatched array, so
+the cascode-bias diodes join the start-up arrays; the cascodes stand in the
+middle row; and the channels take their spines from the nets at the pins. A
+fresh reviewer was given the requirements and the changed plan alone and
+hunted faults with failing cases on a copy of the project. The box it
+reviewed was 32 681 µm².
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 47
+     - The planned dummy check fails the clean block, and an exemption by
+       the record's flag passes a core drawn without matching
+     - high
+     - The unmatched arrays leave 34 row ends without a dummy finger and 10
+       dummy rows missing. Drawing those dummies takes the box to
+       51 224 µm². Exempting arrays whose record says ``matched: false``
+       passes ``vref_core`` drawn unmatched, with the centroids of ``mn1``
+       and ``mn2`` 12.7 µm and 15.7 µm apart, because the generator writes
+       the flag that the check would trust.
+     - The dummy and centroid checks take the matched device sets from the
+       circuit (core, mirror, sink, pair, R1 and R2) and fail an array that
+       holds one of them but is drawn unmatched. A fault that draws
+       ``vref_core`` unmatched goes with the checks.
+     - Not built yet (own layout checks); the ``check:dummy`` and
+       ``check:centroid`` rows of the pending list carry the requirement.
+   * - 48
+     - The sink estimate at the full row height let the compensation
+       capacitor stand over more of it than a drawn sink allows
+     - medium
+     - The 2 000 µm² sink spread to 29.35 × 68.14 µm held 3.57 pF. Drawn as
+       fourteen 2/2 µm units in the compiler's own grid the box was
+       36 389 µm².
+     - The sink is drawn as an estimate, fourteen 4/4 µm units in six rows
+       of three (1 970 µm²), and the capacitor is credited only over it.
+       In the compiler's own grid of two rows of seven the box is
+       34 763 µm², so the README says that the buffer's sizing must keep the
+       sink tall.
+     - ``make area`` (32 922 µm²) and ``tests/test_floorplan.py``
+       (sources).
+   * - 49
+     - Fixed groups of devices refused sizings that the sizing code may
+       choose
+     - medium
+     - An NMOS unit of 12/12 µm with ``mnout`` left at 10/10 µm, a
+       ``vnc_diode`` of 1/20 µm or a stack of another size each ended in a
+       floorplan error with no box.
+     - Devices are grouped by model and size, each group an array in the
+       tallest grid whose trunks fit.
+     - ``tests/test_floorplan.py`` (a device of another size takes an
+       array of its own, three cases).
+   * - 50
+     - The slack of the widest row is small
+     - medium
+     - The five bias-output cascodes widen the middle row to 144.20 µm, and
+       a trim estimate 16 % larger takes the box past the refusal.
+     - The cascodes of the bias outputs stand in estimate cells of their
+       own in the middle row, and the README gives the box's slack to the
+       refusal in µm of the widest row.
+     - ``make area`` and the README's floorplan section. The trim issue
+       replaces the estimate with a drawing.
+
+What held in that review: moving ``mpd`` and ``mnd`` changes no net, size
+or bulk; ``mnsd``, ``mnv`` and ``mnout`` need no matching beyond their
+size (in 200 mismatch instances a 10/10 µm nfet at 17.5 nA varied by 0.81 %
+and a 0.5/20 µm pfet by 3.2 %, against the start-up stack's margin from
+0.271 to 0.333 of the ``mnsd`` current); the channels hold the supplies
+where the middle row needs them; and the kick capacitor keeps its keep-outs.
+The review did not check well-proximity or diffusion-length shifts at the
+edges of arrays without dummies, DRC and LVS of the candidate cells, or the
+extracted block. The unmatched drawing passes DRC, LVS and extraction in the
+two unmatched test cells of the arrays sign-off.

@@ -395,3 +395,19 @@ def test_command_line_refuses_a_candidate_with_no_sizes(sizes, tmp_path, capsys)
     path.write_text(json.dumps(broken))
     assert floorplan.main(["--sizes", str(path)]) == 1
     assert "startup.stack.count is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("path, size", [(("mnout",), (12.0, 12.0)),
+                                        (("bias", "vnc_diode"), (1.0, 20.0)),
+                                        (("startup", "stack"), (0.5, 19.0))])
+def test_a_device_of_another_size_takes_an_array_of_its_own(sizes, path, size):
+    changed = copy.deepcopy(sizes)
+    entry = changed
+    for key in path:
+        entry = entry[key]
+    entry["w_um"], entry["l_um"] = size
+    plan = floorplan.plan(changed)
+    start = floorplan.candidates(changed)["vref_start"]
+    arrays = [array for column in start for array in column]
+    assert len(arrays) == 4
+    assert named(plan, "vref_start").width > 0

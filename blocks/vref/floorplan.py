@@ -83,8 +83,6 @@ ESTIMATES_UM2 = {
                    ["vdd", "n1", "out1", "vref"]),
     "vref_trim":  (2500.0, "126 pass switches and six inverters",
                    ["vdd", "vss", "tap"]),
-    "vref_sink":  (2000.0, "sink diode, tail, output sink, ibn0 and ibn1 on vns",
-                   ["vss", "psf", "tail", "vref", "ds", "db0", "db1"]),
 }
 
 
@@ -94,6 +92,22 @@ def buffer_pair():
                ArrayDevice("mnin2", "out1", "vref", "tail", 6)]
     return MosArray("vref_pair", "nfet_01v8", 10.0, 5.0, devices, bulk="vss",
                     ports=["vss", "vr", "vref", "n1", "out1", "tail"])
+
+
+def sink():
+    """The sink array of the floorplan table on vns: the diode, the tail, six
+    output sink units (five I_U at the low end, made even) and ibn0 and ibn1,
+    as 4/4 um units. It is drawn tall, six rows of three, so that the
+    compensation capacitor stands over as much of it as the row holds, and
+    its 1 970 um2 are the table's 2 000 um2."""
+    devices = [ArrayDevice("mnsink", "ds", "vns", "vss", 2),
+               ArrayDevice("mntail", "tail", "vns", "vss", 2),
+               ArrayDevice("mnout_sink", "vref", "vns", "vss", 6),
+               ArrayDevice("mnb0", "db0", "vns", "vss", 2),
+               ArrayDevice("mnb1", "db1", "vns", "vss", 2)]
+    return MosArray("vref_sink", "nfet_01v8", 4.0, 4.0, devices, bulk="vss",
+                    ports=["vss", "vns", "ds", "tail", "vref", "db0", "db1"],
+                    rows=6, columns=3)
 
 
 def bias_cascodes(sizes, kind):
@@ -113,6 +127,9 @@ def bias_cascodes(sizes, kind):
 DRAWN_ESTIMATES = {
     "vref_pair":  (lambda sizes: buffer_pair(),
                    "buffer input pair, 60/5 um as six 10/5 um units a device"),
+    "vref_sink":  (lambda sizes: sink(),
+                   "sink diode, tail, output sink, ibn0 and ibn1 on vns, as "
+                   "4/4 um units"),
     "vref_pbias": (lambda sizes: bias_cascodes(sizes, "pmos"),
                    "PMOS cascodes of ibp0 and ibp1 at the core's cascode size"),
     "vref_nbias": (lambda sizes: bias_cascodes(sizes, "nmos"),
@@ -158,41 +175,79 @@ def _array(name, model, size, bulk, devices, grid):
         raise FloorplanError(f"cell {name}: no drawing: {error}") from None
 
 
+def _grouped(cell, devices):
+    """Unmatched arrays of one unit a device, one for each model and size in
+    the order first met, each in the tallest grid that holds its trunks.
+    devices are (name, model, size, bulk, drain, gate, source)."""
+    groups = {}
+    for name, model, size, bulk, drain, gate, source in devices:
+        groups.setdefault((model, size, bulk), []).append((name, drain, gate, source))
+    arrays = []
+    for index, ((model, size, bulk), members) in enumerate(groups.items()):
+        name = f"{cell}_{index}" if len(groups) > 1 else cell
+
+        # the tallest grid whose trunks fit over its columns
+        count, error = len(members), None
+        for rows in range(count, 0, -1):
+            array = _array(name, model, size, bulk, members, (rows, -(-count // rows)))
+            try:
+                array.draw()
+            except ValueError as refusal:
+                error = refusal
+                continue
+
+            # a drawn array holds its circuit, so the cell takes a fresh one
+            arrays.append(_array(name, model, size, bulk, members,
+                                 (rows, -(-count // rows))))
+            break
+        else:
+            raise FloorplanError(f"cell {name}: no drawing: {error}")
+    return arrays
+
+
+def _paired(arrays):
+    """Arrays as columns of pairs [lower, upper], the last one alone if odd."""
+    return [arrays[k:k + 2] for k in range(0, len(arrays), 2)]
+
+
 def candidates(sizes):
     """The arrays of every candidate cell, as columns from left to right of
     one array, or of two arrays [lower, upper] with the lower one facing down
     (middle row only).
 
-    Devices of one size share an array. The long devices (20 um gates) stand
-    one a row in one column, so the cell stays narrow.
+    Devices of one model and size share an array, as tall as its trunks
+    allow, so that the long devices (20 um gates) keep the cell narrow.
     """
-    pcas = _wl(sizes, "cascode", "pmos")
-    ncas = _wl(sizes, "cascode", "nmos")
-    unit = _wl(sizes, "unit", "nfet")
+    nmos, pmos = "nfet_01v8", "pfet_01v8"
     stack = _size(sizes, "startup", "stack", "count")
     if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
         raise FloorplanError(f"sizes: startup.stack.count={stack!r} is not a "
                              f"whole number of devices")
     chain = ["vdd"] + [f"su_{k}" for k in range(1, stack)] + ["nst"]
-    long_p = _wl(sizes, "bias", "vpc_diode")
-    long_n = _wl(sizes, "startup", "mnst")
-    for key, size, shared in (("startup.stack", _wl(sizes, "startup", "stack"), long_p),
-                              ("bias.vnc_diode", _wl(sizes, "bias", "vnc_diode"), long_n),
-                              ("startup.mnst2", _wl(sizes, "startup", "mnst2"), long_n),
-                              ("mnout", _wl(sizes, "mnout"), unit)):
-        if size != shared:
-            raise FloorplanError(f"sizes: {key} is {size[0]:g}/{size[1]:g} um, not "
-                                 f"the size of the devices it shares an array with")
+    unit = _wl(sizes, "unit", "nfet")
+    pcas = _wl(sizes, "cascode", "pmos")
+    ncas = _wl(sizes, "cascode", "nmos")
 
-    pcasc = [("mpc1", "ng", "vpc", "p1"), ("mpc2", "pg", "vpc", "p2"),
-             ("mpco", "tap", "vpc", "po"), ("mpcn", "vnc", "vpc", "pnc")]
-    ncasc = [("mnc1", "ng", "vnc", "d1"), ("mnc2", "pg", "vnc", "d2")]
-    pull = [(f"mpu_{k}", chain[k + 1], "vnc", chain[k]) for k in range(stack)]
-    pull.append(("mpd", "vpc", "vpc", "vdd"))
-    kick = [("mnst", "pg", "nst", "vss"), ("mnst2", "vpc", "nst", "vss"),
-            ("mnd", "vnc", "vnc", "vss")]
-    sense = [("mnsd", "nst", "ng", "vss"), ("mnv", "vpc", "ng", "vss"),
-             ("mnout", "gout", "gout", "vss")]
+    pcasc = [(name, pmos, pcas, "vdd", drain, "vpc", source)
+             for name, drain, source in (("mpc1", "ng", "p1"), ("mpc2", "pg", "p2"),
+                                         ("mpco", "tap", "po"), ("mpcn", "vnc", "pnc"))]
+    ncasc = [(name, nmos, ncas, "vss", drain, "vnc", source)
+             for name, drain, source in (("mnc1", "ng", "d1"), ("mnc2", "pg", "d2"))]
+
+    # the start-up devices with the cascode-bias diodes of their own sizes
+    start = [
+        ("mnst",  nmos, _wl(sizes, "startup", "mnst"), "vss", "pg", "nst", "vss"),
+        ("mnst2", nmos, _wl(sizes, "startup", "mnst2"), "vss", "vpc", "nst", "vss"),
+        ("mnd",   nmos, _wl(sizes, "bias", "vnc_diode"), "vss", "vnc", "vnc", "vss"),
+    ]
+    start += [(f"mpu_{k}", pmos, _wl(sizes, "startup", "stack"), "vdd", chain[k + 1],
+               "vnc", chain[k]) for k in range(stack)]
+    start += [
+        ("mpd",   pmos, _wl(sizes, "bias", "vpc_diode"), "vdd", "vpc", "vpc", "vdd"),
+        ("mnsd",  nmos, unit, "vss", "nst", "ng", "vss"),
+        ("mnv",   nmos, unit, "vss", "vpc", "ng", "vss"),
+        ("mnout", nmos, _wl(sizes, "mnout"), "vss", "gout", "gout", "vss"),
+    ]
     cst = _wl(sizes, "startup", "cst")
     try:
         kick_capacitor = MimArray("vref_cst", cst[0], cst[1], 1, 1, top="nst",
@@ -200,16 +255,10 @@ def candidates(sizes):
     except ValueError as error:
         raise FloorplanError(f"cell vref_cst: no drawing: {error}") from None
     return {
-        "vref_pcasc": [[_array("vref_pcasc", "pfet_01v8", pcas, "vdd", pcasc,
-                               (1, len(pcasc)))]],
-        "vref_ncasc": [[_array("vref_ncasc", "nfet_01v8", ncas, "vss", ncasc,
-                               (1, len(ncasc)))]],
-        "vref_start": [
-            [_array("vref_start_kick", "nfet_01v8", long_n, "vss", kick, (len(kick), 1)),
-             _array("vref_start_pull", "pfet_01v8", long_p, "vdd", pull, (len(pull), 1))],
-            [_array("vref_start_sense", "nfet_01v8", unit, "vss", sense, (len(sense), 1))],
-        ],
-        "vref_cst": [[kick_capacitor]],
+        "vref_pcasc": [[array] for array in _grouped("vref_pcasc", pcasc)],
+        "vref_ncasc": [[array] for array in _grouped("vref_ncasc", ncasc)],
+        "vref_start": _paired(_grouped("vref_start", start)),
+        "vref_cst":   [[kick_capacitor]],
     }
 
 

@@ -32,7 +32,7 @@ The findings of the reviews of the plan are kept in the vref design review, each
 
 The block will stand in three rows of cells, each cell with its own ring and well, placed by `blocks/vref/floorplan.py`: the PMOS mirror and the buffer's PMOS cells under the vdd rail, the resistor array with the trim switches against its tap side, the start-up cell and the cascodes in the middle row, and the NMOS core, sink and pair over the vss rail, balanced by area to a common width. Between the rows run two channels of met3 spines, and every pin strip looks onto one of them. The middle row, which has a channel on each side, stacks the NMOS cascodes under the PMOS cascodes, each facing the channel of the devices that it cascodes. The compensation capacitor `vref_cc` and the start-up kick capacitor `cst` match nothing, so they have no dummy ring and stand over cells: `vref_cc` over the buffer's pair and sink, its capm 1.34 um clear of their pin strips and of the channels (capm.11), with the part that they cannot hold beside them, and `cst` over the start-up cell. The area of the specification is judged on the bounding box of the rows, which one function gives: the widest row times the sum of the row heights, the two channels and the two rails. `make area` prints it, the sizing refuses a box past 34 000 um2 (15 % below the limit) and names the widest row and its largest cell, and `blocks/vref/sizes.json` records it.
 
-Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). Devices with sizes in the sizing record but no cell yet are drawn as candidate arrays of unmatched one-unit devices, one array for each size, with their ring (`candidate`); an unmatched array keeps no centroid, so it has neither dummy rows nor row-end dummies. The parts that later issues size stand as estimates (`estimate`): the buffer's load, the sink and the trim switches at the areas of the plan's floorplan table, the buffer pair as the plan's 60/5 um candidate (six 10/5 um units a device), drawn, and the cascodes of the bias outputs, which the table counts with the core's cascodes, drawn at the core's cascode size. A capacitor stands as its sized cell where that fits (`cst`), or as arrays compiled for the room over each cell and beside them (`vref_cc`). Each channel holds a spine for every net with pins in two pin groups or more that look onto it, every block port that leaves along it, and vdd or vss where a cell of the middle row needs them. The table below is the output of `make area` on 2026-12-25 at the commit that placed the cascodes in the middle row, in um and um2.
+Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). Devices with sizes in the sizing record but no cell yet are drawn as candidate arrays of unmatched one-unit devices, one array for each size, with their ring (`candidate`); an unmatched array keeps no centroid, so it has neither dummy rows nor row-end dummies. The parts that later issues size stand as estimates (`estimate`): the buffer's load and the trim switches at the areas of the plan's floorplan table, the buffer pair as the plan's 60/5 um candidate (six 10/5 um units a device), the sink array on `vns` as fourteen 4/4 um units in a tall grid of six rows of three (1 970 um2 against the table's 2 000 um2), and the cascodes of the bias outputs, which the table counts with the core's cascodes, at the core's cascode size. The last three are drawn, so the compensation capacitor over the sink is credited only for what a drawn sink holds. A capacitor stands as its sized cell where that fits (`cst`), or as arrays compiled for the room over each cell and beside them (`vref_cc`). Each channel holds a spine for every net with pins in two pin groups or more that look onto it, every block port that leaves along it, and vdd or vss where a cell of the middle row needs them. The table below is the output of `make area` on 2026-12-25 at the commit that drew the sink estimate, in um and um2.
 
 | cell | row | devices | width | height | area | source |
 |---|---|---|---|---|---|---|
@@ -47,11 +47,11 @@ Each cell's size comes from a drawing by the compiler. A cell that exists is dra
 | `vref_nbias` | middle, facing down | mncs, mncb0, mncb1 at the core's cascode size | 8.37 | 16.80 | 141 | estimate |
 | `vref_pbias` | middle, over `vref_nbias`, facing up | mpcb0, mpcb1 at the core's cascode size | 6.42 | 15.77 | 101 | estimate |
 | `vref_core` | bottom | mn1, eight mn2 units | 57.97 | 68.14 | 3950 | drawn |
-| `vref_sink` | bottom | sink diode, tail, output sink, ibn0 and ibn1 on vns | 29.35 | 68.14 | 2000 | estimate |
+| `vref_sink` | bottom | sink diode, tail, six output sink units, ibn0 and ibn1 on vns, 4/4 um units | 27.97 | 70.42 | 1970 | estimate |
 | `vref_pair` | bottom | buffer input pair, 60/5 um | 39.27 | 68.14 | 2676 | estimate |
-| `vref_cc` | bottom | 10.00 pF in three arrays, 8.26 pF over `vref_pair` and `vref_sink`, 1.74 pF beside them | 14.19 | 68.14 | 966 | candidate |
+| `vref_cc` | bottom | 10.00 pF in three arrays, 8.22 pF over `vref_pair` and `vref_sink`, 1.78 pF beside them | 14.01 | 70.42 | 986 | candidate |
 
-The rows are 130.32 um (top), 144.20 um (middle) and 144.59 um (bottom) wide. The upper channel holds 20 spines in 13.90 um and the lower 21 in 14.58 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 144.59 by 226.03 um, 32 681 um2 against the 40 000 um2 limit, a margin of 18.3 %, and 1 319 um2 below the sizing's refusal. Until the block is laid out, the `area` row stays in `signoff/pending` with this box as its best figure.
+The rows are 130.32 um (top), 144.20 um (middle) and 143.03 um (bottom) wide. The upper channel holds 20 spines in 13.90 um and the lower 21 in 14.58 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 144.20 by 228.31 um, 32 922 um2 against the 40 000 um2 limit, a margin of 17.7 %, and 1 078 um2 below the sizing's refusal, which is 4.7 um of the widest row. The box is sensitive to the shape of the sink: drawn in the compiler's own grid of two rows of seven it is 34 763 um2, past the refusal, so the buffer's sizing must keep the sink tall. Until the block is laid out, the `area` row stays in `signoff/pending` with this box as its best figure.
 
 ## 2 Required tools
 
