@@ -98,8 +98,8 @@ def sink():
     """The sink array of the floorplan table on vns: the diode, the tail, six
     output sink units (five I_U at the low end, made even) and ibn0 and ibn1,
     as 4/4 um units. It is drawn tall, six rows of three, so that the
-    compensation capacitor stands over as much of it as the row holds, and
-    its 1 970 um2 are the table's 2 000 um2."""
+    compensation capacitor stands over as much of it as the row holds. It
+    draws 1 970 um2 against the table's 2 000 um2."""
     devices = [ArrayDevice("mnsink", "ds", "vns", "vss", 2),
                ArrayDevice("mntail", "tail", "vns", "vss", 2),
                ArrayDevice("mnout_sink", "vref", "vns", "vss", 6),
@@ -191,14 +191,11 @@ def _grouped(cell, devices):
         for rows in range(count, 0, -1):
             array = _array(name, model, size, bulk, members, (rows, -(-count // rows)))
             try:
-                array.draw()
+                array.check_trunks()
             except ValueError as refusal:
                 error = refusal
                 continue
-
-            # a drawn array holds its circuit, so the cell takes a fresh one
-            arrays.append(_array(name, model, size, bulk, members,
-                                 (rows, -(-count // rows))))
+            arrays.append(array)
             break
         else:
             raise FloorplanError(f"cell {name}: no drawing: {error}")
@@ -324,12 +321,6 @@ def _turned(strip, height):
     return (s0, height - t1, s1, height - t0)
 
 
-def _nets(array):
-    """The block nets at an array's pins: its ports, as the arrays here are
-    drawn on block nets."""
-    return list(array.ports)
-
-
 def _columns_of_arrays(columns, facing):
     """Width, height, strips and pin groups of arrays in columns, each of one
     array facing the cell's way or of a pair [lower, upper] facing apart."""
@@ -351,7 +342,8 @@ def _columns_of_arrays(columns, facing):
                 strip = _turned(strip, h)
             strips.append((width + strip[0], y + strip[1], width + strip[2],
                            y + strip[3]))
-            pins.append((face, _nets(array)))
+            # the arrays here are drawn on block nets, so their ports are those
+            pins.append((face, list(array.ports)))
             y += h + CELL_GAP_UM
             right = max(right, width + w)
         height = max(height, y - CELL_GAP_UM)
@@ -469,7 +461,7 @@ def _piece(name, width, height, need, top, bottom):
     drawn by the compiler: the narrowest that holds need fF, or the one that
     holds the most when none does. None when no unit fits."""
     plate, gap = PLATE_UM, PLATE_GAP_UM
-    low, high = _sides()
+    low, high = vref_cells.SIDES
     best = None
     for columns in range(1, 41):
         for rows in range(1, 41):
@@ -499,10 +491,6 @@ def _piece(name, width, height, need, top, bottom):
     _, w, l, rows, columns = best
     return MimArray(name, w, l, rows, columns, top=top, bottom=bottom,
                     matched=False)
-
-
-def _sides():
-    return tuple(sky130.PASSIVE_MODELS[mim.MODEL]["w"])
 
 
 def _units(array, x, y):

@@ -242,9 +242,8 @@ class MosArray:
         end = self.end if ends else unit
         slots = self.columns + 2 * ends
         nets = self.trunk_nets()
-        low, high, room = self._trunk_room(self.columns)
-        if room < len(nets):
-            raise ArrayError(self._trunk_refusal(len(nets)))
+        self.check_trunks()
+        low, high, _ = self._trunk_room(self.columns)
 
         left = TAP_WIDTH + TAP_TO_DIFF
         x1 = self._width(self.columns)
@@ -309,6 +308,13 @@ class MosArray:
         self._trunks(drawing, tracks, y1, nets, low, high)
         self._bulk_pin(drawing, x1, y1)
         return drawing
+
+    def check_trunks(self):
+        """Refuse, naming a size that fits, an array whose trunks do not fit
+        over its columns."""
+        count = len(self.trunk_nets())
+        if self._trunk_room(self.columns)[2] < count:
+            raise ArrayError(self._trunk_refusal(count))
 
     def _trunk_refusal(self, count):
         room = self._trunk_room(self.columns)[2]

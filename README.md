@@ -51,7 +51,7 @@ Each cell's size comes from a drawing by the compiler. A cell that exists is dra
 | `vref_pair` | bottom | buffer input pair, 60/5 um | 39.27 | 68.14 | 2676 | estimate |
 | `vref_cc` | bottom | 10.00 pF in three arrays, 8.22 pF over `vref_pair` and `vref_sink`, 1.78 pF beside them | 14.01 | 70.42 | 986 | candidate |
 
-The rows are 130.32 um (top), 144.20 um (middle) and 143.03 um (bottom) wide. The upper channel holds 20 spines in 13.90 um and the lower 21 in 14.58 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 144.20 by 228.31 um, 32 922 um2 against the 40 000 um2 limit, a margin of 17.7 %, and 1 078 um2 below the sizing's refusal, which is 4.7 um of the widest row. The box is sensitive to the shape of the sink: drawn in the compiler's own grid of two rows of seven it is 34 763 um2, past the refusal, so the buffer's sizing must keep the sink tall. Until the block is laid out, the `area` row stays in `signoff/pending` with this box as its best figure.
+The rows are 130.32 um (top), 144.20 um (middle) and 143.03 um (bottom) wide. The upper channel holds 20 spines in 13.90 um and the lower 21 in 14.58 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 144.20 by 228.31 um, 32 922 um2 against the 40 000 um2 limit, a margin of 17.7 %, and 1 078 um2 below the sizing's refusal, which is 4.7 um of the widest row. The box is sensitive to the shape of the sink: in a run of the floorplan on the same day with the sink in the compiler's own grid of two rows of seven it was 34 763 um2, past the refusal, so the buffer's sizing must keep the sink tall. Until the block is laid out, the `area` row stays in `signoff/pending` with this box as its best figure.
 
 ## 2 Required tools
 
