@@ -207,11 +207,12 @@ def top(sizes=None):
     """The vref circuit on freshly drawn array cells."""
     sizes = load_sizes() if sizes is None else sizes
     arrays = {}
-    for name in ("vref_core", "vref_mirror", "vref_res"):
+    for name in ("vref_core", "vref_mirror", "vref_res", "vref_cc"):
         arrays[name] = CELLS[name](sizes)
         arrays[name].draw()
     return block.vref(sizes, arrays["vref_core"].circuit,
-                      arrays["vref_mirror"].circuit, arrays["vref_res"].circuit)
+                      arrays["vref_mirror"].circuit, arrays["vref_res"].circuit,
+                      arrays["vref_cc"].circuit)
 
 
 # ----------------------------------------------------------------------------

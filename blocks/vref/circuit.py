@@ -8,8 +8,12 @@ XHIGH = "res_xhigh_po_0p35"
 MIM = "cap_mim_m3_1"
 PORTS = ["vdd", "vss", "vref"]
 
+# Mirror branches whose drain net has a name of its own in the block
+MIRROR_NETS = {"psf": "vns"}
+
 # Nets that the benches read inside the block.
-PROBES = ["pg", "vpc", "nst", "vnc", "ng", "r1top", "gout"]
+PROBES = ["pg", "vpc", "nst", "vnc", "ng", "r1top", "gout", "vr", "vns", "out1",
+          "tail"]
 
 
 def _size(sizes, *keys):
@@ -31,11 +35,11 @@ def tap_net(index, total):
     if index == 0:
         return "gout"
     if index == total:
-        return "vref"
+        return "vr"
     return f"r2_{index}"
 
 
-def vref(sizes, core, mirror, res):
+def vref(sizes, core, mirror, res, cc):
     """Return the vref circuit on the given core, mirror and resistor cells."""
     circuit = Circuit("vref", PORTS)
     nunit = _wl(sizes, "unit", "nfet")
@@ -45,7 +49,7 @@ def vref(sizes, core, mirror, res):
     used = set(_size(sizes, "mirror", "used"))
     for port in mirror.ports:
         if port not in mirror_nets:
-            mirror_nets[port] = port if port in used else "vdd"
+            mirror_nets[port] = MIRROR_NETS.get(port, port) if port in used else "vdd"
     circuit.instance("xmirror", mirror, mirror_nets)
 
     # PMOS cascodes under the mirror
@@ -100,9 +104,76 @@ def vref(sizes, core, mirror, res):
     circuit.mos("mnst2", "nfet_01v8", d="vpc", g="nst", s="vss", b="vss",
                 **_wl(sizes, "startup", "mnst2"))
 
+    buffer(circuit, sizes, cc)
     for net in PROBES:
         circuit.probe(net)
     return circuit
+
+
+def _units(circuit, name, count, kind, unit, **terminals):
+    for k in range(count):
+        circuit.mos(f"{name}_{k}", kind, group=name, **terminals, **unit)
+
+
+def buffer(circuit, sizes, cc):
+    """The two-stage buffer from vr to vref and its sink line vns."""
+    pair = _wl(sizes, "buffer", "pair")
+    load = _wl(sizes, "buffer", "load")
+    out = _wl(sizes, "buffer", "output")
+    sink = _wl(sizes, "buffer", "sink")
+    count = {key: _size(sizes, "buffer", "units", key)
+             for key in ("pair", "load", "output", "diode", "tail", "sink",
+                         "bias")}
+
+    # sink line: the mirror's sink feed into a cascoded diode
+    circuit.mos("mncs", "nfet_01v8", d="vns", g="vnc", s="ds", b="vss",
+                **_wl(sizes, "cascode", "nmos"))
+    _units(circuit, "mnsd_vns", count["diode"], "nfet_01v8", sink,
+           d="ds", g="vns", s="vss", b="vss")
+    # sinks of ibn0 and ibn1, held off until the bias outputs exist
+    for name in ("mnb0", "mnb1"):
+        _units(circuit, name, count["bias"], "nfet_01v8", sink,
+               d="vss", g="vns", s="vss", b="vss")
+
+    # first stage: vref on the diode side is the inverting input
+    _units(circuit, "mntail", count["tail"], "nfet_01v8", sink,
+           d="tail", g="vns", s="vss", b="vss")
+    _units(circuit, "mnin1", count["pair"], "nfet_01v8", pair,
+           d="n1", g="vref", s="tail", b="vss")
+    _units(circuit, "mnin2", count["pair"], "nfet_01v8", pair,
+           d="out1", g="vr", s="tail", b="vss")
+    _units(circuit, "mpl1", count["load"], "pfet_01v8", load,
+           d="n1", g="n1", s="vdd", b="vdd")
+    _units(circuit, "mpl2", count["load"], "pfet_01v8", load,
+           d="out1", g="n1", s="vdd", b="vdd")
+
+    # output stage and its sink
+    _units(circuit, "mpout", count["output"], "pfet_01v8", out,
+           d="vref", g="out1", s="vdd", b="vdd")
+    _units(circuit, "mnosk", count["sink"], "nfet_01v8", sink,
+           d="vref", g="vns", s="vss", b="vss")
+
+    # Miller capacitor, bottom plate on vref, and the zero element from out1
+    circuit.instance("xcc", cc, {"cc_top": "cz", "cc_bot": "vref"})
+    zero = _size(sizes, "buffer", "zero")
+    kind = _size(zero, "kind")
+    if kind == "pfet":
+        _units(circuit, "mpz", _size(zero, "units"), "pfet_01v8",
+               {"w": _size(zero, "w_um"), "l": _size(zero, "l_um")},
+               d="cz", g=_size(zero, "gate"), s="out1", b="vdd")
+    elif kind == "nfet":
+        _units(circuit, "mnz", _size(zero, "units"), "nfet_01v8",
+               {"w": _size(zero, "w_um"), "l": _size(zero, "l_um")},
+               d="cz", g=_size(zero, "gate"), s="out1", b="vss")
+    elif kind == "xhigh":
+        segments = _size(zero, "segments")
+        chain = ["out1"] + [f"rz_{k}" for k in range(1, segments)] + ["cz"]
+        for k in range(segments):
+            circuit.resistor(f"rz_{k}", XHIGH, r0=chain[k], r1=chain[k + 1],
+                             b="vss", l=_size(zero, "segment_l_um"), group="rz")
+    else:
+        raise CircuitError(f"sizes: buffer.zero.kind={kind!r} is not pfet, "
+                           f"nfet or xhigh")
 
 
 def _flat(circuit, nets=None, path=""):
