@@ -90,6 +90,10 @@ class Design:
     stack_w: float = 0.5
     stack_l: float = 20.0
     stack_counts: tuple = (6, 8, 10, 12, 14)
+    pair_w: float = 10.0
+    pair_l: float = 5.0
+    pair_units: tuple = (2, 4, 6, 8)
+    load_units: tuple = (2, 4)
 
     def check(self):
         try:
@@ -97,6 +101,7 @@ class Design:
             check_mos(PFET, self.unit_w, self.unit_l)
             check_mos(NFET, self.diode_w, self.diode_l)
             check_mos(PFET, self.stack_w, self.stack_l)
+            check_mos(NFET, self.pair_w, self.pair_l)
         except ValueError as error:
             raise CharacterizeError(str(error)) from None
         if isinstance(self.k, bool) or not isinstance(self.k, int) or self.k < 2:
@@ -112,6 +117,12 @@ class Design:
                     for n in counts)):
             raise CharacterizeError(f"stack counts {counts!r} must be distinct "
                                     f"whole numbers from 1 to 100")
+        for name, counts in (("pair", self.pair_units), ("load", self.load_units)):
+            if (not counts or len(set(counts)) != len(counts) or
+                    any(isinstance(n, bool) or not isinstance(n, int) or not 1 <= n <= 32
+                        for n in counts)):
+                raise CharacterizeError(f"{name} unit counts {counts!r} must be "
+                                        f"distinct whole numbers from 1 to 32")
         return self
 
     def inputs(self):
@@ -125,6 +136,10 @@ class Design:
             "stack_w_um":   self.stack_w,
             "stack_l_um":   self.stack_l,
             "stack_counts": list(self.stack_counts),
+            "pair_w_um":    self.pair_w,
+            "pair_l_um":    self.pair_l,
+            "pair_units":   list(self.pair_units),
+            "load_units":   list(self.load_units),
         }
 
 
@@ -1100,6 +1115,63 @@ def measure_corner(files, design, process, r1_um):
 
 
 # ----------------------------------------------------------------------------
+# Buffer first stage: integrated input noise of each candidate
+# ----------------------------------------------------------------------------
+
+BUFFER_INPUT_V = 0.72          # V_R expected at tt
+NOISE_BAND_HZ  = (1.0, 1e3)
+
+
+def buffer_noise_deck(files, design, pair_units, load_units):
+    """The pair and its mirror load as a unity-gain follower on an ideal tail
+    of I_U, at tt, 27 C and 1.8 V. The noise at the output within the band is
+    the stage's input noise, because the follower's gain is one there."""
+    deck = Deck(f"buffer noise, {pair_units} pair and {load_units} load units",
+                files)
+    deck.add("Vdd vdd 0 1.8",
+             f"Vin vin 0 dc {spice(BUFFER_INPUT_V)} ac 1",
+             f"Itail tail 0 {spice(design.current)}")
+    for unit in range(pair_units):
+        deck.add(_mos(f"min_{unit}", "n1", "vin", "tail", "0", NFET,
+                      design.pair_w, design.pair_l),
+                 _mos(f"mfb_{unit}", "out1", "out1", "tail", "0", NFET,
+                      design.pair_w, design.pair_l))
+    for unit in range(load_units):
+        deck.add(_mos(f"mld_{unit}", "n1", "n1", "vdd", "vdd", PFET,
+                      design.unit_w, design.unit_l),
+                 _mos(f"mlo_{unit}", "out1", "n1", "vdd", "vdd", PFET,
+                      design.unit_w, design.unit_l))
+    low, high = NOISE_BAND_HZ
+    deck.run("op")
+    deck.figure("follow", "v(out1) - v(vin)")
+    deck.run(f"noise v(out1) Vin dec 20 {spice(low)} {spice(high)} 1")
+    deck.figure("vn", "noise2.onoise_total")
+    return deck
+
+
+def buffer_noise_facts(results, design):
+    """The candidates with their input noise in uVrms, refusing a follower
+    that does not follow."""
+    candidates = []
+    for (pair_units, load_units), figures in results:
+        if abs(figures["follow"]) > 0.05:
+            raise CharacterizeError(
+                f"buffer noise: the follower of {pair_units} pair and "
+                f"{load_units} load units is {figures['follow']:.3f} V off its "
+                f"input, so the stage is not biased")
+        if not figures["vn"] > 0:
+            raise CharacterizeError(f"buffer noise: {figures['vn']} V of noise "
+                                    f"for {pair_units} pair and {load_units} "
+                                    f"load units")
+        candidates.append({"pair_units": pair_units, "load_units": load_units,
+                           "uvrms": figures["vn"] * 1e6})
+    return {"pair_w_um": design.pair_w, "pair_l_um": design.pair_l,
+            "load_w_um": design.unit_w, "load_l_um": design.unit_l,
+            "tail_a": design.current, "input_v": BUFFER_INPUT_V,
+            "band_hz": list(NOISE_BAND_HZ), "candidates": candidates}
+
+
+# ----------------------------------------------------------------------------
 # Every fact
 # ----------------------------------------------------------------------------
 
@@ -1117,6 +1189,8 @@ def characterize(design=None, files=None, workers=WORKERS):
         xhigh = pool.submit(run_deck, xhigh_deck(files))
         gaps = pool.submit(run_deck, gaps_deck(files))
         units = pool.submit(run_deck, units_deck(files, design))
+        buffers = [((p, q), pool.submit(run_deck, buffer_noise_deck(files, design, p, q)))
+                   for p in design.pair_units for q in design.load_units]
 
         first = r1_from(bracket.result(), design, lengths)
         lengths = bracket_lengths(first, REFINE)
@@ -1132,6 +1206,8 @@ def characterize(design=None, files=None, workers=WORKERS):
         facts["units"] = units_facts(units.result(), design)
         facts["pair"] = pair_facts(pair.result(), model, design, r1_um)
         facts["pair"]["formula"] = pair_formula(facts["pair"], facts["units"])
+        facts["buffer_noise"] = buffer_noise_facts(
+            [(key, job.result()) for key, job in buffers], design)
         facts["corners"] = {}
         for process, corner in zip(PROCESSES, corners):
             facts["corners"].update(corner_facts(corner.result(), design, process))

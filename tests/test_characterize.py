@@ -430,3 +430,47 @@ def test_cli_without_ngspice_fails(tmp_path, monkeypatch, capsys):
     assert kit.main(["--out", str(out)]) == 1
     assert "ngspice is not on PATH" in capsys.readouterr().err
     assert not os.path.exists(out)
+
+
+# ----------------------------------------------------------------------------
+# Buffer noise candidates
+# ----------------------------------------------------------------------------
+
+def test_buffer_noise_in_microvolts():
+    facts = kit.buffer_noise_facts([((6, 2), {"follow": 0.001, "vn": 9.3e-6})],
+                                   kit.Design())
+    assert facts["candidates"] == [{"pair_units": 6, "load_units": 2,
+                                    "uvrms": pytest.approx(9.3)}]
+
+
+@pytest.mark.parametrize("follow, ok", [(0.0499, True), (0.0501, False),
+                                        (-0.0501, False)])
+def test_buffer_follower_off_its_input_fails(follow, ok):
+    results = [((2, 2), {"follow": follow, "vn": 1e-5})]
+    if ok:
+        kit.buffer_noise_facts(results, kit.Design())
+    else:
+        with pytest.raises(kit.CharacterizeError, match="not biased"):
+            kit.buffer_noise_facts(results, kit.Design())
+
+
+@pytest.mark.parametrize("vn", [0.0, -1e-6, float("nan")])
+def test_buffer_noise_not_positive_fails(vn):
+    with pytest.raises(kit.CharacterizeError, match="of noise"):
+        kit.buffer_noise_facts([((2, 2), {"follow": 0.0, "vn": vn})], kit.Design())
+
+
+@pytest.mark.parametrize("counts", [(), (1, 1), (0,), (2.0,), (33,)])
+def test_buffer_unit_counts_checked(counts):
+    with pytest.raises(kit.CharacterizeError, match="unit counts"):
+        kit.Design(pair_units=counts).check()
+
+
+def test_buffer_noise_deck_is_a_follower():
+    text = kit.buffer_noise_deck(kit.KitFiles("kit", "lib", "res", "wrap"),
+                                 kit.Design(), 2, 2).text()
+    # the device on out1 closes the loop with its gate on its own drain
+    assert "Xmfb_0 out1 out1 tail 0" in text
+    assert "Xmin_1 n1 vin tail 0" in text
+    assert "Xmlo_1 out1 n1 vdd vdd" in text
+    assert "noise v(out1) Vin dec 20 1 1k 1" in text

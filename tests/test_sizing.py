@@ -107,11 +107,12 @@ def test_stack_worst_corner_either_order(facts, first, second, where):
     assert at.startswith(where)
 
 
+# Corners at 27 C, because the hot and ss_cold currents also size the buffer.
 @pytest.mark.parametrize("first, second", [(0.1, 20.0), (20.0, 0.1)])
 def test_supply_takes_the_largest_corner_current(facts, first, second):
-    for name, scale in (("ff_hot", first), ("ss_cold", second)):
+    for name, scale in (("ff", first), ("sf", second)):
         facts["corners"][name]["i_na"] = FACTS["corners"][name]["i_na"] * scale
-    big = "ff_hot" if first > second else "ss_cold"
+    big = "ff" if first > second else "sf"
     with pytest.raises(SizingError, match=f"supply budget.*at {big}"):
         sizing.size(facts)
 
@@ -150,8 +151,10 @@ def test_supply_just_past_the_limit(facts):
     estimate = record["budgets"]["supply_ua"]["estimate"]
     for scale, ok in ((0.999 * 2 / estimate, True), (1.01 * 2 / estimate, False)):
         trial = copy.deepcopy(facts)
-        for corner in trial["corners"].values():
-            corner["i_na"] *= scale
+        # ss_cold sets the output sink's units, which would move the estimate
+        for name, corner in trial["corners"].items():
+            if name != "ss_cold":
+                corner["i_na"] *= scale
         if ok:
             sizing.size(trial)
         else:
@@ -242,3 +245,94 @@ def test_command_line(tmp_path, capsys):
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"pair": ')
     assert sizing.main(["--facts", str(garbled), "--out", str(out)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Buffer
+# ----------------------------------------------------------------------------
+
+def candidates(*entries):
+    return [{"pair_units": pair, "load_units": load, "uvrms": uv}
+            for pair, load, uv in entries]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quietest_is_not_taken_when_a_smaller_pair_passes(facts, order):
+    entries = candidates((8, 4, 8.0), (4, 2, 9.9))[::order]
+    facts["buffer_noise"]["candidates"] = entries
+    pair, pair_units, load, load_units, uv = sizing.noise_pair(facts)
+    assert (pair_units, load_units, uv) == (4, 2, 9.9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_of_two_passing_pairs(facts, order):
+    facts["buffer_noise"]["candidates"] = candidates((6, 2, 9.0), (4, 2, 9.5))[::order]
+    assert sizing.noise_pair(facts)[1] == 4
+
+
+@pytest.mark.parametrize("uv, ok", [(10.0, True), (10.01, False)])
+def test_buffer_noise_share_just_past(facts, uv, ok):
+    facts["buffer_noise"]["candidates"] = candidates((6, 2, uv))
+    if ok:
+        sizing.size(facts)
+    else:
+        with pytest.raises(SizingError, match="noise budget.*6 pair and 2 load"):
+            sizing.size(facts)
+
+
+def test_noise_sum_past_the_limit(facts, monkeypatch):
+    monkeypatch.setattr(sizing, "NOISE_CORE_UV", 58.0)
+    with pytest.raises(SizingError, match="noise budget: .* exceeds 60"):
+        sizing.size(facts)
+
+
+def test_resistor_noise_against_4ktr():
+    # 1 Mohm over 999 Hz at 300.15 K
+    assert sizing.thermal_uv(1e6) == pytest.approx(4.07, abs=0.01)
+
+
+@pytest.mark.parametrize("garbled", [None, [], [{"pair_units": 2}],
+                                     [{"pair_units": 2.5, "load_units": 2, "uvrms": 9}],
+                                     [{"pair_units": 2, "load_units": 2, "uvrms": "9"}]])
+def test_garbled_noise_candidates_fail(facts, garbled):
+    if garbled is None:
+        del facts["buffer_noise"]
+    else:
+        facts["buffer_noise"]["candidates"] = garbled
+    with pytest.raises(SizingError, match="buffer_noise"):
+        sizing.size(facts)
+
+
+# 200 nA over I_U(ss, -40 C): 50 nA needs exactly four units of I_U, and
+# 49.9 nA five; the sink's units are halves of I_U
+@pytest.mark.parametrize("cold, units", [(50.0, 8), (49.9, 10), (66.7, 6)])
+def test_output_sink_keeps_half_the_pmos_current(facts, cold, units):
+    facts["corners"]["ss_cold"]["i_na"] = cold
+    record = sizing.size(facts)
+    assert record["buffer"]["units"]["sink"] == units
+    iu = units // 2
+    assert iu * cold - 100 >= iu * cold / 2
+
+
+def test_zero_inside_its_window(facts):
+    zero = sizing.size(facts)["buffer"]["zero"]
+    low, high = zero["window_kohm"]
+    assert low < zero["ohm"] / 1e3 < high
+    assert zero["ohm"] == pytest.approx((low * high) ** 0.5 * 1e3, rel=0.01)
+
+
+def test_zero_without_a_window_is_refused(facts):
+    for corner in facts["corners"].values():
+        if corner["temp_c"] > 27:
+            corner["i_na"] *= 8
+    with pytest.raises(SizingError, match="loop budget: the zero resistor has no window"):
+        sizing.size(facts)
+
+
+def test_startup_budget_just_past(facts, monkeypatch):
+    start = sizing.size(copy.deepcopy(facts))["buffer"]["budgets"]["startup_us"]
+    monkeypatch.setattr(sizing, "STARTUP_LIMIT_US", start - 0.5)
+    with pytest.raises(SizingError, match="start-up budget"):
+        sizing.size(facts)
+    monkeypatch.setattr(sizing, "STARTUP_LIMIT_US", start + 0.5)
+    sizing.size(facts)

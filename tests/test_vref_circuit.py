@@ -8,7 +8,7 @@ import re
 import pytest
 
 from blocks.vref import cells
-from blocks.vref.circuit import PORTS, PROBES, mirror_diode
+from blocks.vref.circuit import MIRROR_NETS, PORTS, PROBES, mirror_diode
 from daptile.circuit import Circuit, CircuitError
 from daptile.netlist import lvs_netlist, sim_netlist
 
@@ -36,10 +36,73 @@ def one(circuit, name):
 # Structure
 # ----------------------------------------------------------------------------
 
+def test_buffer_feedback_is_negative(top):
+    # vref drives the device on the diode side of the load, so a rise of vref
+    # raises out1 and turns the output PMOS down
+    inverting = devices(top, "mnin1")
+    assert {d.terminals["g"] for d in inverting} == {"vref"}
+    assert {d.terminals["d"] for d in inverting} == {"n1"}
+    assert {d.terminals["g"] for d in devices(top, "mnin2")} == {"vr"}
+    assert {d.terminals["d"] for d in devices(top, "mnin2")} == {"out1"}
+    assert {(d.terminals["d"], d.terminals["g"]) for d in devices(top, "mpl1")} == {("n1", "n1")}
+    assert {(d.terminals["d"], d.terminals["g"]) for d in devices(top, "mpl2")} == {("out1", "n1")}
+    assert {(d.terminals["d"], d.terminals["g"]) for d in devices(top, "mpout")} == {("vref", "out1")}
+
+
+def test_buffer_units_follow_the_record(top, sizes):
+    buffer = sizes["buffer"]
+    for group, key, kind in (("mnin1", "pair", "pair"), ("mnin2", "pair", "pair"),
+                             ("mpl1", "load", "load"), ("mpl2", "load", "load"),
+                             ("mpout", "output", "output"), ("mntail", "tail", "sink"),
+                             ("mnosk", "sink", "sink"), ("mnsd_vns", "diode", "sink"),
+                             ("mnb0", "bias", "sink"), ("mnb1", "bias", "sink")):
+        found = devices(top, group)
+        assert len(found) == buffer["units"][key], group
+        assert {(d.params["w"], d.params["l"]) for d in found} == {
+            (buffer[kind]["w_um"], buffer[kind]["l_um"])}, group
+    for group in ("mntail", "mnosk", "mnsd_vns"):
+        assert {d.terminals["g"] for d in devices(top, group)} == {"vns"}
+
+
+def test_sink_line_is_a_cascoded_diode(top):
+    assert one(top, "mncs").terminals == {"d": "vns", "g": "vnc", "s": "ds", "b": "vss"}
+    assert {d.terminals["d"] for d in devices(top, "mnsd_vns")} == {"ds"}
+    mirror = top.instances[0]
+    assert mirror.nets["psf"] == "vns"
+
+
+def test_compensation_from_out1_to_vref(top, sizes):
+    [cc] = [i for i in top.instances if i.name == "xcc"]
+    # the bottom plate on the low-impedance output
+    assert cc.nets == {"cc_top": "cz", "cc_bot": "vref"}
+    chain = devices(top, "rz")
+    zero = sizes["buffer"]["zero"]
+    assert len(chain) == zero["segments"]
+    assert chain[0].terminals["r0"] == "out1" and chain[-1].terminals["r1"] == "cz"
+    for lower, upper in zip(chain, chain[1:]):
+        assert lower.terminals["r1"] == upper.terminals["r0"]
+    assert {d.params["l"] for d in chain} == {zero["segment_l_um"]}
+
+
+def test_zero_of_another_kind_is_refused(sizes):
+    trial = copy.deepcopy(sizes)
+    trial["buffer"]["zero"]["kind"] = "nfet"
+    with pytest.raises(CircuitError, match="buffer.zero.kind"):
+        cells.top(trial)
+
+
+def test_missing_buffer_key_is_refused(sizes):
+    trial = copy.deepcopy(sizes)
+    del trial["buffer"]["units"]["tail"]
+    with pytest.raises(CircuitError, match="buffer.units.tail"):
+        cells.top(trial)
+
+
 def test_ports_and_cells(top):
     assert top.ports == PORTS == ["vdd", "vss", "vref"]
     assert [(i.name, i.circuit.name) for i in top.instances] == [
-        ("xmirror", "vref_mirror"), ("xcore", "vref_core"), ("xres", "vref_res")]
+        ("xmirror", "vref_mirror"), ("xcore", "vref_core"), ("xres", "vref_res"),
+        ("xcc", "vref_cc")]
     core = top.instances[1]
     assert core.nets == {"vss": "vss", "ng": "ng", "d1": "d1", "d2": "d2",
                          "r1top": "r1top"}
@@ -76,7 +139,7 @@ def test_resistor_strings(top, sizes):
         assert lower.terminals["r1"] == upper.terminals["r0"]
     fixed = resistor["r2_fixed_segments"]
     assert r2[fixed].terminals["r0"] == "t0"
-    assert res.nets[f"t{resistor['trim_segments']}"] == "vref"
+    assert res.nets[f"t{resistor['trim_segments']}"] == "vr"
     assert res.nets["gout"] == "gout" and res.nets["r1top"] == "r1top"
 
     # the output current enters the tap of code 32
@@ -105,7 +168,7 @@ def test_unused_mirror_branches_are_held_off(top, sizes):
     mirror = top.instances[0]
     for port, net in mirror.nets.items():
         if port in ("vdd", "pg") or port in sizes["mirror"]["used"]:
-            assert net == port
+            assert net == MIRROR_NETS.get(port, port)
         else:
             assert net == "vdd"
     assert "ppc" not in mirror.circuit.ports

@@ -156,24 +156,13 @@ def buffer(circuit, sizes, cc):
     # Miller capacitor, bottom plate on vref, and the zero element from out1
     circuit.instance("xcc", cc, {"cc_top": "cz", "cc_bot": "vref"})
     zero = _size(sizes, "buffer", "zero")
-    kind = _size(zero, "kind")
-    if kind == "pfet":
-        _units(circuit, "mpz", _size(zero, "units"), "pfet_01v8",
-               {"w": _size(zero, "w_um"), "l": _size(zero, "l_um")},
-               d="cz", g=_size(zero, "gate"), s="out1", b="vdd")
-    elif kind == "nfet":
-        _units(circuit, "mnz", _size(zero, "units"), "nfet_01v8",
-               {"w": _size(zero, "w_um"), "l": _size(zero, "l_um")},
-               d="cz", g=_size(zero, "gate"), s="out1", b="vss")
-    elif kind == "xhigh":
-        segments = _size(zero, "segments")
-        chain = ["out1"] + [f"rz_{k}" for k in range(1, segments)] + ["cz"]
-        for k in range(segments):
-            circuit.resistor(f"rz_{k}", XHIGH, r0=chain[k], r1=chain[k + 1],
-                             b="vss", l=_size(zero, "segment_l_um"), group="rz")
-    else:
-        raise CircuitError(f"sizes: buffer.zero.kind={kind!r} is not pfet, "
-                           f"nfet or xhigh")
+    if _size(zero, "kind") != "xhigh":
+        raise CircuitError(f"sizes: buffer.zero.kind={zero['kind']!r} is not xhigh")
+    segments = _size(zero, "segments")
+    chain = ["out1"] + [f"rz_{k}" for k in range(1, segments)] + ["cz"]
+    for k in range(segments):
+        circuit.resistor(f"rz_{k}", XHIGH, r0=chain[k], r1=chain[k + 1], b="vss",
+                         l=_size(zero, "segment_l_um"), group="rz")
 
 
 def _flat(circuit, nets=None, path=""):

@@ -28,8 +28,9 @@ TARGETS = {
 
 # Budgets of the architecture, section 3.3, and the rules that bound them.
 SUPPLY_LIMIT_UA = 2.0
-SUPPLY_UNITS = 14               # core 2, cascode bias 2, output 1, bias 2,
-                                # sink feed 1, buffer tail 1, output sink 5
+SUPPLY_UNITS = 9                # core 2, cascode bias 2, output 1, bias 2,
+                                # sink feed 1, buffer tail 1, and the output
+                                # sink's units of I_U on top
 STACK_SHARE = 1.0 / 3.0         # pull-up below a third of mnsd
 TRIM_RANGE = 0.10               # each side of code 32, as a share of V_R
 
@@ -52,7 +53,31 @@ FIXED = {
                 "stack_device": {"w_um": 0.5, "l_um": 20.0}},
 }
 
-MIRROR_USED = ["p1", "p2", "po", "pnc"]
+# Buffer of the architecture, section 3.2. The sink line's devices are
+# units of I_U / 2, so that every device on it, the diode too, has two.
+BUFFER = {
+    "pair_l_um":    5.0,            # characterised pair unit, W from the facts
+    "output":       {"w_um": 10.0, "l_um": 2.0},
+    "output_units": 2,
+    "sink":         {"w_um": 4.0, "l_um": 4.0},
+    "diode_units":  2,
+    "tail_units":   2,
+    "bias_units":   2,              # each of ibn0 and ibn1
+    "cc_pf":        10.0,
+}
+PUSH_NA = 100.0                 # load current pushed into vref
+OUTPUT_KEPT = 0.5               # share of its current that the PMOS keeps
+LOAD_PF = 10.0                  # largest load on vref
+NOISE_LIMIT_UV = 60.0
+NOISE_BUFFER_UV = 10.0          # the buffer's share of the noise sum
+# The landed core gave 47.0 uVrms at V_R at tt in one .noise run of the
+# schematic netlist (vref design review, section 6). The core's sizes have
+# not changed since, so the noise sum takes it as measured.
+NOISE_CORE_UV = 47.0
+STARTUP_LIMIT_US = 200.0
+CORE_START_US = 40.0            # core alone, no load, in the design runs
+
+MIRROR_USED = ["p1", "p2", "po", "psf", "pnc"]
 MIRROR_DUMMIES = []
 
 
@@ -213,6 +238,12 @@ def size(facts):
     # start-up stack
     count, (share, where) = stack_count(facts)
 
+    buffer = size_buffer(facts, current, v_r, r1, ratio * r1)
+    sink_iu = buffer["units"]["sink"] // 2
+    zero = buffer["zero"]
+    zero["segments"] = max(1, round(zero["ohm"] / segment))
+    zero["segment_l_um"] = length
+
     # supply current at the worst corner with the body coefficient restored
     corners = _get(facts, "corners")
     worst_name = max(corners, key=lambda name: _number(
@@ -227,7 +258,7 @@ def size(facts):
         for name, corner in corners.items()
         for currents in _get(corner, "stack_na").values()
         for n, i in currents.items() if int(n) == count)
-    supply = (SUPPLY_UNITS * worst * growth + stack_current) / 1000.0
+    supply = ((SUPPLY_UNITS + sink_iu) * worst * growth + stack_current) / 1000.0
     if supply > SUPPLY_LIMIT_UA:
         raise SizingError(f"supply budget: {supply:.2f} uA at {worst_name} with "
                           f"the body coefficient restored exceeds "
@@ -244,6 +275,7 @@ def size(facts):
         "cascode": FIXED["cascode"],
         "bias": FIXED["bias"],
         "mnout": FIXED["mnout"],
+        "buffer": buffer,
         "resistor": {
             "segment_l_um": length,
             "segment_kohm": round(segment / 1000.0, 2),
@@ -288,6 +320,128 @@ def area(record):
             "refusal": floorplan.REFUSAL_UM2,
             "rows_um": {row: round(width, 2)
                         for row, (width, _) in plan.rows.items()}}
+
+
+# ----------------------------------------------------------------------------
+# Buffer
+# ----------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + KELVIN) / CHARGE
+
+
+def thermal_uv(ohms, band=(1.0, 1e3), temp=27.0):
+    """Integrated thermal noise of a resistor in uVrms."""
+    return 1e6 * math.sqrt(4 * BOLTZMANN * (temp + KELVIN) * ohms * (band[1] - band[0]))
+
+
+def noise_pair(facts):
+    """The smallest pair and load (in gate area) within the buffer's share
+    of the noise, from the characterised candidates."""
+    noise = _get(facts, "buffer_noise")
+    pair_w = _number(_get(noise, "pair_w_um"), "buffer_noise.pair_w_um")
+    pair_l = _number(_get(noise, "pair_l_um"), "buffer_noise.pair_l_um")
+    load_w = _number(_get(noise, "load_w_um"), "buffer_noise.load_w_um")
+    load_l = _number(_get(noise, "load_l_um"), "buffer_noise.load_l_um")
+    candidates = _get(noise, "candidates")
+    if not isinstance(candidates, list) or not candidates:
+        raise SizingError("kit facts: buffer_noise.candidates is empty")
+    ranked = []
+    for entry in candidates:
+        missing = [key for key in ("pair_units", "load_units", "uvrms")
+                   if not isinstance(entry, dict) or key not in entry]
+        if missing:
+            raise SizingError(f"kit facts: a buffer_noise candidate lacks "
+                              f"{', '.join(missing)}")
+        pair, load = entry["pair_units"], entry["load_units"]
+        for count, key in ((pair, "pair_units"), (load, "load_units")):
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise SizingError(f"kit facts: buffer_noise {key}={count!r} is "
+                                  f"not a whole number of units")
+        uv = _number(entry["uvrms"], "buffer_noise.candidates.uvrms")
+        area = 2 * (pair * pair_w * pair_l + load * load_w * load_l)
+        ranked.append((area, uv, pair, load))
+    passing = sorted(item for item in ranked if item[1] <= NOISE_BUFFER_UV)
+    if not passing:
+        best = min(ranked, key=lambda item: item[1])
+        raise SizingError(f"noise budget: no buffer candidate is within the "
+                          f"buffer's share of {NOISE_BUFFER_UV:g} uVrms; the "
+                          f"quietest, {best[2]} pair and {best[3]} load units, "
+                          f"gives {best[1]:.1f} uVrms")
+    area, uv, pair, load = passing[0]
+    return ({"w_um": pair_w, "l_um": pair_l}, pair,
+            {"w_um": load_w, "l_um": load_l}, load, uv)
+
+
+def size_buffer(facts, current, v_r, r1, r2):
+    """Size the buffer: the pair and load for noise, the output sink for the
+    pushed load current, the zero resistor between the output stage's and
+    the pair's transconductance, and the start-up through the capacitor."""
+    pair, pair_units, load, load_units, buffer_uv = noise_pair(facts)
+
+    # noise sum at V_R: R1's noise moves I_U, which V_R carries through R2
+    # and mnout; the white and flicker noise of the core is as measured
+    n_nfet = _number(_get(facts, "units", "nfet", "n"), "units.nfet.n")
+    n_pfet = _number(_get(facts, "units", "pfet", "n"), "units.pfet.n")
+    gain_r1 = (r2 + n_nfet * thermal_voltage(27.0) / (current * 1e-9)) / r1
+    shares = {"core": NOISE_CORE_UV, "r1": gain_r1 * thermal_uv(r1),
+              "r2": thermal_uv(r2), "buffer": buffer_uv}
+    total = math.sqrt(sum(value ** 2 for value in shares.values()))
+    if total > NOISE_LIMIT_UV:
+        raise SizingError(f"noise budget: {total:.1f} uVrms at V_R exceeds "
+                          f"{NOISE_LIMIT_UV:g} uVrms (core {shares['core']:.1f}, "
+                          f"R1 {shares['r1']:.1f}, R2 {shares['r2']:.1f}, buffer "
+                          f"{shares['buffer']:.1f})")
+
+    # output sink: the PMOS keeps its share of its current with the load
+    # pushing into vref at the lowest I_U, at ss, -40 C
+    corners = _get(facts, "corners")
+    cold = _number(_get(corners, "ss_cold", "i_na"), "corners.ss_cold.i_na")
+    sink_iu = math.ceil(PUSH_NA / (1 - OUTPUT_KEPT) / cold - 1e-9)
+
+    # zero resistor at the geometric mean of its window: above 1/gm of the
+    # output PMOS at its least current, so the zero is not in the right
+    # half plane, and below 1/gm of one pair device at its largest current,
+    # so the loop gain does not flatten above unity past the zero
+    hottest = max(_number(_get(corner, "i_na"), f"corners.{name}.i_na")
+                  for name, corner in corners.items()
+                  if _number(_get(corner, "temp_c"), f"corners.{name}.temp_c") > 27)
+    gm_out = (sink_iu * cold - PUSH_NA) * 1e-9 / (n_pfet * thermal_voltage(-40.0))
+    gm_pair = hottest / 2 * 1e-9 / (n_nfet * thermal_voltage(85.0))
+    low, high = 1 / gm_out, 1 / gm_pair
+    if low >= high:
+        raise SizingError(f"loop budget: the zero resistor has no window, "
+                          f"{low / 1e3:.0f} kohm above {high / 1e3:.0f} kohm")
+    resistance = math.sqrt(low * high)
+
+    # start-up: the core, then the slower of the tail slewing the capacitor
+    # and the sink pulling the load and the capacitor down
+    cc = BUFFER["cc_pf"] * 1e-12
+    tail = BUFFER["tail_units"] / 2 * cold * 1e-9
+    slew = max(v_r * cc / tail, v_r * (cc + LOAD_PF * 1e-12) / (sink_iu * cold * 1e-9))
+    start = CORE_START_US + slew * 1e6
+    if start > STARTUP_LIMIT_US:
+        raise SizingError(f"start-up budget: {start:.0f} us at ss, -40 C exceeds "
+                          f"{STARTUP_LIMIT_US:g} us")
+    return {
+        "pair": pair, "load": load, "output": BUFFER["output"], "sink": BUFFER["sink"],
+        "units": {"pair": pair_units, "load": load_units,
+                  "output": BUFFER["output_units"], "diode": BUFFER["diode_units"],
+                  "tail": BUFFER["tail_units"], "sink": 2 * sink_iu,
+                  "bias": BUFFER["bias_units"]},
+        "cc_pf": BUFFER["cc_pf"],
+        "zero": {"kind": "xhigh", "ohm": round(resistance, -3),
+                 "window_kohm": [round(low / 1e3), round(high / 1e3)]},
+        "budgets": {"noise_uv": {key: round(value, 1) for key, value in shares.items()}
+                    | {"total": round(total, 1), "limit": NOISE_LIMIT_UV},
+                    "startup_us": round(start, 1), "push_na": PUSH_NA,
+                    "i_u_ss_cold_na": cold},
+    }
 
 
 # ----------------------------------------------------------------------------
