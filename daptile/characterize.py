@@ -93,6 +93,8 @@ class Design:
     pair_w: float = 10.0
     pair_l: float = 5.0
     pair_units: tuple = (2, 4, 6, 8)
+    load_w: float = 10.0
+    load_l: float = 5.0
     load_units: tuple = (2, 4)
 
     def check(self):
@@ -102,6 +104,7 @@ class Design:
             check_mos(NFET, self.diode_w, self.diode_l)
             check_mos(PFET, self.stack_w, self.stack_l)
             check_mos(NFET, self.pair_w, self.pair_l)
+            check_mos(PFET, self.load_w, self.load_l)
         except ValueError as error:
             raise CharacterizeError(str(error)) from None
         if isinstance(self.k, bool) or not isinstance(self.k, int) or self.k < 2:
@@ -139,6 +142,8 @@ class Design:
             "pair_w_um":    self.pair_w,
             "pair_l_um":    self.pair_l,
             "pair_units":   list(self.pair_units),
+            "load_w_um":    self.load_w,
+            "load_l_um":    self.load_l,
             "load_units":   list(self.load_units),
         }
 
@@ -1138,9 +1143,9 @@ def buffer_noise_deck(files, design, pair_units, load_units):
                       design.pair_w, design.pair_l))
     for unit in range(load_units):
         deck.add(_mos(f"mld_{unit}", "n1", "n1", "vdd", "vdd", PFET,
-                      design.unit_w, design.unit_l),
+                      design.load_w, design.load_l),
                  _mos(f"mlo_{unit}", "out1", "n1", "vdd", "vdd", PFET,
-                      design.unit_w, design.unit_l))
+                      design.load_w, design.load_l))
     low, high = NOISE_BAND_HZ
     deck.run("op")
     deck.figure("follow", "v(out1) - v(vin)")
@@ -1166,7 +1171,7 @@ def buffer_noise_facts(results, design):
         candidates.append({"pair_units": pair_units, "load_units": load_units,
                            "uvrms": figures["vn"] * 1e6})
     return {"pair_w_um": design.pair_w, "pair_l_um": design.pair_l,
-            "load_w_um": design.unit_w, "load_l_um": design.unit_l,
+            "load_w_um": design.load_w, "load_l_um": design.load_l,
             "tail_a": design.current, "input_v": BUFFER_INPUT_V,
             "band_hz": list(NOISE_BAND_HZ), "candidates": candidates}
 
