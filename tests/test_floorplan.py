@@ -72,10 +72,10 @@ def test_sources(landed):
         assert sources[name] == "drawn"
 
     # vref_cc stands as arrays compiled from its drawn capacitance
-    for name in ("vref_pcasc", "vref_ncasc", "vref_start", "vref_cst", "vref_cc"):
+    for name in ("vref_pcasc", "vref_ncasc", "vref_start", "vref_cst", "vref_cc",
+                 "vref_pair", "vref_pload", "vref_sink", "vref_zero"):
         assert sources[name] == "candidate"
-    for name in ("vref_pload", "vref_trim", "vref_sink", "vref_pair", "vref_pbias",
-                 "vref_nbias"):
+    for name in ("vref_trim", "vref_pbias", "vref_nbias"):
         assert sources[name] == "estimate"
 
 
@@ -84,6 +84,72 @@ def test_candidates_hold_only_sized_devices(landed, sizes):
     for name in ("vref_pcasc", "vref_ncasc", "vref_start"):
         devices = named(landed, name).devices.split()
         assert not any(device.startswith(("mpcb", "mncb", "mncs")) for device in devices)
+
+
+BUFFER_CELLS = {
+    "vref_pair":  ["mnin1", "mnin2"],
+    "vref_pload": ["mpl1", "mpl2", "mpout"],
+    "vref_sink":  ["mnsd_vns", "mntail", "mnosk", "mnb0", "mnb1"],
+    "vref_zero":  ["rz"],
+}
+
+
+def buffer_devices(devices, groups):
+    """Model, sizes and terminals of the devices of the given groups. The
+    drains of mnb0 and mnb1 are left out, since the circuit ties them to vss
+    until the bias outputs are built."""
+    found = {}
+    for device in devices:
+        if device.group not in groups:
+            continue
+        terminals = dict(device.terminals)
+        if device.group in ("mnb0", "mnb1"):
+            del terminals["d"]
+        found.setdefault(device.group, []).append(
+            (device.model, sorted(device.params.items()), sorted(terminals.items())))
+    return {group: sorted(entries) for group, entries in found.items()}
+
+
+def test_buffer_candidates_hold_the_devices_of_the_circuit(sizes):
+    found = floorplan.candidates(sizes)
+    for name, groups in BUFFER_CELLS.items():
+        drawn = []
+        for column in found[name]:
+            for array in column:
+                array.draw()
+                drawn += array.circuit.devices
+        expected = buffer_devices(cells.top(sizes).devices, groups)
+        assert set(expected) == set(groups), name
+        assert buffer_devices(drawn, groups) == expected, name
+
+
+def test_pload_holds_the_load_and_the_output_in_arrays_of_their_own(sizes):
+    [[load], [output]] = floorplan.candidates(sizes)["vref_pload"]
+    assert load.matched and set(load.devices) == {"mpl1", "mpl2"}
+    assert not output.matched and set(output.devices) == {"mpout"}
+
+
+def test_sink_stands_tall(sizes, landed):
+    sink = named(landed, "vref_sink")
+    columns = floorplan.GRID_COLUMNS["vref_sink"]
+    [[array]] = floorplan.candidates(sizes)["vref_sink"]
+    assert array.columns == columns and array.rows >= 2 * columns
+    assert sink.height > sink.width
+
+
+def test_box_moves_with_the_pair_units(sizes, landed):
+    grown = copy.deepcopy(sizes)
+    grown["buffer"]["units"]["pair"] = 12
+    plan = floorplan.plan(grown)
+    before, after = named(landed, "vref_pair"), named(plan, "vref_pair")
+    assert after.area > before.area
+    assert set(after.devices.split()) == {"mnin1x12", "mnin2x12"}
+
+    # the taller pair sets the bottom row and holds more of vref_cc
+    assert plan.rows["bottom"][1] == pytest.approx(after.height)
+    over = plan.capacitors["vref_cc"][1]["vref_pair"]
+    assert over > landed.capacitors["vref_cc"][1]["vref_pair"]
+    assert plan.area > landed.area
 
 
 def test_box_is_the_widest_row_times_the_stack(landed):
@@ -157,21 +223,37 @@ def test_core_size_by_calculation(landed):
 # Refusal just past the margin
 # ----------------------------------------------------------------------------
 
-def widened(sizes, landed, target):
-    """The landed plan with the trim estimate grown to give a box of target um2."""
-    width, height = landed.rows["middle"]
+@pytest.fixture(scope="module")
+def short_load(sizes):
+    """The record with a buffer load of 5 um gates, which leaves the middle
+    row the widest, so that the trim estimate sets the box."""
+    changed = copy.deepcopy(sizes)
+    changed["buffer"]["load"]["l_um"] = 5.0
+    return changed
+
+
+@pytest.fixture(scope="module")
+def short_plan(short_load):
+    plan = floorplan.plan(short_load)
+    assert plan.widest()[0] == "middle"
+    return plan
+
+
+def widened(plan, target):
+    """The trim estimate grown or shrunk to give a box of target um2."""
+    width, height = plan.rows["middle"]
     estimates = dict(floorplan.ESTIMATES_UM2)
     area, note, nets = estimates["vref_trim"]
-    grow = target / landed.height - width
+    grow = target / plan.height - width
     estimates["vref_trim"] = (area + grow * height, note, nets)
     return estimates
 
 
 @pytest.mark.parametrize("offset, refused", [(-1.0, False), (1.0, True)])
-def test_box_at_the_refusal(sizes, landed, monkeypatch, offset, refused):
-    estimates = widened(sizes, landed, floorplan.REFUSAL_UM2 + offset)
+def test_box_at_the_refusal(short_load, short_plan, monkeypatch, offset, refused):
+    estimates = widened(short_plan, floorplan.REFUSAL_UM2 + offset)
     monkeypatch.setattr(floorplan, "ESTIMATES_UM2", estimates)
-    plan = floorplan.plan(sizes)
+    plan = floorplan.plan(short_load)
     assert plan.area == pytest.approx(floorplan.REFUSAL_UM2 + offset, abs=0.01)
     assert plan.widest()[0] == "middle"
     largest = max((cell for cell in plan.cells if cell.row == "middle"),
@@ -184,11 +266,11 @@ def test_box_at_the_refusal(sizes, landed, monkeypatch, offset, refused):
         floorplan.check(plan)
 
 
-def test_sizing_refuses_past_the_margin(sizes, landed, monkeypatch):
-    estimates = widened(sizes, landed, floorplan.REFUSAL_UM2 + 1.0)
+def test_sizing_refuses_past_the_margin(short_load, short_plan, monkeypatch):
+    estimates = widened(short_plan, floorplan.REFUSAL_UM2 + 1.0)
     monkeypatch.setattr(floorplan, "ESTIMATES_UM2", estimates)
     with pytest.raises(sizing.SizingError, match="area budget.*34000"):
-        sizing.area(copy.deepcopy(sizes))
+        sizing.area(copy.deepcopy(short_load))
 
 
 def plan_of(rows):
@@ -333,6 +415,72 @@ def test_candidate_with_no_sizes(sizes):
         floorplan.plan(broken)
 
 
+@pytest.mark.parametrize("path", [
+    ("buffer",), ("buffer", "pair"), ("buffer", "pair", "l_um"), ("buffer", "load"),
+    ("buffer", "output", "w_um"), ("buffer", "sink"), ("buffer", "cc_pf"),
+    ("buffer", "units", "pair"), ("buffer", "units", "load"),
+    ("buffer", "units", "output"), ("buffer", "units", "diode"),
+    ("buffer", "units", "tail"), ("buffer", "units", "sink"),
+    ("buffer", "units", "bias"), ("buffer", "zero"), ("buffer", "zero", "kind"),
+    ("buffer", "zero", "segments"), ("buffer", "zero", "segment_l_um"),
+])
+def test_record_missing_a_buffer_key(sizes, path):
+    broken = copy.deepcopy(sizes)
+    entry = broken
+    for key in path[:-1]:
+        entry = entry[key]
+    del entry[path[-1]]
+    with pytest.raises(FloorplanError, match=rf"sizes: {'[.]'.join(path)}[. ].*missing"):
+        floorplan.plan(broken)
+
+
+@pytest.mark.parametrize("path, value, says", [
+    (("buffer", "pair", "w_um"), "10", "buffer.pair.w_um='10' is not a positive"),
+    (("buffer", "load", "l_um"), 0, "buffer.load.l_um=0 is not a positive"),
+    (("buffer", "sink", "w_um"), True, "buffer.sink.w_um=True is not a positive"),
+    (("buffer", "units", "pair"), 2.5, "buffer.units.pair=2.5 is not a whole"),
+    (("buffer", "units", "bias"), 0, "buffer.units.bias=0 is not a whole"),
+    (("buffer", "cc_pf"), -1.0, "buffer.cc_pf=-1.0 is not a positive"),
+    (("buffer", "zero", "kind"), "poly", "buffer.zero.kind='poly' is not one of"),
+    (("buffer", "zero", "segments"), "16", "buffer.zero.segments='16' is not a whole"),
+    (("buffer", "zero", "segment_l_um"), None,
+     "buffer.zero.segment_l_um=None is not a positive"),
+])
+def test_record_with_a_garbled_buffer_key(sizes, path, value, says):
+    broken = copy.deepcopy(sizes)
+    entry = broken
+    for key in path[:-1]:
+        entry = entry[key]
+    entry[path[-1]] = value
+    with pytest.raises(FloorplanError, match=f"sizes: {says}"):
+        floorplan.plan(broken)
+
+
+def test_pair_with_no_common_centroid(sizes):
+    broken = copy.deepcopy(sizes)
+    broken["buffer"]["units"]["pair"] = 5
+    with pytest.raises(FloorplanError, match="vref_pair: no drawing.*odd count"):
+        floorplan.plan(broken)
+
+
+@pytest.mark.parametrize("kind, bulk", [("pfet", "vdd"), ("nfet", "vss")])
+def test_zero_of_a_mos_device(sizes, kind, bulk):
+    changed = copy.deepcopy(sizes)
+    changed["buffer"]["zero"] = {"kind": kind, "w_um": 1.0, "l_um": 4.0,
+                                 "units": 2, "gate": "vss" if kind == "pfet" else "vdd"}
+    [[zero]] = floorplan.candidates(changed)["vref_zero"]
+    assert zero.bulk == bulk and not zero.matched
+    assert [(d.drain, d.source, d.units) for d in zero.devices.values()] == \
+        [("cz", "out1", 2)]
+
+
+def test_zero_of_a_mos_device_needs_its_gate(sizes):
+    broken = copy.deepcopy(sizes)
+    broken["buffer"]["zero"] = {"kind": "pfet", "w_um": 1.0, "l_um": 4.0, "units": 2}
+    with pytest.raises(FloorplanError, match="buffer.zero.gate is missing"):
+        floorplan.plan(broken)
+
+
 def test_cell_with_no_drawing(sizes):
     broken = copy.deepcopy(sizes)
     broken["core"]["k"] = 7
@@ -363,7 +511,8 @@ def test_record_that_is_not_a_table(tmp_path, capsys):
 # Print
 # ----------------------------------------------------------------------------
 
-def test_print(capsys):
+def test_print(monkeypatch, capsys):
+    monkeypatch.setattr(floorplan, "REFUSAL_UM2", floorplan.LIMIT_UM2)
     assert floorplan.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].split() == floorplan.COLUMNS
@@ -376,6 +525,16 @@ def test_print(capsys):
         assert line.split()[-1] in ("drawn", "candidate", "estimate")
     for row in floorplan.ROW_ORDER:
         assert any(line.startswith(f"row {row}: width") for line in lines)
+
+
+def test_refused_box_is_printed_before_the_refusal(landed, monkeypatch, capsys):
+    monkeypatch.setattr(floorplan, "REFUSAL_UM2", landed.area - 1.0)
+    assert floorplan.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1].startswith("bounding box")
+    row, largest = landed.widest()
+    assert f"widest row is {row}" in captured.err
+    assert f"largest cell {largest.name}" in captured.err
 
 
 @pytest.mark.parametrize("rows, says", [

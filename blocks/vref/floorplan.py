@@ -10,11 +10,14 @@ from dataclasses import dataclass, field
 from daptile.arrays import mim_array, mos_array
 from daptile.arrays.mim_array import MimArray
 from daptile.arrays.mos_array import ArrayDevice, MosArray
+from daptile.arrays.resistor_array import Resistor, ResistorArray
+from daptile.circuit import NET
 from daptile.primitives import mim
 from daptile.primitives.ring import STRAP_WIDTH, TAP_WIDTH
 from daptile.tech import sky130
 from daptile.tech.sky130 import PIN_PURPOSE, rule
 from blocks.vref import cells as vref_cells
+from blocks.vref import circuit as block
 
 LIMIT_UM2 = 40000.0              # area of the specification
 REFUSAL_UM2 = 34000.0            # 15 % margin below it
@@ -30,18 +33,20 @@ REFUSAL_UM2 = 34000.0            # 15 % margin below it
 # its taps out on its left. The cascodes stand in the middle row between the
 # devices that they cascode, the PMOS ones facing the mirror's channel and
 # the NMOS ones the core's, because the bottom row is the widest without them.
+# The buffer's zero resistor stands beside the resistor array.
 ROWS = {
     "top":    ["vref_mirror", "vref_pload"],
-    "middle": ["vref_trim", "vref_res", "vref_start", ["vref_ncasc", "vref_pcasc"],
-               ["vref_nbias", "vref_pbias"]],
+    "middle": ["vref_trim", "vref_res", "vref_zero", "vref_start",
+               ["vref_ncasc", "vref_pcasc"], ["vref_nbias", "vref_pbias"]],
     "bottom": ["vref_core", "vref_sink", "vref_pair"],
 }
 ROW_ORDER = ["top", "middle", "bottom"]
 CHANNEL_OF = {"up": "upper", "down": "lower"}
 
 # A lone middle-row cell faces the upper channel unless named here. The
-# resistor array's ends go to the core, the pair and mnout below it.
-FACING = {"vref_res": "down"}
+# resistor array's ends go to the core, the pair and mnout below it, and the
+# zero resistor's to the pair and vref_cc.
+FACING = {"vref_res": "down", "vref_zero": "down"}
 
 # Capacitors that match nothing, and the cells that they stand over.
 CAPACITORS = {
@@ -79,35 +84,9 @@ class FloorplanError(ValueError):
 
 # area (um2), contents, and the block nets at the cell's pins
 ESTIMATES_UM2 = {
-    "vref_pload": (1500.0, "buffer mirror load and output PMOS",
-                   ["vdd", "n1", "out1", "vref"]),
     "vref_trim":  (2500.0, "126 pass switches and six inverters",
                    ["vdd", "vss", "tap"]),
 }
-
-
-def buffer_pair():
-    """The buffer pair of the floorplan table: 60/5 um as six 10/5 um units a device."""
-    devices = [ArrayDevice("mnin1", "n1", "vr", "tail", 6),
-               ArrayDevice("mnin2", "out1", "vref", "tail", 6)]
-    return MosArray("vref_pair", "nfet_01v8", 10.0, 5.0, devices, bulk="vss",
-                    ports=["vss", "vr", "vref", "n1", "out1", "tail"])
-
-
-def sink():
-    """The sink array of the floorplan table on vns: the diode, the tail, six
-    output sink units (five I_U at the low end, made even) and ibn0 and ibn1,
-    as 4/4 um units. It is drawn tall, six rows of three, so that the
-    compensation capacitor stands over as much of it as the row holds. It
-    draws 1 970 um2 against the table's 2 000 um2."""
-    devices = [ArrayDevice("mnsink", "ds", "vns", "vss", 2),
-               ArrayDevice("mntail", "tail", "vns", "vss", 2),
-               ArrayDevice("mnout_sink", "vref", "vns", "vss", 6),
-               ArrayDevice("mnb0", "db0", "vns", "vss", 2),
-               ArrayDevice("mnb1", "db1", "vns", "vss", 2)]
-    return MosArray("vref_sink", "nfet_01v8", 4.0, 4.0, devices, bulk="vss",
-                    ports=["vss", "vns", "ds", "tail", "vref", "db0", "db1"],
-                    rows=6, columns=3)
 
 
 def bias_cascodes(sizes, kind):
@@ -117,7 +96,7 @@ def bias_cascodes(sizes, kind):
         devices = [("mpcb0", "ibp0", "vpc", "pb0"), ("mpcb1", "ibp1", "vpc", "pb1")]
         return _array("vref_pbias", "pfet_01v8", _wl(sizes, "cascode", "pmos"),
                       "vdd", devices, (1, len(devices)))
-    devices = [("mncs", "psf", "vnc", "ds"), ("mncb0", "ibn0", "vnc", "db0"),
+    devices = [("mncs", "vns", "vnc", "ds"), ("mncb0", "ibn0", "vnc", "db0"),
                ("mncb1", "ibn1", "vnc", "db1")]
     return _array("vref_nbias", "nfet_01v8", _wl(sizes, "cascode", "nmos"),
                   "vss", devices, (1, len(devices)))
@@ -125,11 +104,6 @@ def bias_cascodes(sizes, kind):
 
 # estimates drawn by the compiler: maker and contents
 DRAWN_ESTIMATES = {
-    "vref_pair":  (lambda sizes: buffer_pair(),
-                   "buffer input pair, 60/5 um as six 10/5 um units a device"),
-    "vref_sink":  (lambda sizes: sink(),
-                   "sink diode, tail, output sink, ibn0 and ibn1 on vns, as "
-                   "4/4 um units"),
     "vref_pbias": (lambda sizes: bias_cascodes(sizes, "pmos"),
                    "PMOS cascodes of ibp0 and ibp1 at the core's cascode size"),
     "vref_nbias": (lambda sizes: bias_cascodes(sizes, "nmos"),
@@ -140,6 +114,17 @@ DRAWN_ESTIMATES = {
 # ----------------------------------------------------------------------------
 # Candidate cells from the sizing record
 # ----------------------------------------------------------------------------
+
+# Matched candidate arrays drawn in a given number of columns, with as many
+# rows as their pattern needs; any other takes the compiler's own grid. The
+# sink is drawn tall, in few columns, so that the compensation capacitor
+# stands over as much of it as the bottom row holds.
+GRID_COLUMNS = {"vref_sink": 3}
+
+# Rows of the zero resistor's segments, to stand within the middle row
+ZERO_ROWS = 4
+
+ZERO_KINDS = ("xhigh", "pfet", "nfet")
 
 
 def _size(sizes, *keys):
@@ -152,27 +137,89 @@ def _size(sizes, *keys):
     return node
 
 
+def _positive(sizes, *keys):
+    value = _size(sizes, *keys)
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise FloorplanError(f"sizes: {'.'.join(keys)}={value!r} is not a "
+                             f"positive number")
+    return value
+
+
+def _count(sizes, *keys):
+    value = _size(sizes, *keys)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise FloorplanError(f"sizes: {'.'.join(keys)}={value!r} is not a "
+                             f"whole number of devices")
+    return value
+
+
 def _wl(sizes, *keys):
-    entry = _size(sizes, *keys)
-    return _size(entry, "w_um"), _size(entry, "l_um")
+    _size(sizes, *keys)
+    return _positive(sizes, *keys, "w_um"), _positive(sizes, *keys, "l_um")
+
+
+def _ports(bulk, devices):
+    """The bulk, then every net of the devices in the order first met."""
+    ports = [bulk]
+    for device in devices:
+        for net in (device.drain, device.gate, device.source):
+            if net not in ports:
+                ports.append(net)
+    return ports
 
 
 def _array(name, model, size, bulk, devices, grid):
     """An unmatched array of one unit a device with its ring. devices are
     (name, drain, gate, source), grid (rows, columns)."""
-    ports = [bulk]
-    for _, drain, gate, source in devices:
-        for net in (drain, gate, source):
-            if net not in ports:
-                ports.append(net)
+    members = [ArrayDevice(device, drain, gate, source, 1)
+               for device, drain, gate, source in devices]
     try:
-        return MosArray(name, model, size[0], size[1],
-                        [ArrayDevice(device, drain, gate, source, 1)
-                         for device, drain, gate, source in devices],
-                        bulk=bulk, ports=ports, rows=grid[0], columns=grid[1],
-                        matched=False)
+        return MosArray(name, model, size[0], size[1], members, bulk=bulk,
+                        ports=_ports(bulk, members), rows=grid[0],
+                        columns=grid[1], matched=False)
     except ValueError as error:
         raise FloorplanError(f"cell {name}: no drawing: {error}") from None
+
+
+def _matched(name, model, size, bulk, devices, columns=None):
+    """A matched array of ArrayDevices with its dummies and ring, in the
+    compiler's grid, or in the given columns and the fewest rows whose
+    common-centroid pattern and trunks fit."""
+    ports = _ports(bulk, devices)
+    if columns is None:
+        grids = [(None, None)]
+    else:
+        total = sum(device.units for device in devices)
+        grids = [(rows, columns) for rows in range(-(-total // columns), total + 1)]
+    error = None
+    for rows, across in grids:
+        try:
+            array = MosArray(name, model, size[0], size[1], devices, bulk=bulk,
+                             ports=ports, rows=rows, columns=across)
+            array.check_trunks()
+        except ValueError as refusal:
+            error = refusal
+            continue
+        return array
+    raise FloorplanError(f"cell {name}: no drawing: {error}")
+
+
+def _tallest(name, model, size, bulk, device):
+    """An unmatched array of one ArrayDevice in the tallest grid whose trunks
+    fit over its columns."""
+    error = None
+    for rows in range(device.units, 0, -1):
+        try:
+            array = MosArray(name, model, size[0], size[1], [device], bulk=bulk,
+                             ports=_ports(bulk, [device]), rows=rows,
+                             columns=-(-device.units // rows), matched=False)
+            array.check_trunks()
+        except ValueError as refusal:
+            error = refusal
+            continue
+        return array
+    raise FloorplanError(f"cell {name}: no drawing: {error}")
 
 
 def _grouped(cell, devices):
@@ -205,6 +252,72 @@ def _grouped(cell, devices):
 def _paired(arrays):
     """Arrays as columns of pairs [lower, upper], the last one alone if odd."""
     return [arrays[k:k + 2] for k in range(0, len(arrays), 2)]
+
+
+def _zero(sizes):
+    """The nulling element from out1 to cz: a resistor array of xhigh
+    segments with its dummies and ring, or a MOS array."""
+    kind = _size(sizes, "buffer", "zero", "kind")
+    if kind not in ZERO_KINDS:
+        raise FloorplanError(f"sizes: buffer.zero.kind={kind!r} is not one of "
+                             f"{', '.join(ZERO_KINDS)}")
+    if kind == "xhigh":
+        segments = _count(sizes, "buffer", "zero", "segments")
+        length = _positive(sizes, "buffer", "zero", "segment_l_um")
+        try:
+            return ResistorArray("vref_zero", length,
+                                 [Resistor("rz", "out1", segments, end="cz")],
+                                 rows=min(ZERO_ROWS, segments), ground="vss")
+        except ValueError as error:
+            raise FloorplanError(f"cell vref_zero: no drawing: {error}") from None
+    gate = _size(sizes, "buffer", "zero", "gate")
+    if not isinstance(gate, str) or not NET.fullmatch(gate):
+        raise FloorplanError(f"sizes: buffer.zero.gate={gate!r} is not a net name")
+    size = _wl(sizes, "buffer", "zero")
+    units = _count(sizes, "buffer", "zero", "units")
+    if kind == "pfet":
+        device = ArrayDevice("mpz", "cz", gate, "out1", units)
+        return _tallest("vref_zero", "pfet_01v8", size, "vdd", device)
+    device = ArrayDevice("mnz", "cz", gate, "out1", units)
+    return _tallest("vref_zero", "nfet_01v8", size, "vss", device)
+
+
+def buffer_cells(sizes):
+    """The buffer's arrays: the input pair, the PMOS load beside the output
+    device, the sink array on vns and the zero element."""
+    nmos, pmos = "nfet_01v8", "pfet_01v8"
+
+    # vref_cc's own cell takes 10 pF when the record gives no value, so the
+    # floorplan asks for it here
+    _positive(sizes, "buffer", "cc_pf")
+    units = {key: _count(sizes, "buffer", "units", key)
+             for key in ("pair", "load", "output", "diode", "tail", "sink", "bias")}
+
+    pair = [ArrayDevice("mnin1", "n1", "vref", "tail", units["pair"]),
+            ArrayDevice("mnin2", "out1", "vr", "tail", units["pair"])]
+    load = [ArrayDevice("mpl1", "n1", "n1", "vdd", units["load"]),
+            ArrayDevice("mpl2", "out1", "n1", "vdd", units["load"])]
+    output = ArrayDevice("mpout", "vref", "out1", "vdd", units["output"])
+
+    # the sinks of ibn0 and ibn1 keep drains of their own until the bias
+    # outputs are built, so that they hold their place in the pattern
+    sink = [ArrayDevice("mnsd_vns", "ds", "vns", "vss", units["diode"]),
+            ArrayDevice("mntail", "tail", "vns", "vss", units["tail"]),
+            ArrayDevice("mnosk", "vref", "vns", "vss", units["sink"]),
+            ArrayDevice("mnb0", "db0", "vns", "vss", units["bias"]),
+            ArrayDevice("mnb1", "db1", "vns", "vss", units["bias"])]
+
+    return {
+        "vref_pair":  [[_matched("vref_pair", nmos, _wl(sizes, "buffer", "pair"),
+                                 "vss", pair, GRID_COLUMNS.get("vref_pair"))]],
+        "vref_pload": [[_matched("vref_pload_0", pmos, _wl(sizes, "buffer", "load"),
+                                 "vdd", load, GRID_COLUMNS.get("vref_pload"))],
+                       [_tallest("vref_pload_1", pmos, _wl(sizes, "buffer", "output"),
+                                 "vdd", output)]],
+        "vref_sink":  [[_matched("vref_sink", nmos, _wl(sizes, "buffer", "sink"),
+                                 "vss", sink, GRID_COLUMNS.get("vref_sink"))]],
+        "vref_zero":  [[_zero(sizes)]],
+    }
 
 
 def candidates(sizes):
@@ -256,6 +369,7 @@ def candidates(sizes):
         "vref_ncasc": [[array] for array in _grouped("vref_ncasc", ncasc)],
         "vref_start": _paired(_grouped("vref_start", start)),
         "vref_cst":   [[kick_capacitor]],
+        **buffer_cells(sizes),
     }
 
 
@@ -365,6 +479,9 @@ def _devices(array):
 # its ends reach a channel: R1's top, and R2's bottom and top (V_R).
 DRAWN_NETS = {"vref_res": ["vss", "r1top", "gout", "vr"]}
 
+# Ports of a drawn cell that join a block net of another name
+RENAMED_NETS = {"vref_mirror": block.MIRROR_NETS}
+
 
 def cell(name, row, sizes, facing, found=None):
     """One cell of the floorplan, drawn, drawn as a candidate or estimated.
@@ -376,7 +493,8 @@ def cell(name, row, sizes, facing, found=None):
         except ValueError as error:
             raise FloorplanError(f"cell {name}: no drawing: {error}") from None
         width, height, strips, pins = _columns_of_arrays([[array]], facing)
-        nets = DRAWN_NETS.get(name, array.ports)
+        renamed = RENAMED_NETS.get(name, {})
+        nets = [renamed.get(net, net) for net in DRAWN_NETS.get(name, array.ports)]
         return Cell(name, row, _devices(array), width, height, "drawn", strips,
                     [(facing, list(nets))])
     if name in found:
@@ -412,7 +530,10 @@ MIM_BELOW_UM = (mim_array.PIN_LENGTH + mim_array.CAPM_TO_MET3) / 1000
 def _capacitor(name, sizes, found):
     """The drawn capacitor, which gives the capacitance and the nets."""
     if name in vref_cells.CELLS:
-        array = vref_cells.CELLS[name](sizes)
+        try:
+            array = vref_cells.CELLS[name](sizes)
+        except ValueError as error:
+            raise FloorplanError(f"cell {name}: no drawing: {error}") from None
     elif name in found:
         [[array]] = found[name]
     else:
@@ -853,12 +974,18 @@ def main(argv=None):
     parser.add_argument("--sizes", default=vref_cells.SIZES)
     args = parser.parse_args(argv)
     try:
-        sizes = vref_cells.load_sizes(args.sizes)
-        lines = report(check(plan(sizes)))
+        found = plan(vref_cells.load_sizes(args.sizes))
     except ValueError as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
+
+    # a refused box is printed first, so that its rows can be compared
+    print("\n".join(report(found)))
+    try:
+        check(found)
+    except FloorplanError as error:
+        print(f"area: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -30,16 +30,19 @@ The findings of the reviews of the plan are kept in the vref design review, each
 
 ### 1.1 Floorplan and area
 
-The block will stand in three rows of cells, each cell with its own ring and well, placed by `blocks/vref/floorplan.py`: the PMOS mirror and the buffer's PMOS cells under the vdd rail, the resistor array with the trim switches against its tap side, the start-up cell and the cascodes in the middle row, and the NMOS core, sink and pair over the vss rail, balanced by area to a common width. Between the rows run two channels of met3 spines, and every pin strip looks onto one of them. The middle row, which has a channel on each side, stacks the NMOS cascodes under the PMOS cascodes, each facing the channel of the devices that it cascodes. The compensation capacitor `vref_cc` and the start-up kick capacitor `cst` match nothing, so they have no dummy ring and stand over cells: `vref_cc` over the buffer's pair and sink, its capm 1.34 um clear of their pin strips and of the channels (capm.11), with the part that they cannot hold beside them, and `cst` over the start-up cell. The area of the specification is judged on the bounding box of the rows, which one function gives: the widest row times the sum of the row heights, the two channels and the two rails. `make area` prints it, the sizing refuses a box past 34 000 um2 (15 % below the limit) and names the widest row and its largest cell, and `blocks/vref/sizes.json` records it.
+The block will stand in three rows of cells, each cell with its own ring and well, placed by `blocks/vref/floorplan.py`: the PMOS mirror and the buffer's PMOS cells under the vdd rail, the resistor array with the trim switches against its tap side, the buffer's zero resistor, the start-up cell and the cascodes in the middle row, and the NMOS core, sink and pair over the vss rail, balanced by area to a common width. Between the rows run two channels of met3 spines, and every pin strip looks onto one of them. The middle row, which has a channel on each side, stacks the NMOS cascodes under the PMOS cascodes, each facing the channel of the devices that it cascodes. The compensation capacitor `vref_cc` and the start-up kick capacitor `cst` match nothing, so they have no dummy ring and stand over cells: `vref_cc` over the buffer's pair and sink, its capm 1.34 um clear of their pin strips and of the channels (capm.11), with the part that they cannot hold beside them, and `cst` over the start-up cell. The area of the specification is judged on the bounding box of the rows, which one function gives: the widest row times the sum of the row heights, the two channels and the two rails. `make area` prints it, the sizing refuses a box past 34 000 um2 (15 % below the limit) and names the widest row and its largest cell, and `blocks/vref/sizes.json` records it. A refused box is printed before the refusal, so its rows can be compared.
 
-Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). Devices with sizes in the sizing record but no cell yet are drawn as candidate arrays of unmatched one-unit devices, one array for each size, with their ring (`candidate`); an unmatched array keeps no centroid, so it has neither dummy rows nor row-end dummies. The parts that later issues size stand as estimates (`estimate`): the buffer's load and the trim switches at the areas of the plan's floorplan table, the buffer pair as the plan's 60/5 um candidate (six 10/5 um units a device), the sink array on `vns` as fourteen 4/4 um units in a tall grid of six rows of three (1 970 um2 against the table's 2 000 um2), and the cascodes of the bias outputs, which the table counts with the core's cascodes, at the core's cascode size. The last three are drawn, so the compensation capacitor over the sink is credited only for what a drawn sink holds. A capacitor stands as its sized cell where that fits (`cst`), or as arrays compiled for the room over each cell and beside them (`vref_cc`). Each channel holds a spine for every net with pins in two pin groups or more that look onto it, every block port that leaves along it, and vdd or vss where a cell of the middle row needs them. The table below is the output of `make area` on 2026-12-25 at the commit that drew the sink estimate, in um and um2.
+Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). Devices with sizes in the sizing record but no cell yet are drawn as candidate arrays with their ring (`candidate`). The start-up devices and the cascodes stand in unmatched arrays of one-unit devices, one array for each size. An unmatched array keeps no centroid, so it has neither dummy rows nor row-end dummies. The buffer's cells are drawn from the `buffer` section of the record. The input pair, the PMOS mirror load and the sink array on `vns` are matched arrays with their dummies, and the output PMOS stands beside the load in an unmatched array of its own. The sink is drawn in three columns, so it is taller than it is wide and the compensation capacitor stands over as much of it as the bottom row holds. The sinks of ibn0 and ibn1, whose drains the circuit ties to vss until the bias outputs exist, keep drains of their own in the sink array (db0, db1) so that they hold their place. The zero resistor is a resistor array of xhigh segments in four rows, with its end dummies and ring, and a MOS zero would be an unmatched array. A missing or garbled key of the `buffer` section stops the floorplan with the name of the key. The parts that later issues size stand as estimates (`estimate`): the trim switches at the area of the plan's floorplan table, and the cascodes of the bias outputs, which the table counts with the core's cascodes, drawn at the core's cascode size. A capacitor stands as its sized cell where that fits (`cst`), or as arrays compiled for the room over each cell and beside them (`vref_cc`). Each channel holds a spine for every net with pins in two pin groups or more that look onto it, every block port that leaves along it, and vdd or vss where a cell of the middle row needs them. The pins of the mirror carry the block's net names, so its sink feed is `vns`.
+
+The table below is the output of `make area` on this tree on 2026-12-25, in um and um2.
 
 | cell | row | devices | width | height | area | source |
 |---|---|---|---|---|---|---|
 | `vref_mirror` | top | mp1, mp2, mpo, mpb0, mpb1, mpsf, mpnc, two units each | 103.52 | 58.75 | 6082 | drawn |
-| `vref_pload` | top | buffer mirror load and output PMOS | 25.53 | 58.75 | 1500 | estimate |
+| `vref_pload` | top | mpl1 and mpl2, two units each, and two mpout units in an array of their own | 53.41 | 52.75 | 2817 | candidate |
 | `vref_trim` | middle | 126 pass switches and six inverters | 38.07 | 65.67 | 2500 | estimate |
 | `vref_res` | middle | R1 and R2, 135 segments | 44.49 | 65.67 | 2922 | drawn |
+| `vref_zero` | middle, facing down | rz, 16 xhigh segments in four rows | 9.21 | 42.57 | 392 | candidate |
 | `vref_start` | middle | mnst, mnst2, mnd; the eight pull-up devices and mpd; mnsd, mnv, mnout | 37.16 | 47.84 | 1778 | candidate |
 | `vref_cst` | middle | 0.52 pF, one 16 by 16 um unit, all over `vref_start` | 0 | 0 | 0 | candidate |
 | `vref_ncasc` | middle, facing down | mnc1, mnc2 | 6.07 | 15.60 | 95 | candidate |
@@ -47,11 +50,40 @@ Each cell's size comes from a drawing by the compiler. A cell that exists is dra
 | `vref_nbias` | middle, facing down | mncs, mncb0, mncb1 at the core's cascode size | 8.37 | 16.80 | 141 | estimate |
 | `vref_pbias` | middle, over `vref_nbias`, facing up | mpcb0, mpcb1 at the core's cascode size | 6.42 | 15.77 | 101 | estimate |
 | `vref_core` | bottom | mn1, eight mn2 units | 57.97 | 68.14 | 3950 | drawn |
-| `vref_sink` | bottom | sink diode, tail, six output sink units, ibn0 and ibn1 on vns, 4/4 um units | 27.97 | 70.42 | 1970 | estimate |
-| `vref_pair` | bottom | buffer input pair, 60/5 um | 39.27 | 68.14 | 2676 | estimate |
+| `vref_sink` | bottom | mnsd_vns, mntail, mnb0, mnb1, two units each, and eight mnosk units, in six rows of three | 27.97 | 70.42 | 1970 | candidate |
+| `vref_pair` | bottom | mnin1, mnin2, six units each | 39.27 | 68.14 | 2676 | candidate |
 | `vref_cc` | bottom | 10.00 pF in three arrays, 8.22 pF over `vref_pair` and `vref_sink`, 1.78 pF beside them | 14.01 | 70.42 | 986 | candidate |
 
-The rows are 130.32 um (top), 144.20 um (middle) and 143.03 um (bottom) wide. The upper channel holds 20 spines in 13.90 um and the lower 21 in 14.58 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 144.20 by 228.31 um, 32 922 um2 against the 40 000 um2 limit, a margin of 17.7 %, and 1 078 um2 below the sizing's refusal, which is 4.7 um of the widest row. The box is sensitive to the shape of the sink: in a run of the floorplan on the same day with the sink in the compiler's own grid of two rows of seven it was 34 763 um2, past the refusal, so the buffer's sizing must keep the sink tall. Until the block is laid out, the `area` row stays in `signoff/pending` with this box as its best figure.
+The rows are 158.20 um (top), 154.67 um (middle) and 143.03 um (bottom) wide. The upper channel holds 20 spines in 13.90 um and the lower 21 in 14.58 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 158.20 by 228.31 um, 36 119 um2 against the 40 000 um2 limit, a margin of 9.7 %. It is 2 119 um2 past the sizing's refusal, which is 9.28 um of the widest row, so `make area` and the sizing refuse it, and the sizing record still holds the earlier box of 32 922 um2. The top row is the widest because the drawn load, a matched array of two rows of two with its dummy rows and row-end dummies, takes 2 480 um2, where the plan's floorplan table gave 1 500 um2 for the load and the output device together.
+
+Runs of the floorplan on the same day with other rows or grids and the same record gave the boxes in the table below. None of them came under the refusal.
+
+| arrangement | widest row | box (um2) |
+|---|---|---|
+| as printed above | top, 158.20 um | 36 119 |
+| zero resistor at the right end of the middle row | top, 158.20 um | 36 119 |
+| zero resistor at the right end of the bottom row | top, 158.20 um | 36 119 |
+| zero resistor at the right end of the top row | top, 168.67 um | 38 510 |
+| zero resistor in two rows | top, 158.20 um | 36 119 |
+| zero resistor in eight rows | top, 158.20 um | 38 784 |
+| load in one column of four units | middle, 154.67 um | 38 642 |
+| load in one column, zero resistor in the bottom row | bottom, 153.50 um | 38 349 |
+| `vref_pload` in the middle row, `vref_trim` in the top row, zero resistor in the bottom row | middle, 159.53 um | 36 423 |
+| sink in two columns | top, 158.20 um | 39 143 |
+| sink in four columns | top, 158.20 um | 35 758 |
+| pair in two columns | top, 158.20 um | 42 573 |
+| pair in three columns | top, 158.20 um | 38 030 |
+
+The start-up cell cannot stand in the top row, because it holds a pair of arrays that face apart. The three rows add up to 455.90 um, more than three rows of the 148.92 um that the refusal allows at this height, so at these row heights no order of the cells brings the box under and the cells must shrink. The load's gate length sets the width of its array, and the table below gives the box in runs with shorter load gates in a copy of the record, for three places of the zero resistor.
+
+| load gate length | zero resistor beside `vref_res` | at the right end of the bottom row | at the right end of the top row |
+|---|---|---|---|
+| 10 um (the record) | 36 119 | 36 119 | 38 510 |
+| 8 um | 35 313 | 35 046 | 36 684 |
+| 6 um | 35 313 | 35 046 | 34 857 |
+| 5 um | 35 313 | 35 046 | 33 944 |
+
+Only 5 um gates with the zero resistor in the top row came under the refusal, by 56 um2. The gate length belongs to the sizing, which must also keep the sink tall. Until the block is laid out, the `area` row stays in `signoff/pending`.
 
 ## 2 Required tools
 
