@@ -225,18 +225,15 @@ def test_core_size_by_calculation(landed):
 
 @pytest.fixture(scope="module")
 def short_load(sizes):
-    """The record with a buffer load of 5 um gates, which leaves the middle
-    row the widest, so that the trim estimate sets the box."""
-    changed = copy.deepcopy(sizes)
-    changed["buffer"]["load"]["l_um"] = 5.0
-    return changed
+    """The landed record. Its top row is the widest, by 4.5 um over the
+    middle row, so the trim estimate grown to a box near the refusal makes
+    the middle row the widest."""
+    return copy.deepcopy(sizes)
 
 
 @pytest.fixture(scope="module")
 def short_plan(short_load):
-    plan = floorplan.plan(short_load)
-    assert plan.widest()[0] == "middle"
-    return plan
+    return floorplan.plan(short_load)
 
 
 def widened(plan, target):

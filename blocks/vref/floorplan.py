@@ -33,10 +33,11 @@ REFUSAL_UM2 = 34000.0            # 15 % margin below it
 # its taps out on its left. The cascodes stand in the middle row between the
 # devices that they cascode, the PMOS ones facing the mirror's channel and
 # the NMOS ones the core's, because the bottom row is the widest without them.
-# The buffer's zero resistor stands beside the resistor array.
+# The buffer's zero resistor stands beside the buffer's load, next to out1,
+# because the top row is the narrowest with the load drawn at 5 um gates.
 ROWS = {
-    "top":    ["vref_mirror", "vref_pload"],
-    "middle": ["vref_trim", "vref_res", "vref_zero", "vref_start",
+    "top":    ["vref_mirror", "vref_pload", "vref_zero"],
+    "middle": ["vref_trim", "vref_res", "vref_start",
                ["vref_ncasc", "vref_pcasc"], ["vref_nbias", "vref_pbias"]],
     "bottom": ["vref_core", "vref_sink", "vref_pair"],
 }
@@ -44,9 +45,8 @@ ROW_ORDER = ["top", "middle", "bottom"]
 CHANNEL_OF = {"up": "upper", "down": "lower"}
 
 # A lone middle-row cell faces the upper channel unless named here. The
-# resistor array's ends go to the core, the pair and mnout below it, and the
-# zero resistor's to the pair and vref_cc.
-FACING = {"vref_res": "down", "vref_zero": "down"}
+# resistor array's ends go to the core, the pair and mnout below it.
+FACING = {"vref_res": "down"}
 
 # Capacitors that match nothing, and the cells that they stand over.
 CAPACITORS = {
