@@ -8,7 +8,7 @@ TOOLS  := magic netgen ngspice signoff
 VENV   := build/venv
 
 .PHONY: all sizes cells area test bench tools signoff check-resistors \
-        crossings falsestate clean
+        crossings falsestate headroom clean
 
 all: sizes cells
 
@@ -130,6 +130,20 @@ falsestate: tools cells
 	    echo "$$part: $$count runs, $$again attempts run again, $$void void"; \
 	    [ "$$void" -eq 0 ] && [ "$$count" -gt 0 ] || status=1; \
 	  done; exit $$status; } 2>&1 | tee build/falsestate/startup.txt
+
+# ----------------------------------------------------------------------------
+# Headroom: the saturation margin of every stack of the block at the lowest
+# and highest trim code, at ss, fs and sf at -40 C and 1.62 V, where a margin
+# under 50 mV fails, and at ff, 85 C, 1.98 V, where it is only printed. The
+# table of the headroom study is written on a complete run, refused or not.
+# ----------------------------------------------------------------------------
+
+HEADROOM_JOBS := 2
+
+headroom: $(SETUP)
+	@mkdir -p build/headroom
+	@set -o pipefail; $(PYTHON) -m blocks.vref.headroom --out build/headroom \
+	  -j $(HEADROOM_JOBS) 2>&1 | tee build/headroom/headroom.txt
 
 clean:
 	rm -rf build
