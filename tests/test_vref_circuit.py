@@ -108,9 +108,14 @@ def test_ports_and_cells(top):
                          "r1top": "r1top"}
 
 
-def test_core_cascodes_keep_the_pair_apart(top):
+def test_core_cascodes_keep_the_pair_apart(top, sizes):
     assert one(top, "mnc1").terminals == {"d": "ngc", "g": "vnc", "s": "d1", "b": "vss"}
-    assert one(top, "mnc2").terminals == {"d": "pg", "g": "vnc", "s": "d2", "b": "vss"}
+    cascodes = devices(top, "mnc2")
+    assert len(cascodes) == sizes["core"]["k"]
+    assert all(d.terminals == {"d": "pg", "g": "vnc", "s": "d2", "b": "vss"}
+               for d in cascodes)
+    assert {(d.params["w"], d.params["l"]) for d in cascodes} == {
+        (one(top, "mnc1").params["w"], one(top, "mnc1").params["l"])}
     assert one(top, "mpc1").terminals["d"] == "ng"
     assert one(top, "mpc2").terminals["d"] == "pg"
     [ammeter] = [a for a in top.ammeters if a.name == "vam_core"]

@@ -62,7 +62,11 @@ def vref(sizes, core, mirror, res, cc):
     circuit.ammeter("vam_core", "ng", "ngc")
     ncas = _wl(sizes, "cascode", "nmos")
     circuit.mos("mnc1", "nfet_01v8", d="ngc", g="vnc", s="d1", b="vss", **ncas)
-    circuit.mos("mnc2", "nfet_01v8", d="pg", g="vnc", s="d2", b="vss", **ncas)
+    # mn2's cascode has K units of mn1's, so that its gate-source voltage is
+    # the R1 drop lower and mn2 keeps the drain-source voltage of mn1
+    for k in range(_size(sizes, "core", "k")):
+        circuit.mos(f"mnc2_{k}", "nfet_01v8", d="pg", g="vnc", s="d2", b="vss",
+                    group="mnc2", **ncas)
     circuit.instance("xcore", core, {"vss": "vss", "ng": "ng", "d1": "d1",
                                      "d2": "d2", "r1top": "r1top"})
 

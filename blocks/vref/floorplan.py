@@ -170,10 +170,15 @@ def _ports(bulk, devices):
 
 
 def _array(name, model, size, bulk, devices, grid):
-    """An unmatched array of one unit a device with its ring. devices are
-    (name, drain, gate, source), grid (rows, columns)."""
-    members = [ArrayDevice(device, drain, gate, source, 1)
-               for device, drain, gate, source in devices]
+    """An unmatched array with its ring, of one unit for each entry of
+    devices (name, drain, gate, source); a name that repeats is one device
+    of as many units. grid is (rows, columns)."""
+    units = {}
+    for device, drain, gate, source in devices:
+        units.setdefault((device, drain, gate, source), 0)
+        units[(device, drain, gate, source)] += 1
+    members = [ArrayDevice(device, drain, gate, source, count)
+               for (device, drain, gate, source), count in units.items()]
     try:
         return MosArray(name, model, size[0], size[1], members, bulk=bulk,
                         ports=_ports(bulk, members), rows=grid[0],
@@ -222,10 +227,16 @@ def _tallest(name, model, size, bulk, device):
     raise FloorplanError(f"cell {name}: no drawing: {error}")
 
 
-def _grouped(cell, devices):
+# The NMOS cascodes, nine units, are drawn in at most three rows, so that
+# they stay within the middle row's height under the PMOS cascodes.
+NCASC_ROWS = 3
+
+
+def _grouped(cell, devices, most_rows=None):
     """Unmatched arrays of one unit a device, one for each model and size in
-    the order first met, each in the tallest grid that holds its trunks.
-    devices are (name, model, size, bulk, drain, gate, source)."""
+    the order first met, each in the tallest grid that holds its trunks,
+    of at most most_rows rows where given. devices are (name, model, size,
+    bulk, drain, gate, source)."""
     groups = {}
     for name, model, size, bulk, drain, gate, source in devices:
         groups.setdefault((model, size, bulk), []).append((name, drain, gate, source))
@@ -235,7 +246,7 @@ def _grouped(cell, devices):
 
         # the tallest grid whose trunks fit over its columns
         count, error = len(members), None
-        for rows in range(count, 0, -1):
+        for rows in range(min(count, most_rows or count), 0, -1):
             array = _array(name, model, size, bulk, members, (rows, -(-count // rows)))
             try:
                 array.check_trunks()
@@ -341,8 +352,8 @@ def candidates(sizes):
     pcasc = [(name, pmos, pcas, "vdd", drain, "vpc", source)
              for name, drain, source in (("mpc1", "ng", "p1"), ("mpc2", "pg", "p2"),
                                          ("mpco", "tap", "po"), ("mpcn", "vnc", "pnc"))]
-    ncasc = [(name, nmos, ncas, "vss", drain, "vnc", source)
-             for name, drain, source in (("mnc1", "ng", "d1"), ("mnc2", "pg", "d2"))]
+    ncasc = [("mnc1", nmos, ncas, "vss", "ng", "vnc", "d1")]
+    ncasc += [("mnc2", nmos, ncas, "vss", "pg", "vnc", "d2")] * _size(sizes, "core", "k")
 
     # the start-up devices with the cascode-bias diodes of their own sizes
     start = [
@@ -366,7 +377,7 @@ def candidates(sizes):
         raise FloorplanError(f"cell vref_cst: no drawing: {error}") from None
     return {
         "vref_pcasc": [[array] for array in _grouped("vref_pcasc", pcasc)],
-        "vref_ncasc": [[array] for array in _grouped("vref_ncasc", ncasc)],
+        "vref_ncasc": [[array] for array in _grouped("vref_ncasc", ncasc, NCASC_ROWS)],
         "vref_start": _paired(_grouped("vref_start", start)),
         "vref_cst":   [[kick_capacitor]],
         **buffer_cells(sizes),

@@ -39,7 +39,7 @@ FIXED = {
     "unit":    {"nfet": {"model": "nfet_01v8", "w_um": 10.0, "l_um": 10.0},
                 "pfet": {"model": "pfet_01v8", "w_um": 10.0, "l_um": 10.0}},
     # wide and short, so that each cascode needs a small V_GS
-    "cascode": {"nmos": {"w_um": 10.0, "l_um": 1.0},
+    "cascode": {"nmos": {"w_um": 5.0, "l_um": 1.0},
                 "pmos": {"w_um": 10.0, "l_um": 1.0}},
     # narrow and long diodes set the cascode lines above the device below
     "bias":    {"vnc_diode": {"w_um": 0.5, "l_um": 20.0},
