@@ -318,7 +318,7 @@ def test_line_bench_from_files(tmp_path):
 # Sweep disagreement
 # ----------------------------------------------------------------------------
 
-def sweep_table(changes=None, top=1.98, stop=10e-3, slope=0.0):
+def sweep_table(changes=None, top=1.98, stop=measure.SWEEP_S, slope=0.0):
     """A ramp to top and back in 10 mV samples, with the downward output
     moved by changes (mV at a supply level in 10 mV steps) and by slope
     (mV/V above 1.62 V). The output and the inner nets follow the supply

@@ -1,7 +1,7 @@
 * vref supply sweep: slow ramp of vdd up to 1.98 V and back to 0
 
 xdut vdd 0 vref vref
-vsup vdd 0 pwl(0 0 5e-3 1.98 10e-3 0)
+vsup vdd 0 pwl(0 0 4e-3 1.6 44e-3 1.98 84e-3 1.6 88e-3 0)
 
 .control
 set num_threads=1
@@ -12,9 +12,12 @@ set wr_vecnames
 * sign-off's ngspice, .dc started its points with gmin stepping and ran for
 * minutes a corner, and a downward .dc that starts at 1.98 V can land in a
 * false state of the xhigh body model (vref design review, finding 31). A
-* ramp of 5 ms each way carries the state from point to point and lags the
-* DC values by about 0.06 mV.
-tran 20u 10e-3
+* ramp carries the state from point to point. It reaches 1.6 V in 4 ms and
+* runs at 9.5 V/s from there to 1.98 V and back, because the buffer's
+* compensation capacitor carries a current that follows the supply, and at
+* 400 V/s that current offset the output by about 3.5 mV, of opposite sign
+* up and down. At 9.5 V/s the two halves differ by about 0.17 mV.
+tran 20u 88e-3
 wrdata sweep.txt v(vdd) v(vref) i(vsup) v(xdut.pg) v(xdut.vpc) v(xdut.vnc) v(xdut.nst) v(xdut.ng) v(xdut.r1top) v(xdut.gout)
 .endc
 
