@@ -8,7 +8,7 @@ TOOLS  := magic netgen ngspice signoff
 VENV   := build/venv
 
 .PHONY: all sizes cells area test bench tools signoff check-resistors \
-        crossings falsestate clean
+        crossings falsestate stepcheck clean
 
 all: sizes cells
 
@@ -130,6 +130,23 @@ falsestate: tools cells
 	    echo "$$part: $$count runs, $$again attempts run again, $$void void"; \
 	    [ "$$void" -eq 0 ] && [ "$$count" -gt 0 ] || status=1; \
 	  done; exit $$status; } 2>&1 | tee build/falsestate/startup.txt
+
+# ----------------------------------------------------------------------------
+# Step check: the margin and crossing of the loop bench against the overshoot
+# and rise time of a 2 mV step at 0.1 pF and +100 nA, slow and cold at the
+# low supply and fast and hot at the high one, outside CI
+# ----------------------------------------------------------------------------
+
+STEP_POINTS := ss_cold:1.62 ff_hot:1.98
+
+stepcheck: tools cells
+	@mkdir -p build/stepcheck
+	@set -o pipefail; { status=0; for point in $(STEP_POINTS); do \
+	  corner=$${point%:*}; supply=$${point#*:}; \
+	  echo "---- $$corner at $$supply V"; \
+	  signoff sim benches/vref/stepcheck.toml step --corner $$corner \
+	    --schematic --samples 0 --at cload=0.1p --at vdd=$$supply || status=1; \
+	done; exit $$status; } 2>&1 | tee build/stepcheck/step.txt
 
 clean:
 	rm -rf build

@@ -132,7 +132,8 @@ def check_log(path):
                                f"{line.strip()!r}")
 
 
-def guard(path, table, rows=None, nets=GUARD_NETS):
+def guard(path, table, rows=None, nets=GUARD_NETS, supply=GUARD_SUPPLY,
+          rail=GUARD_RAIL):
     """Raise MeasureError at the first of rows (indices into the table,
     every row by default) in which the supply current passes GUARD_SUPPLY_A
     in magnitude or a net leaves -GUARD_MARGIN_V to the row's vdd plus
@@ -141,10 +142,10 @@ def guard(path, table, rows=None, nets=GUARD_NETS):
     Either marks a false state of the xhigh body model, in which a figure
     can still look plausible, so the run is void.
     """
-    for name in (GUARD_SUPPLY, GUARD_RAIL) + tuple(nets):
+    for name in (supply, rail) + tuple(nets):
         if name not in table:
             raise MeasureError(f"{path}: has no column {name} to guard")
-    count = len(table[GUARD_SUPPLY])
+    count = len(table[supply])
 
     for index in range(count) if rows is None else rows:
         row = range(count)[index]
@@ -153,14 +154,14 @@ def guard(path, table, rows=None, nets=GUARD_NETS):
         else:
             where = f"in row {row + 1}"
 
-        current = table[GUARD_SUPPLY][row]
+        current = table[supply][row]
         if abs(current) > GUARD_SUPPLY_A:
-            raise MeasureError(f"{path}: {GUARD_SUPPLY} is {current:g} A "
+            raise MeasureError(f"{path}: {supply} is {current:g} A "
                                f"{where}, beyond {GUARD_SUPPLY_A:g} A in "
                                f"magnitude, so the run is void")
 
         low = -GUARD_MARGIN_V
-        high = table[GUARD_RAIL][row] + GUARD_MARGIN_V
+        high = table[rail][row] + GUARD_MARGIN_V
         for name in nets:
             value = table[name][row]
             if not low <= value <= high:
@@ -484,6 +485,16 @@ def ratio(folder):
     return {"err_pct": error}
 
 
+def loop(folder):
+    from daptile import loopgain
+    return loopgain.loop(folder)
+
+
+def step(folder):
+    from daptile import loopgain
+    return loopgain.step(folder)
+
+
 BENCHES = {
     "startup":       startup,
     "temp":          temp,
@@ -491,6 +502,8 @@ BENCHES = {
     "line":          line,
     "sweep":         sweep,
     "ratio":         ratio,
+    "loop":          loop,
+    "step":          step,
 }
 
 
@@ -522,4 +535,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run main from the imported module: loopgain imports that module, and
+    # its MeasureError must be the one that main catches.
+    from daptile import measure
+    sys.exit(measure.main())

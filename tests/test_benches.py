@@ -16,7 +16,10 @@ from daptile.netlist import milli_tokens
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "vref"
-DECKS = sorted(BENCHES.glob("*.sp"))
+# the decks of the broken buffer loop have their own tests in test_loop.py
+INJECTED = ("loop", "loop_seed", "step")
+DECKS = sorted(path for path in BENCHES.glob("*.sp")
+               if path.stem not in INJECTED)
 SIZES = ROOT / "blocks" / "vref" / "sizes.json"
 NETLISTS = [ROOT / "netlist" / "vref.spice",
             ROOT / "netlist" / "vref.sim.spice"]

@@ -66,9 +66,9 @@ On a fresh machine, these two commands are the whole set-up. The first creates `
     make
     make test
 
-`make PYTHON=...` uses a given interpreter instead of `build/venv`; it must have klayout and pytest. `make signoff` checks the tools, builds the cells and runs `signoff run` on `signoff/vref.toml` and `signoff/arrays.toml`. `.ci/run` builds and tests through the same `build/venv`, signs off every configuration in `signoff/`, then prints `signoff/pending` and the wall time of each sign-off. `make area` prints the floorplan's cells, rows and bounding box from the committed sizes (section 1.1). `make crossings` runs the startup bench at the corners that cross the transistors with the kit's resistor and capacitor corners, outside CI, and its result is recorded in the crossings report under `doc/`.
+`make PYTHON=...` uses a given interpreter instead of `build/venv`; it must have klayout and pytest. `make signoff` checks the tools, builds the cells and runs `signoff run` on `signoff/vref.toml` and `signoff/arrays.toml`. `.ci/run` builds and tests through the same `build/venv`, signs off every configuration in `signoff/`, then prints `signoff/pending` and the wall time of each sign-off. `make area` prints the floorplan's cells, rows and bounding box from the committed sizes (section 1.1). `make crossings` runs the startup bench at the corners that cross the transistors with the kit's resistor and capacitor corners, outside CI, and its result is recorded in the crossings report under `doc/`. `make stepcheck` runs the `loop` bench and a 2 mV step of the closed buffer at 0.1 pF and +100 nA, at ss, -40 C, 1.62 V and at ff, 85 C, 1.98 V, outside CI. It fails unless the overshoot and the 10 to 90 % rise time of the step agree with those that a two-pole loop of the measured margin and crossing frequency gives.
 
-The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/`, and `daptile.measure` computes their figures from the tables that the decks write.
+The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/`, and `daptile.measure` computes their figures from the tables that the decks write. The `loop` bench breaks the buffer loop at the gates of the inverting input units in a flattened copy of the block, and takes the loop gain from a voltage and a current injection into two copies in one deck (`daptile.loopgain`).
 
 The kit's res_xhigh_po model has a false state, a solution with thousands of volts across the segments of R1 and milliamperes from the supply, into which a transient can step under the sign-off's simulator settings. Every start-up transient of the `startup`, `temp`, `temp_restored` and `line` benches therefore runs with a truncation-error tolerance of 1 and a maximum step of 5 us, and is run again with 1 us and then 0.2 us if it ends in that state. `daptile.measure` voids a run whose supply current passes 10 uA or whose probed nets leave -0.5 V to vdd + 0.5 V, so no figure is taken from it. `make falsestate` runs the startup bench on 100 mismatch samples at tt and at every corner, outside CI, and counts the attempts that fell. The xhigh numerics study under `doc/` traces the state and gives the counts.
 
