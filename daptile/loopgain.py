@@ -6,8 +6,8 @@ import cmath
 import math
 import os
 
-from daptile.measure import (INNER_NETS, LOG, WINDOW_V, MeasureError,
-                             check_log, guard, in_window)
+from daptile.measure import (INNER_NETS, LOG, RUN_S, WINDOW_V, MeasureError,
+                             check_log, guard, in_window, read_transient)
 
 # ----------------------------------------------------------------------------
 # Bench constants
@@ -42,7 +42,7 @@ def copy_columns(copy):
 
 
 OP_COLUMNS   = ("load",) + copy_columns("v") + copy_columns("i")
-SEED_COLUMNS = (("point", "v(vdd)", "i(vsup)", "v(vref)", "v(fb)")
+SEED_COLUMNS = (("time", "v(vdd)", "i(vsup)", "v(vref)", "v(fb)")
                 + tuple(f"v(xs.{net})" for net in NETS))
 AC_COLUMNS   = ("frequency", "v(vrefv)", "v(vrefv)", "v(fbv)", "v(fbv)",
                 "i(vinji)", "i(vinji)")
@@ -259,11 +259,12 @@ def check_point(path, point, load):
 
 
 def check_seed(folder):
-    """Guard the seed operating point and return it."""
+    """Guard the end of the seed's start-up transient and return it."""
     path = os.path.join(folder, SEED_TABLE)
-    point = read_point(path, SEED_COLUMNS)
-    table = {name: [value] for name, value in point.items()}
-    guard(path, table, nets=SEED_COLUMNS[3:])
+    table = read_transient(path, SEED_COLUMNS, RUN_S)
+    point = {name: values[-1] for name, values in table.items()}
+    guard(path, {name: [value] for name, value in point.items()},
+          nets=SEED_COLUMNS[3:])
     if not in_window(point["v(vref)"]):
         raise MeasureError(f"{path}: v(vref) is {point['v(vref)']:g} V, "
                            f"outside {WINDOW_V[0]:g} to {WINDOW_V[1]:g} V")

@@ -143,9 +143,9 @@ def render(folder, name):
     case = CASE_FILE["cases"][name]
     (folder / measure.LOG).write_text("Note: Simulation executed\n")
     (folder / loopgain.SEED_LOG).write_text("Note: Simulation executed\n")
-    seed = op_row(0.0, point)
+    seed = op_row(0.0, point)[1:len(loopgain.SEED_COLUMNS)]
     write_table(folder / loopgain.SEED_TABLE, loopgain.SEED_COLUMNS,
-                [[0.0] + seed[1:len(loopgain.SEED_COLUMNS)]])
+                [[0.0] + seed, [measure.RUN_S / 2] + seed, [measure.RUN_S] + seed])
 
     sweep = frequencies()
     margins = {}
@@ -316,6 +316,15 @@ def replace_field(path, column, value):
     path.write_text(lines[0] + "\n" + "  ".join(fields) + "\n")
 
 
+def replace_last(path, column, value):
+    """Change one field of the last row of a transient table."""
+    lines = path.read_text().splitlines()
+    columns = lines[0].split()
+    fields = lines[-1].split()
+    fields[columns.index(column)] = f"{value:.10e}"
+    path.write_text("\n".join(lines[:-1] + ["  ".join(fields)]) + "\n")
+
+
 @pytest.mark.parametrize("column, value, message", [
     ("i(vsupv)", -12e-6, "beyond 1e-05 A"),
     ("i(vsupi)", 11e-6, "beyond 1e-05 A"),
@@ -343,15 +352,23 @@ def test_load_that_moves_vref_over_1_percent_fails(tmp_path):
 
 def test_unloaded_point_off_its_seed_fails(tmp_path):
     render(tmp_path, "typical")
-    replace_field(tmp_path / loopgain.SEED_TABLE, "v(xs.pg)", 0.95)
+    replace_last(tmp_path / loopgain.SEED_TABLE, "v(xs.pg)", 0.95)
     with pytest.raises(measure.MeasureError, match="seed operating point"):
         loopgain.loop(str(tmp_path))
 
 
 def test_seed_in_the_false_state_fails(tmp_path):
     render(tmp_path, "typical")
-    replace_field(tmp_path / loopgain.SEED_TABLE, "i(vsup)", -1.1e-3)
+    replace_last(tmp_path / loopgain.SEED_TABLE, "i(vsup)", -1.1e-3)
     with pytest.raises(measure.MeasureError, match="beyond 1e-05 A"):
+        loopgain.loop(str(tmp_path))
+
+
+def test_seed_transient_cut_short_fails(tmp_path):
+    render(tmp_path, "typical")
+    lines = (tmp_path / loopgain.SEED_TABLE).read_text().splitlines()
+    (tmp_path / loopgain.SEED_TABLE).write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError, match="not at 0.001 s"):
         loopgain.loop(str(tmp_path))
 
 
@@ -750,7 +767,7 @@ def test_nodesets_come_only_from_a_guarded_seed(tmp_path):
     assert len(lines) == 1 + 2 * (2 + len(loopgain.NETS))
     assert ".nodeset v(xi.pg)=0.92224" in lines
 
-    replace_field(tmp_path / loopgain.SEED_TABLE, "v(xs.vr)", 2.5)
+    replace_last(tmp_path / loopgain.SEED_TABLE, "v(xs.vr)", 2.5)
     with pytest.raises(measure.MeasureError, match="outside"):
         bench.write_nodesets(str(tmp_path))
 
