@@ -30,9 +30,11 @@ GUARD_RAIL     = "v(vdd)"
 INNER_NETS     = ("v(xdut.pg)", "v(xdut.vpc)", "v(xdut.vnc)", "v(xdut.nst)",
                   "v(xdut.ng)", "v(xdut.r1top)", "v(xdut.gout)")
 GUARD_NETS     = ("v(vref)",) + INNER_NETS
+BUFFER_NETS    = ("v(xdut.vr)", "v(xdut.vns)", "v(xdut.out1)", "v(xdut.tail)")
+PROBED_NETS    = GUARD_NETS + BUFFER_NETS
 
 STARTUP_COLUMNS = ("time", "v(vref)", "i(vsup)", "i(vst1)", "i(vst2)",
-                   "v(vdd)") + INNER_NETS
+                   "v(vdd)") + INNER_NETS + BUFFER_NETS
 TEMP_COLUMNS    = ("time", "v(vref)", "v(tsense)", "i(vsup)",
                    "v(vdd)") + INNER_NETS
 LINE_COLUMNS    = ("time", "v(vref)", "v(vdd)", "i(vsup)") + INNER_NETS
@@ -432,7 +434,7 @@ def startup(folder):
         table = read_transient(path, STARTUP_COLUMNS)
         # only the end is guarded, because the supply ramp alone draws close
         # to GUARD_SUPPLY_A
-        guard(path, table, [-1])
+        guard(path, table, [-1], PROBED_NETS)
         runs.append(table)
     return startup_figures(*runs)
 
@@ -484,6 +486,223 @@ def ratio(folder):
     return {"err_pct": error}
 
 
+# ----------------------------------------------------------------------------
+# After a start-up transient: noise, psrr, load
+# ----------------------------------------------------------------------------
+
+OP_AGREE_V      = 1e-3
+OP_COLUMNS      = ("time", "v(vref)", "i(vsup)", "v(vdd)") + PROBED_NETS[1:]
+OP_NAMES        = OP_COLUMNS[1:]
+NOISE_BAND_HZ   = (1, 1e3)
+NOISE_COLUMNS   = ("frequency", "onoise_spectrum")
+NOISE_RESISTORS = ("rone", "rtwo")
+NOISE_ADDED     = {"rone": ("@rnone[resistance]", "@gnone[gain]"),
+                   "rtwo": ("@rntwo[resistance]", "@gntwo[gain]")}
+NOISE_MATCH     = 1e-5
+PSRR_HZ         = 100
+PSRR_NAMES      = ("psrr_hz", "supply_gain")
+LOAD_RUN_S      = 1.4e-3
+LOAD_STEPS      = ((0.0, 1.0e-3), (-100e-9, 1.2e-3), (100e-9, 1.4e-3))
+LOAD_SETTLE_S   = 100e-6
+LOAD_SETTLE_V   = 10e-6
+LOAD_SUPPLY     = 0.1
+PRINTED         = re.compile(r"(\S+) = (\S+)")
+
+
+def read_values(path, names):
+    """Return the values of a file of 'name = value' lines, as ngspice's
+    print writes them, holding each of names exactly once and nothing
+    else, or raise MeasureError."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})")
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = PRINTED.fullmatch(line.strip())
+        if not match:
+            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not "
+                               f"a line 'name = value'")
+        name, field = match.groups()
+        if name not in names:
+            raise MeasureError(f"{path}:{number}: {name} is not one of "
+                               f"{' '.join(names)}")
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} is printed twice")
+        values[name] = _finite(path, number, field)
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: lacks {' '.join(missing)}")
+    return values
+
+
+def transient_end(path):
+    """Return the last row of a guarded start-up transient as a dict."""
+    table = read_transient(path, OP_COLUMNS)
+    guard(path, table, [-1], PROBED_NETS)
+    return {name: values[-1] for name, values in table.items()}
+
+
+def operating_point(path, state):
+    """Guard an operating point given as a dict of its printed values."""
+    guard(path, {name: [value] for name, value in state.items()},
+          nets=PROBED_NETS)
+    output = state["v(vref)"]
+    if not in_window(output):
+        raise MeasureError(f"{path}: v(vref) is {output:g} V, outside "
+                           f"{WINDOW_V[0]:g} to {WINDOW_V[1]:g} V")
+
+
+def agree(path, state, end):
+    """Raise MeasureError if an operating point and the end of the start-up
+    transient differ in v(vref) by more than OP_AGREE_V."""
+    difference = state["v(vref)"] - end["v(vref)"]
+    if abs(difference) > OP_AGREE_V:
+        raise MeasureError(f"{path}: v(vref) is {state['v(vref)']:.6g} V at "
+                           f"the operating point and {end['v(vref)']:.6g} V "
+                           f"at the end of the transient, "
+                           f"{difference * 1e3:+.4g} mV apart, beyond "
+                           f"{OP_AGREE_V * 1e3:g} mV, so the run is void")
+
+
+def checked_point(path, names, end):
+    """Return the guarded operating point printed at path, which must agree
+    with the end of the start-up transient."""
+    state = read_values(path, names)
+    operating_point(path, state)
+    agree(path, state, end)
+    return state
+
+
+def noise_band(path):
+    """Check that a noise spectrum spans NOISE_BAND_HZ with positive
+    densities, as its integral must."""
+    table = read_table(path, NOISE_COLUMNS)
+    frequency = table["frequency"]
+    low, high = NOISE_BAND_HZ
+    if (abs(frequency[0] - low) > 1e-6 * low
+            or abs(frequency[-1] - high) > 1e-6 * high):
+        raise MeasureError(f"{path}: spans {frequency[0]:g} to "
+                           f"{frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    for index, density in enumerate(table["onoise_spectrum"]):
+        if density <= 0:
+            raise MeasureError(f"{path}:{index + 2}: density {density:g} "
+                               f"V/sqrt(Hz) is not positive")
+
+
+def added_noise(path, state):
+    """Check that every added resistor holds its operating-point value and
+    its conductance minus the inverse of it, as the noise analysis saw
+    them."""
+    names = [name for pair in NOISE_ADDED.values() for name in pair]
+    values = read_values(path, tuple(names))
+    for resistor, (resistance, gain) in NOISE_ADDED.items():
+        expected = state[resistor]
+        if abs(values[resistance] / expected - 1) > NOISE_MATCH:
+            raise MeasureError(f"{path}: {resistance} is "
+                               f"{values[resistance]:g} ohm, not the "
+                               f"{expected:g} ohm of {resistor}")
+        if abs(values[gain] * expected + 1) > NOISE_MATCH:
+            raise MeasureError(f"{path}: {gain} is {values[gain]:g} S, not "
+                               f"minus the inverse of {expected:g} ohm")
+
+
+def noise(folder):
+    check_log(os.path.join(folder, LOG))
+    end = transient_end(os.path.join(folder, "noise_tran.txt"))
+    path = os.path.join(folder, "noise_op.txt")
+    state = checked_point(path, OP_NAMES + NOISE_RESISTORS, end)
+    for name in NOISE_RESISTORS:
+        if state[name] <= 0:
+            raise MeasureError(f"{path}: {name} is {state[name]:g} ohm, not "
+                               f"positive")
+    added_noise(os.path.join(folder, "noise_added.txt"), state)
+    noise_band(os.path.join(folder, "noise_spectrum.txt"))
+
+    path = os.path.join(folder, "noise_total.txt")
+    total = read_values(path, ("onoise_total",))["onoise_total"]
+    if total <= 0:
+        raise MeasureError(f"{path}: onoise_total is {total:g} V, not "
+                           f"positive")
+    return {"vn_uvrms": total * 1e6,
+            "r1_mohm":  state["rone"] * 1e-6,
+            "r2_mohm":  state["rtwo"] * 1e-6}
+
+
+def psrr(folder):
+    check_log(os.path.join(folder, LOG))
+    end = transient_end(os.path.join(folder, "psrr_tran.txt"))
+    checked_point(os.path.join(folder, "psrr_op.txt"), OP_NAMES, end)
+
+    path = os.path.join(folder, "psrr_ac.txt")
+    values = read_values(path, PSRR_NAMES)
+    if abs(values["psrr_hz"] - PSRR_HZ) > 1e-6 * PSRR_HZ:
+        raise MeasureError(f"{path}: the gain is read at "
+                           f"{values['psrr_hz']:g} Hz, not {PSRR_HZ:g} Hz")
+    gain = values["supply_gain"]
+    if gain <= 0:
+        raise MeasureError(f"{path}: supply_gain is {gain:g}, not positive")
+    return {"psrr_db": -20 * math.log10(gain)}
+
+
+def load_row(path, table, end):
+    """Return the index of the row at the end of one load step, which must
+    pass the guard."""
+    rows = [index for index, at in enumerate(table["time"])
+            if abs(at - end) <= 1e-9]
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: has {len(rows)} rows at {end:g} s, "
+                           f"the end of a load step, not one")
+    guard(path, table, rows, PROBED_NETS)
+    return rows[0]
+
+
+def load_output(path, table, end):
+    """Return the output at the end of one load step, which must have
+    settled within LOAD_SETTLE_V over the last LOAD_SETTLE_S."""
+    time = table["time"]
+    output = table["v(vref)"][load_row(path, table, end)]
+    move = output - _interpolate(time, table["v(vref)"], end - LOAD_SETTLE_S)
+    if abs(move) > LOAD_SETTLE_V:
+        raise MeasureError(f"{path}: v(vref) moves {move * 1e6:+.3g} uV in "
+                           f"the last {LOAD_SETTLE_S * 1e6:g} us before "
+                           f"{end:g} s, beyond {LOAD_SETTLE_V * 1e6:g} uV, "
+                           f"so it has not settled")
+    if not in_window(output):
+        raise MeasureError(f"{path}: v(vref) is {output:g} V at {end:g} s, "
+                           f"outside {WINDOW_V[0]:g} to {WINDOW_V[1]:g} V")
+    return output
+
+
+def load(folder):
+    check_log(os.path.join(folder, LOG))
+    path = os.path.join(folder, "load_tran.txt")
+    table = read_transient(path, OP_COLUMNS, LOAD_RUN_S)
+    outputs = {current: load_output(path, table, end)
+               for current, end in LOAD_STEPS}
+
+    # the class A output stage takes every load from the supply
+    supply = {current: -table["i(vsup)"][load_row(path, table, end)]
+              for current, end in LOAD_STEPS}
+    for current, _ in LOAD_STEPS[1:]:
+        change = supply[current] - supply[0.0]
+        if abs(change / current - 1) > LOAD_SUPPLY:
+            raise MeasureError(f"{path}: the supply current moves "
+                               f"{change:g} A for a load of {current:g} A, "
+                               f"so the load is not the one measured")
+
+    drawn, pushed, unloaded = outputs[100e-9], outputs[-100e-9], outputs[0.0]
+    return {"reg_pct":       abs(drawn - pushed) / unloaded * 100,
+            "vref_pushed_v": pushed,
+            "vref_0_v":      unloaded,
+            "vref_drawn_v":  drawn}
+
+
 BENCHES = {
     "startup":       startup,
     "temp":          temp,
@@ -491,6 +710,9 @@ BENCHES = {
     "line":          line,
     "sweep":         sweep,
     "ratio":         ratio,
+    "noise":         noise,
+    "psrr":          psrr,
+    "load":          load,
 }
 
 

@@ -4,6 +4,7 @@
 
 import importlib.util
 import json
+import math
 import os
 import re
 import subprocess
@@ -11,7 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from daptile import measure
+from blocks.vref import circuit
+from daptile import measure, values
 from daptile.netlist import milli_tokens
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +29,25 @@ COLUMNS = {
     "temp_restored": measure.TEMP_COLUMNS,
     "line":          measure.LINE_COLUMNS,
     "sweep":         measure.SWEEP_COLUMNS,
+    "noise":         measure.OP_COLUMNS,
+    "psrr":          measure.OP_COLUMNS,
+    "load":          measure.OP_COLUMNS,
+}
+
+# tables of a deck besides the transient ones, by file name
+OTHER_TABLES = {
+    "noise_spectrum.txt": measure.NOISE_COLUMNS,
+}
+
+# nets that the step ladder of each deck checks
+GUARDED = {
+    "startup":       measure.PROBED_NETS,
+    "temp":          measure.GUARD_NETS,
+    "temp_restored": measure.GUARD_NETS,
+    "line":          measure.GUARD_NETS,
+    "noise":         measure.PROBED_NETS,
+    "psrr":          measure.PROBED_NETS,
+    "load":          measure.PROBED_NETS,
 }
 
 
@@ -81,11 +102,12 @@ def test_deck_parses(deck):
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.stem)
 def test_deck_writes_the_columns_that_measure_reads(deck):
-    written = [line.split()[2:] for line in control_lines(deck.read_text())
+    written = [line.split()[1:] for line in control_lines(deck.read_text())
                if line.startswith("wrdata")]
     assert written
-    for vectors in written:
-        assert tuple(vectors) == COLUMNS[deck.stem][1:]
+    for table, *vectors in written:
+        columns = OTHER_TABLES.get(table, COLUMNS[deck.stem])
+        assert tuple(vectors) == columns[1:]
 
 
 @pytest.mark.parametrize("bench", sorted(COLUMNS))
@@ -101,7 +123,7 @@ def test_probed_nets_are_nets_of_the_block(netlist):
     assert block, f"{netlist.name} has no subcircuit vref"
     nets = {word for line in block.group(0).splitlines()[1:-1]
             for word in line.split()[1:] if "=" not in word}
-    for probe in measure.INNER_NETS:
+    for probe in measure.PROBED_NETS[1:]:
         assert re.fullmatch(r"v\(xdut\.(\w+)\)", probe).group(1) in nets
 
 
@@ -283,6 +305,10 @@ def test_restore_command_fails_without_its_environment(monkeypatch, capsys):
 CASE = ROOT / "tests" / "cases" / "false_state_case.sp"
 SIGNOFF_INIT = ROOT / "tests" / "fixtures" / "signoff.spiceinit"
 
+# the case's netlist predates the buffer, so its tables lack the buffer nets
+CASE_COLUMNS = tuple(name for name in measure.STARTUP_COLUMNS
+                     if name not in measure.BUFFER_NETS)
+
 
 def load_case():
     return load_module(ROOT / "tests" / "cases" / "false_state_case.py")
@@ -294,8 +320,12 @@ def test_false_state_case_is_the_output_of_its_generator():
 
 
 def test_false_state_case_runs_the_startup_bench():
-    bench = (BENCHES / "startup.sp").read_text()
-    assert control_lines(CASE.read_text()) == control_lines(bench)
+    # the guard and the tables lose the buffer nets and nothing else
+    buffer = {word for net in measure.BUFFER_NETS for word in (net, net[2:-1])}
+    bench = [" ".join(word for word in line.split() if word not in buffer)
+             if line.startswith(("foreach net", "wrdata")) else line
+             for line in control_lines((BENCHES / "startup.sp").read_text())]
+    assert control_lines(CASE.read_text()) == bench
 
 
 def run_case(folder, text):
@@ -322,20 +352,23 @@ def test_false_state_case_ends_in_the_true_state(tmp_path):
     # and 1.13 mA from the supply before the remedy; both runs must now end
     # in the operating window and pass the guard of the measure code.
     run_case(tmp_path, CASE.read_text())
-    figures = measure.startup(str(tmp_path))
-    assert 0.5 <= figures["vref_v"] <= 1.0
+    measure.check_log(tmp_path / measure.LOG)
+    runs = []
     for name in ("startup_noload.txt", "startup_load.txt"):
-        table = measure.read_transient(tmp_path / name,
-                                       measure.STARTUP_COLUMNS)
+        table = measure.read_transient(tmp_path / name, CASE_COLUMNS)
+        measure.guard(tmp_path / name, table, [-1])
         assert 0.5 <= table["v(vref)"][-1] <= 1.0, name
         assert abs(table["i(vsup)"][-1]) < 10e-6, name
+        runs.append(table)
+    assert 0.5 <= measure.startup_figures(*runs)["vref_v"] <= 1.0
 
 
 # ----------------------------------------------------------------------------
 # Step ladder of the start-up transients
 # ----------------------------------------------------------------------------
 
-LADDER_DECKS = ["startup", "temp", "temp_restored", "line"]
+LADDER_DECKS = ["startup", "temp", "temp_restored", "line", "noise", "psrr",
+                "load"]
 LADDER_STEPS = ["5u", "1u", "0.2u"]
 
 
@@ -357,12 +390,17 @@ def test_every_transient_is_in_a_step_ladder(deck):
     found = ladders(text)
     assert found
     assert sum(line.startswith("tran") for line in control) == len(found)
-    assert sum(line.startswith("wrdata") for line in control) == len(found)
+    assert sum(line.startswith("wrdata") and line.split()[1] not in
+               OTHER_TABLES for line in control) == len(found)
+    stop = measure.LOAD_RUN_S if deck == "load" else measure.RUN_S
     for ladder in found:
         assert ladder[0].split()[2:] == LADDER_STEPS
         body = ladder[ladder.index("reset"):]
-        assert body.index("option trtol=1") == body.index(
-            "tran 1u 1e-3 0 $maxstep") - 1
+        tran = next(line for line in body if line.startswith("tran "))
+        words = tran.split()
+        assert words[1] == "1u" and words[3:] == ["0", "$maxstep"]
+        assert values.parse(words[2]) == pytest.approx(stop)
+        assert body.index("option trtol=1") == body.index(tran) - 1
 
 
 @pytest.mark.parametrize("deck", LADDER_DECKS)
@@ -372,7 +410,7 @@ def test_ladder_checks_what_measure_guards(deck):
         text = "\n".join(ladder)
         nets = next(line for line in ladder if line.startswith("foreach net"))
         assert tuple(f"v({net})" for net in nets.split()[2:]) == \
-            measure.GUARD_NETS
+            GUARDED[deck]
         supply = re.search(rf"^let void = abs\(i\(vsup\)\[last\]\) gt "
                            rf"{number}$", text, re.MULTILINE)
         high = re.search(rf"^let high = v\(vdd\)\[last\] \+ {number}$",
@@ -389,7 +427,7 @@ def test_ladder_checks_what_measure_guards(deck):
 def test_ladder_check_finds_the_false_state_of_the_case(tmp_path):
     # the unloaded run as the bench ran it before the remedy, then the
     # ladder's check of the end state
-    ladder = ladders((BENCHES / "startup.sp").read_text())[0]
+    ladder = ladders(CASE.read_text())[0]
     check = ladder[ladder.index("let last = length(time) - 1"):
                    ladder.index("if void")]
     control = "\n".join([".control", "set num_threads=1", "tran 1u 1e-3",
@@ -409,6 +447,179 @@ def test_ladder_tries_every_step_and_writes_the_last(tmp_path):
                        r"a maximum step of (\S+)$", output, re.MULTILINE)
     assert notes == [(run, step) for run in ("unloaded", "loaded")
                      for step in LADDER_STEPS]
-    table = measure.read_table(tmp_path / "startup_load.txt",
-                               measure.STARTUP_COLUMNS)
+    table = measure.read_table(tmp_path / "startup_load.txt", CASE_COLUMNS)
     assert table["time"][-1] == pytest.approx(40e-6)
+
+
+# ----------------------------------------------------------------------------
+# Operating-point benches: noise, psrr, load
+# ----------------------------------------------------------------------------
+
+POINT_DECKS = ["noise", "psrr"]
+BOLTZMANN = 1.38064852e-23
+
+
+def load_noise_maker():
+    return load_module(BENCHES / "make_noise.py")
+
+
+def test_noise_deck_is_the_output_of_its_generator():
+    assert (BENCHES / "noise.sp").read_text() == \
+        load_noise_maker().deck_text(), \
+        "benches/vref/noise.sp is stale: run benches/vref/make_noise.py"
+
+
+def test_benches_guard_every_probed_net_of_the_block():
+    probed = [re.fullmatch(r"v\(xdut\.(\w+)\)", net).group(1)
+              for net in measure.PROBED_NETS[1:]]
+    assert sorted(probed) == sorted(circuit.PROBES)
+
+
+def test_noise_replicas_have_the_sizes_of_the_record():
+    sizes = json.loads(SIZES.read_text())["resistor"]
+    text = (BENCHES / "noise.sp").read_text()
+    for name, count in (("rone", sizes["r1_segments"]),
+                        ("rtwo", sizes["r2_fixed_segments"] + sizes["code"])):
+        segments = re.findall(rf"^x{name}_\d+ .*$", text, re.MULTILINE)
+        assert len(segments) == count
+        for line in segments:
+            assert line.split()[4] == "sky130_fd_pr__res_xhigh_po_0p35"
+            assert float(line.split("l=")[1]) == \
+                pytest.approx(sizes["segment_l_um"])
+    whole = sizes["r2_fixed_segments"] + sizes["trim_segments"]
+    carrying = sizes["r2_fixed_segments"] + sizes["code"]
+    assert f"*{whole}/{carrying}" in text
+
+
+def test_noise_is_integrated_over_the_measured_band():
+    control = control_lines((BENCHES / "noise.sp").read_text())
+    analysis = next(line for line in control if line.startswith("noise "))
+    low, high = measure.NOISE_BAND_HZ
+    assert analysis.split()[-2:] == [f"{low:g}", f"{high / 1e3:g}k"]
+
+
+def test_psrr_is_read_at_the_measured_frequency():
+    control = control_lines((BENCHES / "psrr.sp").read_text())
+    analysis = next(line for line in control if line.startswith("ac "))
+    assert analysis.split()[1:] == ["lin", "1", f"{measure.PSRR_HZ:g}",
+                                    f"{measure.PSRR_HZ:g}"]
+
+
+def test_load_steps_are_the_measured_ones():
+    text = (BENCHES / "load.sp").read_text()
+    source = re.search(r"^iload vref 0 pwl\((.*)\)$", text, re.MULTILINE)
+    assert source, "load.sp has no pwl load on vref"
+    words = source.group(1).split()
+    corners = [(float(values.parse(time)), float(values.parse(current)))
+               for time, current in zip(words[::2], words[1::2])]
+    # each step holds its current up to the time that measure reads it
+    for current, end in measure.LOAD_STEPS:
+        held = [at for at, value in corners
+                if value == pytest.approx(current, abs=1e-15)]
+        assert max(held) == pytest.approx(end)
+        assert max(held) - min(held) >= measure.LOAD_SETTLE_S
+    assert corners[-1][0] == pytest.approx(measure.LOAD_RUN_S)
+
+
+@pytest.mark.parametrize("deck", POINT_DECKS)
+def test_operating_point_is_at_the_corner_supply(deck):
+    # without a DC value, op would take the ramp's value at 0 s
+    text = (BENCHES / f"{deck}.sp").read_text()
+    supply = re.search(r"^vsup\s.*$", text, re.MULTILINE).group(0)
+    assert re.search(r"\sdc \{vdd\}\s", supply)
+    assert "pwl(0 0 10u {vdd})" in supply
+
+
+@pytest.mark.parametrize("deck", POINT_DECKS)
+def test_operating_point_prints_what_measure_reads(deck):
+    control = control_lines((BENCHES / f"{deck}.sp").read_text())
+    printed = [line for line in control if line.startswith("print ")]
+    state = [line.split(">")[0].split()[1:] for line in printed
+             if line.split()[1] == "v(vref)"]
+    assert state
+    extra = {"noise": list(measure.NOISE_RESISTORS), "psrr": []}[deck]
+    for names in state:
+        assert names == list(measure.OP_NAMES) + extra
+    # the transient comes first, and every analysis after it is an op or
+    # reads the op
+    first = next(index for index, line in enumerate(control)
+                 if line == "op" or line.startswith(("noise ", "ac ")))
+    assert first > max(index for index, line in enumerate(control)
+                       if line.startswith("tran"))
+
+
+def test_added_noise_of_a_string_is_its_thermal_noise(tmp_path):
+    # One R1 string at the core current through the construction of the
+    # noise bench, the resistance read from a replica as the bench reads it.
+    maker = load_noise_maker()
+    count, length = 24, 4.925
+    string = [f"s_{index}" for index in range(count)]
+    replica = [f"rone_{index}" for index in range(count)]
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit_models() / 'sky130.lib.spice'} tt\n")
+    deck = "\n".join([
+        "* one xhigh string with the added body noise of the noise bench",
+        f".include {header}",
+        ".option method=gear reltol=1e-4",
+        "ibias 0 s_0 dc 80n ac 1",
+        *maker.chain("s", string + ["0"], length),
+        *maker.added_noise("one", "s_0", "0"),
+        "erone rone_top 0 s_0 0 1",
+        "vrone rone_top rone_0 0",
+        *maker.chain("rone", replica + ["0"], length),
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let rone = v(s_0)/i(vrone)",
+        "print rone",
+        *maker.set_noise("one", "rone"),
+        "noise v(s_0) ibias dec 10 1 1k",
+        "print onoise_total",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (tmp_path / "string.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(SIGNOFF_INIT.read_text())
+    result = subprocess.run(
+        ["ngspice", "-b", "string.sp"], cwd=tmp_path, capture_output=True,
+        text=True, timeout=300,
+        env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert not measure.LOG_FAILURE.search(result.stdout + result.stderr)
+    printed = dict(re.findall(r"^(rone|onoise_total) = (\S+)$",
+                              result.stdout, re.MULTILINE))
+    assert set(printed) == {"rone", "onoise_total"}, result.stdout
+
+    # body rs (l - dl) / weff at 2000 ohm/sq at tt, heads 188.2 / (weff +
+    # 1.41) each, as in the restored temperature test
+    width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    body = 2000 * (length - 0.0592) / width
+    head = 188.2 / (width + 1.41)
+    resistance = count * (body + 2 * head)
+    assert float(printed["rone"]) == pytest.approx(resistance, rel=1e-3)
+
+    # The heads are plain resistors whose noise ngspice keeps, so they count
+    # twice: 0.3 % over sqrt(4kTR) for this string.
+    band = 1e3 - 1
+    four_kt = 4 * BOLTZMANN * (27 + 273.15)
+    thermal = math.sqrt(four_kt * resistance * band)
+    heads_twice = math.sqrt(four_kt * (resistance + count * 2 * head) * band)
+    noise = float(printed["onoise_total"])
+    assert noise == pytest.approx(heads_twice, rel=1e-3)
+    assert noise == pytest.approx(thermal, rel=5e-3)
+
+
+def test_noise_deck_prints_the_added_values_that_measure_checks():
+    control = control_lines((BENCHES / "noise.sp").read_text())
+    printed = next(line for line in control if "noise_added.txt" in line)
+    names = [name for pair in measure.NOISE_ADDED.values() for name in pair]
+    assert printed.split(">")[0].split()[1:] == names
+    # the pairs are set before the op, so that the noise analysis solves
+    # the circuit whose operating point is checked
+    alters = [index for index, line in enumerate(control)
+              if line.startswith("alter ")]
+    assert len(alters) == 4
+    assert max(alters) < control.index("op") < control.index(printed)
+    assert control.index(printed) < next(
+        index for index, line in enumerate(control)
+        if line.startswith("noise "))

@@ -33,6 +33,10 @@ SETTLED = {
     "v(xdut.ng)":    0.484,
     "v(xdut.r1top)": 0.0676,
     "v(xdut.gout)":  0.483,
+    "v(xdut.vr)":    0.708,
+    "v(xdut.vns)":   0.475,
+    "v(xdut.out1)":  0.833,
+    "v(xdut.tail)":  0.274,
 }
 
 CLEAN_LOG = """
@@ -503,6 +507,15 @@ def test_startup_bench_guards_the_end_of_each_run(tmp_path, run):
         measure.startup(str(tmp_path))
 
 
+@pytest.mark.parametrize("net", measure.BUFFER_NETS)
+def test_startup_bench_guards_the_buffer_nets(tmp_path, net):
+    write_startup(tmp_path, startup_table(), startup_table())
+    set_end(tmp_path / "startup_load.txt", measure.STARTUP_COLUMNS, net, 2.31)
+    with pytest.raises(MeasureError,
+                       match=re.escape(f"startup_load.txt: {net} is 2.31 V")):
+        measure.startup(str(tmp_path))
+
+
 def test_temp_bench_guards_the_end_of_a_run(tmp_path):
     write_temp(tmp_path, [0.7] * 11)
     set_end(tmp_path / "temp_60.txt", measure.TEMP_COLUMNS, "i(vsup)", -12e-6)
@@ -710,7 +723,7 @@ DAMAGES = {
     "wrong width":    "fields, expected",
     "not a number":   "is not a number",
     "missing table":  "cannot be read",
-    "missing column": r"lacking v\(xdut.gout\)",
+    "missing column": r"lacking v\(xdut\.\w+\)",
     "missing log":    "run.log: cannot be read",
     "log error":      r"run.log:\d+: ngspice failed",
 }
@@ -778,5 +791,5 @@ def test_command_without_a_folder_fails(capsys, monkeypatch):
 
 
 def test_command_refuses_an_unknown_bench(capsys):
-    assert measure.main(["noise", "."]) == 2
+    assert measure.main(["branch", "."]) == 2
     assert capsys.readouterr().out == ""

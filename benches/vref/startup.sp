@@ -44,7 +44,7 @@ foreach maxstep 5u 1u 0.2u
     let last = length(time) - 1
     let high = v(vdd)[last] + 0.5
     let void = abs(i(vsup)[last]) gt 10e-6
-    foreach net vref xdut.pg xdut.vpc xdut.vnc xdut.nst xdut.ng xdut.r1top xdut.gout
+    foreach net vref xdut.pg xdut.vpc xdut.vnc xdut.nst xdut.ng xdut.r1top xdut.gout xdut.vr xdut.vns xdut.out1 xdut.tail
       let void = void or (v($net)[last] gt high) or (v($net)[last] lt -0.5)
     end
     if void
@@ -54,7 +54,7 @@ foreach maxstep 5u 1u 0.2u
     end
   end
 end
-wrdata startup_noload.txt v(vref) i(vsup) i(vst1) i(vst2) v(vdd) v(xdut.pg) v(xdut.vpc) v(xdut.vnc) v(xdut.nst) v(xdut.ng) v(xdut.r1top) v(xdut.gout)
+wrdata startup_noload.txt v(vref) i(vsup) i(vst1) i(vst2) v(vdd) v(xdut.pg) v(xdut.vpc) v(xdut.vnc) v(xdut.nst) v(xdut.ng) v(xdut.r1top) v(xdut.gout) v(xdut.vr) v(xdut.vns) v(xdut.out1) v(xdut.tail)
 
 * 10 pF on vref
 alterparam cload=10p
@@ -67,7 +67,7 @@ foreach maxstep 5u 1u 0.2u
     let last = length(time) - 1
     let high = v(vdd)[last] + 0.5
     let void = abs(i(vsup)[last]) gt 10e-6
-    foreach net vref xdut.pg xdut.vpc xdut.vnc xdut.nst xdut.ng xdut.r1top xdut.gout
+    foreach net vref xdut.pg xdut.vpc xdut.vnc xdut.nst xdut.ng xdut.r1top xdut.gout xdut.vr xdut.vns xdut.out1 xdut.tail
       let void = void or (v($net)[last] gt high) or (v($net)[last] lt -0.5)
     end
     if void
@@ -77,7 +77,7 @@ foreach maxstep 5u 1u 0.2u
     end
   end
 end
-wrdata startup_load.txt v(vref) i(vsup) i(vst1) i(vst2) v(vdd) v(xdut.pg) v(xdut.vpc) v(xdut.vnc) v(xdut.nst) v(xdut.ng) v(xdut.r1top) v(xdut.gout)
+wrdata startup_load.txt v(vref) i(vsup) i(vst1) i(vst2) v(vdd) v(xdut.pg) v(xdut.vpc) v(xdut.vnc) v(xdut.nst) v(xdut.ng) v(xdut.r1top) v(xdut.gout) v(xdut.vr) v(xdut.vns) v(xdut.out1) v(xdut.tail)
 .endc
 
 .end

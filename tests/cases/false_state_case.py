@@ -7,10 +7,11 @@
 The deck is the startup bench as the sign-off runs it for mismatch sample 15
 at tt, 1.8 V, 27 C: the kit's typical models, the seed, the simulator
 options of the vref configuration, the vref netlist of the case (beside this
-file, without the resistor dummies that the block has since) and the bench
-as it is now. With the bench as it was, its unloaded run ended in the false
-state of the xhigh body model. The model files are named under $PDK_ROOT,
-which the test replaces by the kit's folder.
+file, without the resistor dummies and the buffer that the block has since)
+and the bench as it is now, less the nets that the case's netlist does not
+have. With the bench as it was, its unloaded run ended in the false state of
+the xhigh body model. The model files are named under $PDK_ROOT, which the
+test replaces by the kit's folder.
 """
 
 import re
@@ -43,6 +44,7 @@ MODELS = [
     "rescap/res_typical__cap_typical.spice",
     "rescap/res_typical__cap_typical__lin.spice",
 ]
+INNER = re.compile(r"v?\(?xdut\.(\w+)\)?")
 SWITCHES = {"MC_MM_SWITCH": 1, "MC_PR_SWITCH": 0, "corner_factor": 1,
             "process_mc_factor": 1, "mismatch_factor": 1}
 
@@ -52,12 +54,36 @@ def options():
         return tomllib.load(stream)["spice"]["options"]
 
 
+def block_nets():
+    """The nets of the subcircuit vref of the case's netlist."""
+    block = re.search(r"^\.subckt vref\s.*?^\.ends", NETLIST.read_text(),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise SystemExit(f"{NETLIST.name} holds no .subckt vref")
+    return {word for line in block.group(0).splitlines()[1:-1]
+            for word in line.split()[1:] if "=" not in word}
+
+
+def without_absent_nets(line, nets):
+    """A guard or table line of the bench less the inner nets that are not
+    among nets."""
+    words = line.split()
+    if words[:2] != ["foreach", "net"] and words[:1] != ["wrdata"]:
+        return line
+    kept = [word for word in words
+            if not (match := INNER.fullmatch(word)) or match.group(1) in nets]
+    return line[:len(line) - len(line.lstrip())] + " ".join(kept)
+
+
 def bench():
-    """The startup bench without its title line and .end."""
+    """The startup bench without its title line and .end, and without the
+    inner nets that the case's netlist does not have."""
     lines = (ROOT / "benches" / "vref" / "startup.sp").read_text().splitlines()
     if not lines[0].startswith("*") or lines[-1].strip().lower() != ".end":
         raise SystemExit("startup.sp has no title line or no .end")
-    return "\n".join(lines[1:-1]).strip()
+    nets = block_nets()
+    return "\n".join(without_absent_nets(line, nets)
+                     for line in lines[1:-1]).strip()
 
 
 def netlist():

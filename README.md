@@ -68,9 +68,9 @@ On a fresh machine, these two commands are the whole set-up. The first creates `
 
 `make PYTHON=...` uses a given interpreter instead of `build/venv`; it must have klayout and pytest. `make signoff` checks the tools, builds the cells and runs `signoff run` on `signoff/vref.toml` and `signoff/arrays.toml`. `.ci/run` builds and tests through the same `build/venv`, signs off every configuration in `signoff/`, then prints `signoff/pending` and the wall time of each sign-off. `make area` prints the floorplan's cells, rows and bounding box from the committed sizes (section 1.1). `make crossings` runs the startup bench at the corners that cross the transistors with the kit's resistor and capacitor corners, outside CI, and its result is recorded in the crossings report under `doc/`.
 
-The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/`, and `daptile.measure` computes their figures from the tables that the decks write.
+The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/`, and `daptile.measure` computes their figures from the tables that the decks write. ngspice runs the xhigh body without thermal noise, so the `noise` bench adds it across R1 and R2 as an ideal resistor beside a noiseless negative conductance of the same value, at the resistance that replica strings of the same segments carry at the operating point. `benches/vref/make_noise.py` writes that deck from the sizing record.
 
-The kit's res_xhigh_po model has a false state, a solution with thousands of volts across the segments of R1 and milliamperes from the supply, into which a transient can step under the sign-off's simulator settings. Every start-up transient of the `startup`, `temp`, `temp_restored` and `line` benches therefore runs with a truncation-error tolerance of 1 and a maximum step of 5 us, and is run again with 1 us and then 0.2 us if it ends in that state. `daptile.measure` voids a run whose supply current passes 10 uA or whose probed nets leave -0.5 V to vdd + 0.5 V, so no figure is taken from it. `make falsestate` runs the startup bench on 100 mismatch samples at tt and at every corner, outside CI, and counts the attempts that fell. The xhigh numerics study under `doc/` traces the state and gives the counts.
+The kit's res_xhigh_po model has a false state, a solution with thousands of volts across the segments of R1 and milliamperes from the supply, into which a transient can step under the sign-off's simulator settings. Every start-up transient of the `startup`, `temp`, `temp_restored`, `line`, `noise`, `psrr` and `load` benches therefore runs with a truncation-error tolerance of 1 and a maximum step of 5 us, and is run again with 1 us and then 0.2 us if it ends in that state. `daptile.measure` voids a run whose supply current passes 10 uA or whose probed nets leave -0.5 V to vdd + 0.5 V, so no figure is taken from it. The `noise` and `psrr` benches read their figures at an operating point after one start-up transient. That point is guarded in the same way, and a run whose operating point differs from the end of its transient by more than 1 mV at `vref` is void. The `load` bench steps its load inside the transient instead, because an operating point at -100 nA, which ngspice solves afresh, put the buffer's zero resistor, whose far end floats at DC, in the false state at two corners. `make falsestate` runs the startup bench on 100 mismatch samples at tt and at every corner, outside CI, and counts the attempts that fell. The xhigh numerics study under `doc/` traces the state and gives the counts.
 
 ## 4 Building a cell
 
