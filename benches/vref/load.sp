@@ -7,7 +7,8 @@
 * A positive load current is drawn out of vref, so the output PMOS sources it.
 * The loads are steps of the start-up transient and not operating points. An
 * op at -100 nA starts afresh, and at sf and at fs, 85 C it solved the zero
-* resistor, whose far end carries no DC current, in the false state of the xhigh body.
+* resistor, whose far end carries no DC current, in the false state of the
+* xhigh body.
 xdut  vdd 0 vref vref
 vsup  vdd 0 pwl(0 0 10u {vdd})
 iload vref 0 pwl(0 0 1e-3 0 1.001e-3 -100n 1.2e-3 -100n 1.201e-3 100n 1.4e-3 100n)
