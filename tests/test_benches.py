@@ -403,7 +403,8 @@ def test_every_transient_is_in_a_step_ladder(deck):
         words = tran.split()
         assert words[1] == "1u" and words[3:] == ["0", "$maxstep"]
         assert values.parse(words[2]) == pytest.approx(stop)
-        assert body.index("option trtol=1") == body.index(tran) - 1
+        assert body.index("option trtol=1") == body.index(tran) - 2
+        assert body.index("option noopiter") == body.index(tran) - 1
 
 
 @pytest.mark.parametrize("deck", LADDER_DECKS)
@@ -575,7 +576,8 @@ def test_added_noise_of_a_string_is_its_thermal_noise(tmp_path):
         "op",
         "let rone = v(s_0)/i(vrone)",
         "print rone",
-        *maker.set_noise("one", "rone"),
+        *maker.keep_noise("one", "rone"),
+        *maker.set_noise("one"),
         "noise v(s_0) ibias dec 10 1 1k",
         "print onoise_total",
         ".endc",

@@ -22,6 +22,7 @@ foreach factor 0.9 1 1.1
     if $settled eq 0
       reset
       option trtol=1
+      option noopiter
       tran 1u 1e-3 0 $maxstep
       let last = length(time) - 1
       let high = v(vdd)[last] + 0.5

@@ -24,6 +24,7 @@ foreach maxstep 5u 1u 0.2u
   if $settled eq 0
     reset
     option trtol=1
+    option noopiter
     tran 1u 1.4e-3 0 $maxstep
     let last = length(time) - 1
     let high = v(vdd)[last] + 0.5

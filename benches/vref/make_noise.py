@@ -49,12 +49,52 @@ def added_noise(name, plus, minus):
             f"gn{name} {plus} {minus} {plus} {minus} -1e-6"]
 
 
-def set_noise(name, resistance):
-    """Control lines that set the pair of added_noise to the value of the
-    vector resistance."""
+def keep_noise(name, resistance):
+    """Control lines that keep the value of the vector resistance and minus
+    its conductance in variables, which outlive a reset."""
     return [f"let conductance = -1/{resistance}",
-            f"alter rn{name}=$&{resistance}",
-            f"alter gn{name} gain=$&conductance"]
+            f"set r{name}_value=$&{resistance}",
+            f"set g{name}_value=$&conductance"]
+
+
+def set_noise(name):
+    """Control lines that set the pair of added_noise to the kept values."""
+    return [f"alter rn{name}=$r{name}_value",
+            f"alter gn{name} gain=$g{name}_value"]
+
+
+def op_ladder(nets, before=()):
+    """An operating point, solved again without the first iteration and
+    then without gmin stepping while it ends in the false state. Each
+    attempt starts from a reset, so the lines of before run again."""
+    names = " ".join(net[2:-1] for net in nets)
+    return [
+        "set solved = 0",
+        "foreach route 1 2 3",
+        "  if $solved eq 0",
+        "    reset",
+        "    if $route eq 2",
+        "      option noopiter",
+        "    end",
+        "    if $route eq 3",
+        "      option gminsteps=0",
+        "    end",
+        *(f"    {line}" for line in before),
+        "    op",
+        "    let high = v(vdd) + 0.5",
+        "    let void = abs(i(vsup)) gt 10e-6",
+        f"    foreach net {names}",
+        "      let void = void or (v($net) gt high) or (v($net) lt -0.5)",
+        "    end",
+        "    if void",
+        '      echo "note: the operating point by route $route of 3 ended in the '
+        'false state"',
+        "    else",
+        "      set solved = 1",
+        "    end",
+        "  end",
+        "end",
+    ]
 
 
 def chain(name, nodes, length):
@@ -73,6 +113,7 @@ def ladder(nets):
         "  if $settled eq 0",
         "    reset",
         "    option trtol=1",
+        "    option noopiter",
         "    tran 1u 1e-3 0 $maxstep",
         "    let last = length(time) - 1",
         "    let high = v(vdd)[last] + 0.5",
@@ -178,13 +219,15 @@ def deck_text(sizes=None):
         "let last = length(time) - 1",
     ]
     lines += resistances("[last]", counts)
-    lines += set_noise("one", "rone") + set_noise("two", "rtwo")
+    lines += keep_noise("one", "rone") + keep_noise("two", "rtwo")
     lines += [
         "",
         "* The operating point is taken with the body noise in place, so the",
         "* noise analysis solves the same circuit again and lands on it.",
-        "op",
+        "* ngspice solves it afresh, and the default route ended in the false",
+        "* state of the xhigh body at ff, 85 C.",
     ]
+    lines += op_ladder(nets, set_noise("one") + set_noise("two"))
     lines += resistances("", counts)
     lines += [
         f"print {state} rone rtwo > noise_op.txt",

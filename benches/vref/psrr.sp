@@ -20,6 +20,7 @@ foreach maxstep 5u 1u 0.2u
   if $settled eq 0
     reset
     option trtol=1
+    option noopiter
     tran 1u 1e-3 0 $maxstep
     let last = length(time) - 1
     let high = v(vdd)[last] + 0.5
@@ -36,8 +37,33 @@ foreach maxstep 5u 1u 0.2u
 end
 wrdata psrr_tran.txt v(vref) i(vsup) v(vdd) v(xdut.pg) v(xdut.vpc) v(xdut.vnc) v(xdut.nst) v(xdut.ng) v(xdut.r1top) v(xdut.gout) v(xdut.vr) v(xdut.vns) v(xdut.out1) v(xdut.tail)
 
-* operating point
-op
+* The operating point is solved afresh, and the default route ended in the
+* false state of the xhigh body at ff, 85 C, so a void point is solved again
+* without the first iteration and then without gmin stepping. The ac
+* analysis keeps the options of the route that held.
+set solved = 0
+foreach route 1 2 3
+  if $solved eq 0
+    reset
+    if $route eq 2
+      option noopiter
+    end
+    if $route eq 3
+      option gminsteps=0
+    end
+    op
+    let high = v(vdd) + 0.5
+    let void = abs(i(vsup)) gt 10e-6
+    foreach net vref xdut.pg xdut.vpc xdut.vnc xdut.nst xdut.ng xdut.r1top xdut.gout xdut.vr xdut.vns xdut.out1 xdut.tail
+      let void = void or (v($net) gt high) or (v($net) lt -0.5)
+    end
+    if void
+      echo "note: the operating point by route $route of 3 ended in the false state"
+    else
+      set solved = 1
+    end
+  end
+end
 print v(vref) i(vsup) v(vdd) v(xdut.pg) v(xdut.vpc) v(xdut.vnc) v(xdut.nst) v(xdut.ng) v(xdut.r1top) v(xdut.gout) v(xdut.vr) v(xdut.vns) v(xdut.out1) v(xdut.tail) > psrr_op.txt
 
 * supply gain at 100 Hz

@@ -31,8 +31,11 @@ set wr_vecnames
 * Every transient runs with a truncation-error tolerance of 1 and a maximum
 * step of 5 us. A run that still ends in the false state of the xhigh body
 * model (supply current or a probed net out of range, as daptile.measure
-* guards) is run again with a maximum step of 1 us, then 0.2 us. A reset
-* drops the option, so it is set again before every attempt.
+* guards) is run again with a maximum step of 1 us, then 0.2 us. The
+* initial point at zero supply is found without the first Newton iteration
+* (noopiter), because with the start-up device deleted that iteration put
+* R1 in the false state at tt before the ramp began. A reset drops the
+* options, so they are set again before every attempt.
 
 * no load
 set settled = 0
@@ -40,6 +43,7 @@ foreach maxstep 5u 1u 0.2u
   if $settled eq 0
     reset
     option trtol=1
+    option noopiter
     tran 1u 1e-3 0 $maxstep
     let last = length(time) - 1
     let high = v(vdd)[last] + 0.5
@@ -63,6 +67,7 @@ foreach maxstep 5u 1u 0.2u
   if $settled eq 0
     reset
     option trtol=1
+    option noopiter
     tran 1u 1e-3 0 $maxstep
     let last = length(time) - 1
     let high = v(vdd)[last] + 0.5

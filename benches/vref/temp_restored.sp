@@ -26,6 +26,7 @@ foreach temperature -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
       reset
       set temp=$temperature
       option trtol=1
+      option noopiter
       tran 1u 1e-3 0 $maxstep
       let last = length(time) - 1
       let high = v(vdd)[last] + 0.5
