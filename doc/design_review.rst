@@ -183,7 +183,13 @@ section are those of that review, and none of its runs was repeated here.
        10 MΩ of the PSRR bench moves ``vref`` by about 28 mV.
      - A two-stage buffer whose output stage sources at least 150 nA at ss,
        −40 °C.
-     - Not built yet (``loadreg``, ``psrr`` and ``phase`` rows).
+     - The buffer is a two-stage amplifier whose output sink has
+       2 · ceil(200 nA ÷ I_U(ss, −40 °C)) half-units of I_U, eight at
+       64.3 nA, so its PMOS sources about 257 nA at ss, −40 °C and keeps
+       157 nA with 100 nA pushed in (``tests/test_sizing.py``). In the
+       sign-off's schematic runs of 2026-12-25 the ``loadreg`` row reads
+       0.025 % to 0.029 % over the 15 corners and ``psrr`` 44.9 dB to
+       45.4 dB, and ``phase`` holds at every corner.
    * - 14
      - Strap across an R1 segment passes LVS
      - medium
@@ -237,8 +243,12 @@ exist. The cases are listed in the order in which they were raised.
      - ``loop`` is a command bench. In a copy of the extracted netlist only
        the gates of the inverting-input devices move to a new node, and the
        two injection sources sit between that node and the output.
-     - Not built yet (buffer, ``loop`` bench). The rule is in the ``phase``
-       row of the pending list.
+     - ``benches/vref/loop.py`` flattens a copy of the netlist and moves the
+       gates of the inverting units on ``vref`` and on its pieces
+       (``vref__N``) to the injection node. Its tests cover a hierarchical
+       netlist and a flat one with split pieces (``tests/test_loop.py``).
+       The block is not laid out yet, so the bench has run on the schematic
+       netlist only.
    * - 16
      - Phase margin is measured without load current
      - high
@@ -254,8 +264,10 @@ exist. The cases are listed in the order in which they were raised.
        compensation (``loop_ss_cold_1.8.sp``).
      - ``loop`` measures at load currents of −100, 0 and +100 nA for each
        ``cload`` and reports the least margin as ``pm_deg``.
-     - Not built yet (buffer, ``loop`` bench). The rule is in the ``phase``
-       row of the pending list.
+     - The ``loop`` bench steps the three load currents in one deck, and
+       ``tests/test_loop.py`` picks the least margin in every order. In the
+       sign-off's schematic runs of 2026-12-25 the least margin was 80.0°
+       at 10 pF and 95.7° at 0.1 pF.
    * - 17
      - Start-up leaves the PMOS cascodes off
      - high
@@ -283,8 +295,9 @@ exist. The cases are listed in the order in which they were raised.
        the longer time as ``settle_us``.
      - The ``startup`` bench runs with no load and with 10 pF and reports the
        longer time (``tests/test_measure.py`` takes the longer in both
-       orders). The ``startup`` row stays open until the buffered output
-       exists (finding 32).
+       orders). With the buffer on the output, the ``startup`` row holds on
+       the schematic at every corner and both supplies in the sign-off of
+       2026-12-25, and the ``startup_deleted`` fault is caught by it.
 
 4 Findings of the review of the changed plan
 --------------------------------------------
@@ -334,8 +347,11 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
        moved gate width equals the total width of the inverting-input device
        in the sizing record. A run with under 40 dB of loop gain at low
        frequency or with no unity crossing fails.
-     - Not built yet (buffer, ``loop`` bench). The rule is in the ``phase``
-       row of the pending list.
+     - The bench counts the moved gates and fails unless each has the width
+       and length of ``buffer.pair`` in the sizing record and their number
+       is the record's unit count. It fails a run under 40 dB at 1 Hz or
+       with no crossing (``tests/test_loop.py``, with a unit narrower or
+       shorter than the record and with one unit too many).
    * - 20
      - PMOS input pair has no headroom at ss, −40 °C, 1.62 V
      - high
@@ -349,7 +365,11 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
        (``loop_ss_cold_1.62.sp``).
      - The input stage of the buffer is chosen again before the buffer is
        designed, and that change of the plan is reviewed like this one.
-     - Still open. The ``headroom`` study row of the pending list names it.
+     - The input pair is NMOS (architecture section 3.2). The headroom study
+       under ``doc/`` computes every stack margin from device voltages at
+       ss, fs and sf, −40 °C, 1.62 V at trim codes 0 and 63. The tail keeps
+       79.3 mV over its saturation voltage at code 0 at ss, and the least
+       margin of the block is 62.1 mV (``make headroom`` of 2026-12-25).
    * - 21
      - Start-up settling into 10 pF comes close to the limit
      - medium
@@ -364,9 +384,12 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
      - The start-up budget takes the slower of I_tail / C_c and
        3 · I_U / (C_L + C_c), and the headroom study includes the start-up
        into 10 pF at ss, −40 °C, 1.62 V.
-     - The ``startup`` bench runs into 10 pF. The start-up budget of the
-       buffer, in the sizing code and the headroom study, is not built yet;
-       the rule is in the ``startup`` row of the pending list.
+     - The sizing code estimates the start-up as 40 µs of the core plus the
+       slower of V_R · C_c / I_tail and V_R · (C_c + 10 pF) / I_sink at
+       ss, −40 °C (151 µs) and refuses one past 200 µs
+       (``tests/test_sizing.py``). The headroom study gives the run at ss,
+       −40 °C, 1.62 V, and the ``startup`` row holds at every corner on the
+       schematic in the sign-off of 2026-12-25.
    * - 22
      - ``loop`` does not check that the buffer still regulates under load
      - medium
@@ -379,8 +402,9 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
      - The load is a DC current source with no AC value. Before the AC run
        the bench checks that ``vref`` stays within 1 % of its unloaded value,
        and a run with no unity crossing fails.
-     - Not built yet (``loop`` bench). The rule is in the ``phase`` row of
-       the pending list.
+     - The loads are DC sources stepped with ``alterparam``. The measure
+       fails a load point whose ``vref`` is over 1 % from the unloaded one,
+       and a run with no crossing (``tests/test_loop.py``).
    * - 23
      - A weak pull-down of ``nst`` doubles the start-up off current
      - medium
@@ -405,8 +429,11 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
        budget, though under the 60 minute limit of CI.
      - The three load currents run in one deck, stepped with ``alterparam``
        and ``reset`` after one operating point each.
-     - Not built yet (``loop`` bench). ``.ci/run`` prints the sign-off's wall
-       time.
+     - One ``loop`` run holds both injection copies, the three loads and
+       both resistor coefficients, and takes about 8 s on the schematic. The
+       loaded start-up shares the ``startup`` run. ``.ci/run`` prints the
+       sign-off's wall time, and the README gives that of ``signoff run -j
+       2``.
 
 5 Findings of the review of the NMOS-input buffer and of the sign-off budget
 ---------------------------------------------------------------------------
@@ -436,8 +463,11 @@ none of its runs was repeated here.
        39.6° into 10 pF.
      - The sink has at least 200 nA ÷ I_U(ss, −40 °C) units, five at the low
        end of the I_U range. The supply budget carries 14 units.
-     - Not built yet (buffer, ``phase`` and ``load`` rows). The sizing code
-       budgets the supply current with 14 units of I_U.
+     - The sizing code gives the sink 2 · ceil(200 nA ÷ I_U(ss, −40 °C))
+       half-units, and the supply budget counts the units
+       (``tests/test_sizing.py`` at 50 nA, 49.9 nA and 66.7 nA). On the
+       project's buffer at ss, −40 °C with 100 nA pushed in and 10 pF the
+       ``loop`` bench gave 80.1°.
    * - 26
      - A margin read at one unity crossing passes an oscillating buffer
      - high
@@ -445,7 +475,12 @@ none of its runs was repeated here.
        −25.2° at 249 kHz, and a 2 mV step grew into a 42 mV oscillation.
      - ``pm_deg`` is the least margin over every unity crossing, and a loop
        gain that returns above unity fails the run.
-     - Not built yet (``loop`` bench).
+     - ``tests/test_loop.py`` fails the ac data of the review's oscillating
+       case, written by a deck built from it (first crossing 110.6°, last
+       −25.2° at 249 kHz). On the project's buffer a zero resistor of 45
+       segments (1.6 MΩ) made the gain return above unity near 650 kHz at
+       0.1 pF and the bench failed the run (headroom study, section 4). The
+       landed buffer has one crossing in every analysis.
    * - 27
      - The nulling resistor's window is narrower than the temperature
        coefficient that ngspice drops
@@ -454,7 +489,10 @@ none of its runs was repeated here.
        the kit's tc1, which gave −17.3°.
      - ``loop`` also runs with the body coefficient restored, and an xhigh
        nulling resistor stays only where that passes.
-     - Not built yet (``loop`` bench, buffer).
+     - ``loop`` runs every analysis with the body coefficient restored as
+       well. The zero resistor sits at the geometric mean of a window from
+       287 kΩ to 1081 kΩ, 542 kΩ, and the least margin with the coefficient
+       restored or not was 80.0° (headroom study, section 4).
    * - 28
      - The buffer's noise share needs about 100 times the named pair's area
      - medium
@@ -462,17 +500,21 @@ none of its runs was repeated here.
        200/10 µm pair with a 10/20 µm load gave 8.1 µVrms.
      - The sizing code sizes the pair and its load for noise first, and the
        area budget carries 9 500 µm² for the buffer and its capacitor.
-     - The floorplan carries the pair as the 60/5 µm candidate of the plan's
-       floorplan table, drawn, its load as an estimate of 1 500 µm², and
-       ``vref_cc`` over the pair and the sink (``make area``). The noise sum
-       and the buffer sizing are not built yet.
+     - The sizing code takes the smallest pair and load within the buffer's
+       share of 10 µVrms from a characterised follower: six 10/5 µm units a
+       pair device and two 10/5 µm PMOS units a load device give 9.93 µVrms.
+       The noise sum is 50.8 µVrms, and the ``noise`` bench reads 51.0 µVrms
+       at tt on the schematic. The buffer's cells are floorplan candidates
+       drawn from the record, in a box of 33 944 µm² (``make area``).
    * - 29
      - The CI budget assumed 8 cores
      - high
      - About 300 ngspice runs at up to 60 s each are 150 minutes on 2 cores.
      - The sign-off is budgeted on 2 cores, with later points of a bench taken
        as operating points after one transient where the method allows.
-     - ``.ci/run`` prints the sign-off's wall time.
+     - ``.ci/run`` prints the sign-off's wall time. ``signoff run -j 2`` on
+       the schematic sign-off took 20.6 minutes on 2026-12-25, the README
+       gives the figure of the landed main.
 
 6 Findings of the review of the core start-up change
 ----------------------------------------------------
