@@ -189,7 +189,7 @@ section are those of that review, and none of its runs was repeated here.
        157 nA with 100 nA pushed in (``tests/test_sizing.py``). In the
        sign-off's schematic runs of 2026-12-25 the ``loadreg`` row reads
        0.025 % to 0.029 % over the 15 corners and ``psrr`` 44.9 dB to
-       45.4 dB, and ``phase`` holds at every corner.
+       45.5 dB, and ``phase`` holds at every corner.
    * - 14
      - Strap across an R1 segment passes LVS
      - medium
@@ -503,8 +503,8 @@ none of its runs was repeated here.
      - The sizing code takes the smallest pair and load within the buffer's
        share of 10 µVrms from a characterised follower: six 10/5 µm units a
        pair device and two 10/5 µm PMOS units a load device give 9.93 µVrms.
-       The noise sum is 50.8 µVrms, and the ``noise`` bench reads 51.0 µVrms
-       at tt on the schematic. The buffer's cells are floorplan candidates
+       The noise sum is 50.8 µVrms, and the ``noise`` bench reads 51.1 µVrms
+       at tt on the schematic in the sign-off of 2026-12-25. The buffer's cells are floorplan candidates
        drawn from the record, in a box of 33 944 µm² (``make area``).
    * - 29
      - The CI budget assumed 8 cores
@@ -512,9 +512,9 @@ none of its runs was repeated here.
      - About 300 ngspice runs at up to 60 s each are 150 minutes on 2 cores.
      - The sign-off is budgeted on 2 cores, with later points of a bench taken
        as operating points after one transient where the method allows.
-     - ``.ci/run`` prints the sign-off's wall time. ``signoff run -j 2`` on
-       the schematic sign-off took 20.6 minutes on 2026-12-25, the README
-       gives the figure of the landed main.
+     - ``.ci/run`` prints the sign-off's wall time. ``signoff run -j 2
+       signoff/vref.toml`` with the buffer's benches took 19.8 minutes on
+       2026-12-25 (README, section 5).
 
 6 Findings of the review of the core start-up change
 ----------------------------------------------------
