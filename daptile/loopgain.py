@@ -7,7 +7,8 @@ import math
 import os
 
 from daptile.measure import (INNER_NETS, LOG, RUN_S, WINDOW_V, MeasureError,
-                             check_log, guard, in_window, read_transient)
+                             _finite, check_log, guard, in_window,
+                             read_transient)
 
 # ----------------------------------------------------------------------------
 # Bench constants
@@ -54,16 +55,6 @@ STEP_COLUMNS = (("time", "v(vref)", "v(fb)", "i(vsup)", "v(vdd)")
 # Reading
 # ----------------------------------------------------------------------------
 
-def _number(path, number, field):
-    try:
-        value = float(field)
-    except ValueError:
-        raise MeasureError(f"{path}:{number}: {field!r} is not a number")
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}:{number}: {field!r} is not finite")
-    return value
-
-
 def read_rows(path, columns):
     """Return the rows of a wrdata table whose header is exactly columns,
     as lists of floats, or raise MeasureError."""
@@ -85,7 +76,7 @@ def read_rows(path, columns):
         if len(fields) != len(columns):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, "
                                f"expected {len(columns)}")
-        rows.append([_number(path, number, field) for field in fields])
+        rows.append([_finite(path, number, field) for field in fields])
     if not rows:
         raise MeasureError(f"{path}: has no rows of data")
     return rows

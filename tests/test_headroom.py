@@ -113,20 +113,20 @@ def test_reversed_device_has_a_negative_margin():
 # ----------------------------------------------------------------------------
 
 def test_missing_device_fails():
-    with pytest.raises(HeadroomError, match=r"1 vectors missing: "
-                       r"@m\.xdut\.xmpb_0\.msky130_fd_pr__pfet_01v8\[vdsat\]"):
+    with pytest.raises(HeadroomError, match=r"lacks "
+                       r"@m\.xdut\.xmpb_0\.msky130_fd_pr__pfet_01v8\[vdsat\]$"):
         read_case("headroom_op_missing.txt", {"pair": [NMOS, PMOS]})
 
 
 def test_garbled_line_fails():
-    with pytest.raises(HeadroomError, match=r":6: unparsed line"):
+    with pytest.raises(HeadroomError, match=r":6: .* is not a line"):
         read_case("headroom_op_garbled.txt", {"pair": [NMOS, PMOS]})
 
 
 @pytest.mark.parametrize("line, message", [
     ("v(xdut.tail) = nan", "not finite"),
     ("v(xdut.tail) = 1.3e-01V", "not a number"),
-    ("Error: no such vector v(xdut.tail)", "unparsed line"),
+    ("Error: no such vector v(xdut.tail)", "is not a line"),
 ])
 def test_bad_value_fails(tmp_path, line, message):
     text = (CASES / "headroom_op_past.txt").read_text().splitlines()

@@ -5,7 +5,6 @@
 import argparse
 import copy
 import datetime
-import math
 import os
 import re
 import subprocess
@@ -269,41 +268,15 @@ def op_vectors(stacks):
 # Reading
 # ----------------------------------------------------------------------------
 
-PRINTED = re.compile(r"(\S+) = (\S+)")
-
-
 def read_op(path, names):
-    """Return the printed values of an operating point as a dict, or raise
-    on an unreadable file, an unparsed line, a value that is not a finite
-    number, and a missing or repeated vector."""
+    """Return the printed values of an operating point as a dict keyed by
+    names, which ngspice prints in lower case, or raise on an unreadable
+    file, an unparsed line, a value that is not a finite number, and a
+    missing or repeated vector."""
     try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise HeadroomError(f"{path}: cannot be read ({error.strerror})")
-
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        match = PRINTED.fullmatch(line.strip())
-        if not match:
-            raise HeadroomError(f"{path}:{number}: unparsed line {line!r}")
-        name, field = match.group(1).lower(), match.group(2)
-        try:
-            value = float(field)
-        except ValueError:
-            raise HeadroomError(f"{path}:{number}: {field!r} is not a number")
-        if not math.isfinite(value):
-            raise HeadroomError(f"{path}:{number}: {field!r} is not finite")
-        if name in values:
-            raise HeadroomError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
-
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        shown = " ".join(missing[:4]) + (" ..." if len(missing) > 4 else "")
-        raise HeadroomError(f"{path}: {len(missing)} vectors missing: {shown}")
+        values = measure.read_values(path, tuple(name.lower() for name in names))
+    except measure.MeasureError as error:
+        raise HeadroomError(str(error)) from None
     return {name: values[name.lower()] for name in names}
 
 
