@@ -368,7 +368,7 @@ ff, 85 °C, 1.98 V the small core started even with no start-up device
      - The input pair is NMOS (architecture section 3.2). The headroom study
        under ``doc/`` computes every stack margin from device voltages at
        ss, fs and sf, −40 °C, 1.62 V at trim codes 0 and 63. The tail keeps
-       79.3 mV over its saturation voltage at code 0 at ss, and the least
+       81.6 mV over its saturation voltage at code 0 at ss, and the least
        margin of the block is 62.1 mV (``make headroom`` of 2026-12-25).
    * - 21
      - Start-up settling into 10 pF comes close to the limit

@@ -438,7 +438,7 @@ def test_record_missing_a_buffer_key(sizes, path):
     (("buffer", "units", "pair"), 2.5, "buffer.units.pair=2.5 is not a whole"),
     (("buffer", "units", "bias"), 0, "buffer.units.bias=0 is not a whole"),
     (("buffer", "cc_pf"), -1.0, "buffer.cc_pf=-1.0 is not a positive"),
-    (("buffer", "zero", "kind"), "poly", "buffer.zero.kind='poly' is not one of"),
+    (("buffer", "zero", "kind"), "poly", "buffer.zero.kind='poly' is not xhigh"),
     (("buffer", "zero", "segments"), "16", "buffer.zero.segments='16' is not a whole"),
     (("buffer", "zero", "segment_l_um"), None,
      "buffer.zero.segment_l_um=None is not a positive"),
@@ -460,21 +460,10 @@ def test_pair_with_no_common_centroid(sizes):
         floorplan.plan(broken)
 
 
-@pytest.mark.parametrize("kind, bulk", [("pfet", "vdd"), ("nfet", "vss")])
-def test_zero_of_a_mos_device(sizes, kind, bulk):
-    changed = copy.deepcopy(sizes)
-    changed["buffer"]["zero"] = {"kind": kind, "w_um": 1.0, "l_um": 4.0,
-                                 "units": 2, "gate": "vss" if kind == "pfet" else "vdd"}
-    [[zero]] = floorplan.candidates(changed)["vref_zero"]
-    assert zero.bulk == bulk and not zero.matched
-    assert [(d.drain, d.source, d.units) for d in zero.devices.values()] == \
-        [("cz", "out1", 2)]
-
-
-def test_zero_of_a_mos_device_needs_its_gate(sizes):
+def test_zero_of_another_kind_is_refused(sizes):
     broken = copy.deepcopy(sizes)
-    broken["buffer"]["zero"] = {"kind": "pfet", "w_um": 1.0, "l_um": 4.0, "units": 2}
-    with pytest.raises(FloorplanError, match="buffer.zero.gate is missing"):
+    broken["buffer"]["zero"]["kind"] = "pfet"
+    with pytest.raises(FloorplanError, match="buffer.zero.kind='pfet' is not xhigh"):
         floorplan.plan(broken)
 
 

@@ -205,7 +205,7 @@ def test_device_vectors_follow_the_hierarchy(block):
     unit = devices["mpsf_0"]
     assert unit.instance == "m.xdut.xmirror.xmpsf_0.msky130_fd_pr__pfet_01v8"
     assert (unit.drain, unit.source, unit.polarity) == \
-        ("v(xdut.vns)", "v(vdd)", -1)
+        ("v(xdut.psf)", "v(vdd)", -1)
     assert devices["mn2_0"].source == "v(xdut.r1top)"
     assert devices["mnosk_0"].drain == "v(vref)"
     assert devices["mntail_0"].source == "0"

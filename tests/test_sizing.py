@@ -312,9 +312,11 @@ def test_garbled_noise_candidates_fail(facts, garbled):
 # 49.9 nA five; the sink's units are halves of I_U
 @pytest.mark.parametrize("cold, units", [(50.0, 8), (49.9, 10), (66.7, 6)])
 def test_output_sink_keeps_half_the_pmos_current(facts, cold, units):
+    # the buffer alone, because a lower I_U(ss, -40 C) lengthens the zero
+    # resistor and the box, which is another budget
     facts["corners"]["ss_cold"]["i_na"] = cold
-    record = sizing.size(facts)
-    assert record["buffer"]["units"]["sink"] == units
+    buffer = sizing.size_buffer(facts, 80.0, 0.714, 867e3, 2.89e6)
+    assert buffer["units"]["sink"] == units
     iu = units // 2
     assert iu * cold - 100 >= iu * cold / 2
 

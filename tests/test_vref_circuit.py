@@ -8,7 +8,7 @@ import re
 import pytest
 
 from blocks.vref import cells
-from blocks.vref.circuit import MIRROR_NETS, PORTS, PROBES, mirror_diode
+from blocks.vref.circuit import PORTS, PROBES, mirror_diode
 from daptile.circuit import Circuit, CircuitError
 from daptile.netlist import lvs_netlist, sim_netlist
 
@@ -67,8 +67,10 @@ def test_buffer_units_follow_the_record(top, sizes):
 def test_sink_line_is_a_cascoded_diode(top):
     assert one(top, "mncs").terminals == {"d": "vns", "g": "vnc", "s": "ds", "b": "vss"}
     assert {d.terminals["d"] for d in devices(top, "mnsd_vns")} == {"ds"}
+    # the mirror's sink branch reaches vns through its own PMOS cascode
     mirror = top.instances[0]
-    assert mirror.nets["psf"] == "vns"
+    assert mirror.nets["psf"] == "psf"
+    assert one(top, "mpcs").terminals == {"d": "vns", "g": "vpc", "s": "psf", "b": "vdd"}
 
 
 def test_compensation_from_out1_to_vref(top, sizes):
@@ -173,7 +175,7 @@ def test_unused_mirror_branches_are_held_off(top, sizes):
     mirror = top.instances[0]
     for port, net in mirror.nets.items():
         if port in ("vdd", "pg") or port in sizes["mirror"]["used"]:
-            assert net == MIRROR_NETS.get(port, port)
+            assert net == port
         else:
             assert net == "vdd"
     assert "ppc" not in mirror.circuit.ports

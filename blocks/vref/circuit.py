@@ -8,9 +8,6 @@ XHIGH = "res_xhigh_po_0p35"
 MIM = "cap_mim_m3_1"
 PORTS = ["vdd", "vss", "vref"]
 
-# Mirror branches whose drain net has a name of its own in the block
-MIRROR_NETS = {"psf": "vns"}
-
 # Nets that the benches read inside the block.
 PROBES = ["pg", "vpc", "nst", "vnc", "ng", "r1top", "gout", "vr", "vns", "out1",
           "tail"]
@@ -49,13 +46,14 @@ def vref(sizes, core, mirror, res, cc):
     used = set(_size(sizes, "mirror", "used"))
     for port in mirror.ports:
         if port not in mirror_nets:
-            mirror_nets[port] = MIRROR_NETS.get(port, port) if port in used else "vdd"
+            mirror_nets[port] = port if port in used else "vdd"
     circuit.instance("xmirror", mirror, mirror_nets)
 
     # PMOS cascodes under the mirror
     pcas = _wl(sizes, "cascode", "pmos")
     for name, drain, source in (("mpc1", "ng", "p1"), ("mpc2", "pg", "p2"),
-                                ("mpco", "tap", "po"), ("mpcn", "vnc", "pnc")):
+                                ("mpco", "tap", "po"), ("mpcn", "vnc", "pnc"),
+                                ("mpcs", "vns", "psf")):
         circuit.mos(name, "pfet_01v8", d=drain, g="vpc", s=source, b="vdd", **pcas)
 
     # NMOS core pair with its cascodes; vam_core reads the mn1 branch

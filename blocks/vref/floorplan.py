@@ -11,7 +11,6 @@ from daptile.arrays import mim_array, mos_array
 from daptile.arrays.mim_array import MimArray
 from daptile.arrays.mos_array import ArrayDevice, MosArray
 from daptile.arrays.resistor_array import Resistor, ResistorArray
-from daptile.circuit import NET
 from daptile.primitives import mim
 from daptile.primitives.ring import STRAP_WIDTH, TAP_WIDTH
 from daptile.tech import sky130
@@ -121,10 +120,9 @@ DRAWN_ESTIMATES = {
 # stands over as much of it as the bottom row holds.
 GRID_COLUMNS = {"vref_sink": 3}
 
-# Rows of the zero resistor's segments, to stand within the middle row
-ZERO_ROWS = 4
-
-ZERO_KINDS = ("xhigh", "pfet", "nfet")
+# Rows of the zero resistor's segments: five keep it narrowest within the
+# top row's height
+ZERO_ROWS = 5
 
 
 def _size(sizes, *keys):
@@ -266,31 +264,19 @@ def _paired(arrays):
 
 
 def _zero(sizes):
-    """The nulling element from out1 to cz: a resistor array of xhigh
-    segments with its dummies and ring, or a MOS array."""
+    """The nulling resistor from out1 to cz: a resistor array of xhigh
+    segments with its dummies and ring."""
     kind = _size(sizes, "buffer", "zero", "kind")
-    if kind not in ZERO_KINDS:
-        raise FloorplanError(f"sizes: buffer.zero.kind={kind!r} is not one of "
-                             f"{', '.join(ZERO_KINDS)}")
-    if kind == "xhigh":
-        segments = _count(sizes, "buffer", "zero", "segments")
-        length = _positive(sizes, "buffer", "zero", "segment_l_um")
-        try:
-            return ResistorArray("vref_zero", length,
-                                 [Resistor("rz", "out1", segments, end="cz")],
-                                 rows=min(ZERO_ROWS, segments), ground="vss")
-        except ValueError as error:
-            raise FloorplanError(f"cell vref_zero: no drawing: {error}") from None
-    gate = _size(sizes, "buffer", "zero", "gate")
-    if not isinstance(gate, str) or not NET.fullmatch(gate):
-        raise FloorplanError(f"sizes: buffer.zero.gate={gate!r} is not a net name")
-    size = _wl(sizes, "buffer", "zero")
-    units = _count(sizes, "buffer", "zero", "units")
-    if kind == "pfet":
-        device = ArrayDevice("mpz", "cz", gate, "out1", units)
-        return _tallest("vref_zero", "pfet_01v8", size, "vdd", device)
-    device = ArrayDevice("mnz", "cz", gate, "out1", units)
-    return _tallest("vref_zero", "nfet_01v8", size, "vss", device)
+    if kind != "xhigh":
+        raise FloorplanError(f"sizes: buffer.zero.kind={kind!r} is not xhigh")
+    segments = _count(sizes, "buffer", "zero", "segments")
+    length = _positive(sizes, "buffer", "zero", "segment_l_um")
+    try:
+        return ResistorArray("vref_zero", length,
+                             [Resistor("rz", "out1", segments, end="cz")],
+                             rows=min(ZERO_ROWS, segments), ground="vss")
+    except ValueError as error:
+        raise FloorplanError(f"cell vref_zero: no drawing: {error}") from None
 
 
 def buffer_cells(sizes):
@@ -351,7 +337,8 @@ def candidates(sizes):
 
     pcasc = [(name, pmos, pcas, "vdd", drain, "vpc", source)
              for name, drain, source in (("mpc1", "ng", "p1"), ("mpc2", "pg", "p2"),
-                                         ("mpco", "tap", "po"), ("mpcn", "vnc", "pnc"))]
+                                         ("mpco", "tap", "po"), ("mpcn", "vnc", "pnc"),
+                                         ("mpcs", "vns", "psf"))]
     ncasc = [("mnc1", nmos, ncas, "vss", "ng", "vnc", "d1")]
     ncasc += [("mnc2", nmos, ncas, "vss", "pg", "vnc", "d2")] * _size(sizes, "core", "k")
 
@@ -490,9 +477,6 @@ def _devices(array):
 # its ends reach a channel: R1's top, and R2's bottom and top (V_R).
 DRAWN_NETS = {"vref_res": ["vss", "r1top", "gout", "vr"]}
 
-# Ports of a drawn cell that join a block net of another name
-RENAMED_NETS = {"vref_mirror": block.MIRROR_NETS}
-
 
 def cell(name, row, sizes, facing, found=None):
     """One cell of the floorplan, drawn, drawn as a candidate or estimated.
@@ -504,8 +488,7 @@ def cell(name, row, sizes, facing, found=None):
         except ValueError as error:
             raise FloorplanError(f"cell {name}: no drawing: {error}") from None
         width, height, strips, pins = _columns_of_arrays([[array]], facing)
-        renamed = RENAMED_NETS.get(name, {})
-        nets = [renamed.get(net, net) for net in DRAWN_NETS.get(name, array.ports)]
+        nets = DRAWN_NETS.get(name, array.ports)
         return Cell(name, row, _devices(array), width, height, "drawn", strips,
                     [(facing, list(nets))])
     if name in found:

@@ -91,7 +91,7 @@ STACKS = (
     ("core branch of mn2",   ("mp2", "mpc2", "mnc2", "mn2")),
     ("output branch",        ("mpo", "mpco")),
     ("vnc bias branch",      ("mpnc", "mpcn", "mnd")),
-    ("sink line",            ("mpsf", "mncs", "mnsd_vns")),
+    ("sink line",            ("mpsf", "mpcs", "mncs", "mnsd_vns")),
     ("buffer tail",          ("mntail",)),
     ("input pair and load",  ("mpl1", "mpl2", "mnin1", "mnin2")),
     ("output stage",         ("mpout", "mnosk")),

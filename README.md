@@ -22,7 +22,7 @@ Four cells of the block are drawn, and each passes DRC, LVS and extraction in `s
 
 Each unit of the core and the mirror is one finger of W = 10 um and L = 10 um. Both arrays are closed by a dummy finger at every row end and a dummy row at the top and the bottom. The branches `pb0` and `pb1` are held at `vdd` until the bias outputs use them. The mirror's diode device, the input of every mirrored branch, is the branch whose cascode drain closes `pg` (today `mp2`), and `mirror_diode` in `blocks/vref/circuit.py` names it from the circuit. The cascode of `mn2` has eight units of the 5/1 um cascode of `mn1`, so that its gate-source voltage is lower by about the drop across R1 and `mn2` keeps the drain-source voltage of `mn1` (headroom study under `doc/`).
 
-The buffer is an NMOS input pair with a PMOS mirror load and a PMOS common-source output, compensated by `vref_cc` from `vref` to the first-stage output `out1` through a nulling resistor of xhigh segments. Its tail and output sink are units of the sink line `vns`, a cascoded diode fed by the mirror's sink branch. The table below gives the devices of the sizing record, each a number of identical units.
+The buffer is an NMOS input pair with a PMOS mirror load and a PMOS common-source output, compensated by `vref_cc` from `vref` to the first-stage output `out1` through a nulling resistor of xhigh segments. Its tail and output sink are units of the sink line `vns`, a cascoded diode fed by the mirror's sink branch under a PMOS cascode. The table below gives the devices of the sizing record, each a number of identical units.
 
 | device | role | units | W/L (um) |
 |---|---|---|---|
@@ -32,6 +32,7 @@ The buffer is an NMOS input pair with a PMOS mirror load and a PMOS common-sourc
 | `mntail` | tail on `vns` | 2 | 4/4 |
 | `mnosk` | output sink on `vns` | 8 | 4/4 |
 | `mnsd_vns`, `mncs` | sink diode and its cascode on `vnc` | 2, 1 | 4/4, 5/1 |
+| `mpcs` | cascode on `vpc` of the mirror's sink branch `psf` | 1 | 10/1 |
 | `rz` | nulling resistor from `out1` to `cc_top` | 15 segments | 4.925 um each, 542 kohm |
 
 Each sink unit carries about I_U / 2. The pair and its load are the smallest pair of the characterised candidates within the buffer's share of 10 uVrms of the noise sum, the output sink has 2 ceil(200 nA / I_U(ss, -40 C)) units so that its PMOS keeps half its current with 100 nA pushed into `vref`, and the resistor sits at the geometric mean of its stable window. The buffer's own datasheet under `doc/` gives its figures and checks, and the headroom study gives the margins of every stack and the zero resistor's trials.
@@ -46,7 +47,7 @@ The findings of the reviews of the plan are kept in the vref design review, each
 
 The block will stand in three rows of cells, each cell with its own ring and well, placed by `blocks/vref/floorplan.py`: the PMOS mirror, the buffer's PMOS cells and its zero resistor under the vdd rail, the resistor array with the trim switches against its tap side, the start-up cell and the cascodes in the middle row, and the NMOS core, sink and pair over the vss rail, balanced by area to a common width. Between the rows run two channels of met3 spines, and every pin strip looks onto one of them. The middle row, which has a channel on each side, stacks the NMOS cascodes under the PMOS cascodes, each facing the channel of the devices that it cascodes. The compensation capacitor `vref_cc` and the start-up kick capacitor `cst` match nothing, so they have no dummy ring and stand over cells: `vref_cc` over the buffer's pair and sink, its capm 1.34 um clear of their pin strips and of the channels (capm.11), with the part that they cannot hold beside them, and `cst` over the start-up cell. The area of the specification is judged on the bounding box of the rows, which one function gives: the widest row times the sum of the row heights, the two channels and the two rails. `make area` prints it, the sizing refuses a box past 34 000 um2 (15 % below the limit) and names the widest row and its largest cell, and `blocks/vref/sizes.json` records it. A refused box is printed before the refusal, so its rows can be compared.
 
-Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). Devices with sizes in the sizing record but no cell yet are drawn as candidate arrays with their ring (`candidate`). The start-up devices and the cascodes stand in unmatched arrays of one-unit devices, one array for each size. An unmatched array keeps no centroid, so it has neither dummy rows nor row-end dummies. The buffer's cells are drawn from the `buffer` section of the record. The input pair, the PMOS mirror load and the sink array on `vns` are matched arrays with their dummies, and the output PMOS stands beside the load in an unmatched array of its own. The sink is drawn in three columns, so it is taller than it is wide and the compensation capacitor stands over as much of it as the bottom row holds. The sinks of ibn0 and ibn1, whose drains the circuit ties to vss until the bias outputs exist, keep drains of their own in the sink array (db0, db1) so that they hold their place. The zero resistor is a resistor array of xhigh segments in four rows, with its end dummies and ring, and a MOS zero would be an unmatched array. A missing or garbled key of the `buffer` section stops the floorplan with the name of the key. The parts that later issues size stand as estimates (`estimate`): the trim switches at the area of the plan's floorplan table, and the cascodes of the bias outputs, which the table counts with the core's cascodes, drawn at the core's cascode size. A capacitor stands as its sized cell where that fits (`cst`), or as arrays compiled for the room over each cell and beside them (`vref_cc`). Each channel holds a spine for every net with pins in two pin groups or more that look onto it, every block port that leaves along it, and vdd or vss where a cell of the middle row needs them. The pins of the mirror carry the block's net names, so its sink feed is `vns`.
+Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). Devices with sizes in the sizing record but no cell yet are drawn as candidate arrays with their ring (`candidate`). The start-up devices and the cascodes stand in unmatched arrays of one-unit devices, one array for each size. An unmatched array keeps no centroid, so it has neither dummy rows nor row-end dummies. The buffer's cells are drawn from the `buffer` section of the record. The input pair, the PMOS mirror load and the sink array on `vns` are matched arrays with their dummies, and the output PMOS stands beside the load in an unmatched array of its own. The sink is drawn in three columns, so it is taller than it is wide and the compensation capacitor stands over as much of it as the bottom row holds. The sinks of ibn0 and ibn1, whose drains the circuit ties to vss until the bias outputs exist, keep drains of their own in the sink array (db0, db1) so that they hold their place. The zero resistor is a resistor array of xhigh segments in four rows, with its end dummies and ring. A missing or garbled key of the `buffer` section stops the floorplan with the name of the key. The parts that later issues size stand as estimates (`estimate`): the trim switches at the area of the plan's floorplan table, and the cascodes of the bias outputs, which the table counts with the core's cascodes, drawn at the core's cascode size. A capacitor stands as its sized cell where that fits (`cst`), or as arrays compiled for the room over each cell and beside them (`vref_cc`). Each channel holds a spine for every net with pins in two pin groups or more that look onto it, every block port that leaves along it, and vdd or vss where a cell of the middle row needs them.
 
 The table below is the output of `make area` on 2026-12-25 on the commit that gave the cascode of `mn2` eight units, in um and um2.
 
