@@ -92,6 +92,13 @@ buffer up to date.
 
 The supply current does not yet count the bias outputs, which are not built.
 
+Before it settles, ``vref`` rises towards the supply. The core's start-up
+kick takes ``vr`` to about 1.46 V at tt 15 µs into the ramp, and the
+buffer follows it. With no load ``vref`` peaked at 1.93 V at fs, 85 °C,
+1.98 V, and at 1.50 V with 10 pF, in the runs of the review of the buffer as
+built (vref design review, finding 54). No row limits the peak, so a load on
+``vref`` must stand the supply for the first tens of microseconds.
+
 4 Checks of the figures
 -----------------------
 

@@ -505,7 +505,7 @@ none of its runs was repeated here.
        pair device and two 10/5 µm PMOS units a load device give 9.93 µVrms.
        The noise sum is 50.8 µVrms, and the ``noise`` bench reads 51.1 µVrms
        at tt on the schematic in the sign-off of 2026-12-25. The buffer's cells are floorplan candidates
-       drawn from the record, in a box of 33 944 µm² (``make area``).
+       drawn from the record, in a box of 33 612 µm² (``make area``).
    * - 29
      - The CI budget assumed 8 cores
      - high
@@ -981,3 +981,103 @@ The review did not check well-proximity or diffusion-length shifts at the
 edges of arrays without dummies, DRC and LVS of the candidate cells, or the
 extracted block. The unmatched drawing passes DRC, LVS and extraction in the
 two unmatched test cells of the arrays sign-off.
+
+12 Findings of the review of the buffer as built
+------------------------------------------------
+
+The buffer changed the plan in these points: the cascode of ``mn2`` has K
+units of the cascode of ``mn1``, the buffer is sized and drawn as candidate
+cells with its zero resistor in the top row, the ``sweep`` ramp slows over
+the span, the ``load`` points are steps of the start-up transient, the
+operating points of ``noise`` and ``psrr`` are retried by other Newton
+routes, the ``loop`` analyses are seeded from a start-up transient, and
+every start-up transient finds its initial point without the first Newton
+iteration. A fresh reviewer was given the requirements and the changed plan
+alone and hunted faults with failing cases on a copy of the project at the
+commit that brought rows 13 to 29 of this table up to date. Its decks were
+scratch decks on the schematic netlist, and none is kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 28 24 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 51
+     - The sink feed has no cascode, so the planned sinks of the bias
+       outputs miss the ``branch`` row
+     - high
+     - The mirror's sink branch drained straight into ``vns`` at 0.55 V while
+       every core branch sits under a PMOS cascode, so ``vns`` carried 6 % to
+       13 % more than I_U. A replica of ``ibn0`` as the floorplan plans it
+       (two 4/4 µm units under a 5/1 µm cascode on ``vnc``) deviated from
+       I_U by +9.8 % at ss, −40 °C, 1.62 V and +13.7 % at 1.98 V, against
+       the 2 % of the ``branch`` row.
+     - A PMOS cascode ``mpcs`` on ``vpc`` over the sink branch, as
+       ``mpco`` over the output branch. In the reviewer's replica ``ibn0``
+       then came within +0.1 % to +0.3 % at ss, −40 °C and ff, 85 °C at
+       both supplies, and the supply current fell by 0.06 µA.
+     - ``mpcs`` in ``blocks/vref/circuit.py`` (``tests/test_vref_circuit.py``)
+       and in the headroom study's sink-line stack. The ``branch`` bench of
+       the bias-output issue judges the outputs.
+   * - 52
+     - The output sink carries more than the supply budget counts
+     - low
+     - At ss, −40 °C, 1.62 V the output sink carried 303.7 nA, 4.82 I_U
+       against the four that the budget counts, because the sink feed was
+       9.6 % high (finding 51) and the sink's drains sit at ``vref`` while
+       the diode's drain sits at 0.16 V under its cascode, which gave 4.39
+       times the feed.
+     - The cascode of finding 51 removes the first part. The second stays:
+       the sizing's supply estimate (1.44 µA at sf, 85 °C with the body
+       coefficient restored) counts four units, about 0.4 I_U short.
+     - The ``idd`` row on the schematic at every corner and both supplies.
+       The pushed-load margin gains from it (the PMOS keeps 67 % of its
+       current, against the rule's 50 %).
+   * - 53
+     - The ``sweep`` bench spent minutes below the span that it judges
+     - low
+     - At tt, 85 °C the ramp back down to 0 V took about 12 600 steps in its
+       last 0.6 ms, below 0.24 V, and the run took 470 s to 589 s in the
+       sign-off, against 12 s to 61 s at the other corners.
+     - The ramp ends at 1.6 V on its way down. The row judges 1.62 V to
+       1.98 V only, so the architecture's sweep back to 0 V is cut short of
+       the span's lower end by 20 mV.
+     - ``benches/vref/sweep.sp`` and the ``sweep`` row in the sign-off.
+   * - 54
+     - ``vref`` overshoots towards vdd at start-up
+     - low
+     - With no load at 1.98 V, ``vref`` peaked at 1.93 V at fs, 85 °C before
+       it settled to 0.735 V, and at 1.50 V with 10 pF. The core's kick
+       takes ``vr`` to 1.46 V at tt 15 µs into the ramp. Every settling time
+       held (at most 91.3 µs in the reviewer's runs).
+     - No row limits the overshoot. The buffer's datasheet states it, so a
+       load that cannot take vdd on ``vref`` during start-up is warned.
+     - The buffer's datasheet, section 3.
+   * - 55
+     - Records described the circuit before the buffer
+     - low
+     - The pending list's ``idd`` row quoted 0.486 µA without the buffer,
+       the README called ``vref_cc`` unused and ``psf`` held at vdd, and a
+       comment of the floorplan placed the zero resistor in the middle row.
+     - Each was rewritten for the buffer as built.
+     - The pending list, the README and ``blocks/vref/floorplan.py``.
+
+What held in that review: every corner at both supplies with no load and
+10 pF settled within 91.3 µs, and ``idd`` stayed at most 1.117 µA; the
+``loop`` margin over the 15 corners at 1.62 V and 1.98 V, both loads and the
+three load currents was at least 79.2°; 30 mismatch samples at tt gave a
+spread of 0.61 % and a buffer offset of −0.42 mV with σ 0.52 mV; with the
+cascode of ``mn2`` of K units its drain-source voltage equals that of ``mn1``
+within 0.9 mV, and line regulation at ff, 85 °C improved from 0.059 %/V to
+0.049 %/V against one unit; I_U at 1.62 V, −40 °C is 63.0 nA at every
+process, so the sink rule still gives four units of I_U; with ``mnst``
+deleted ``vref`` ends outside its window, so the fault is still caught; and
+fresh operating points at sf and fs, 85 °C with −100 nA and 10 MΩ did not
+land in the false state. The review did not check layout or extraction,
+the ``branch`` bench itself, trim, ``stepcheck``, load steps with 10 pF, or
+``loop``, ``psrr`` and ``noise`` under mismatch.

@@ -47,21 +47,21 @@ The findings of the reviews of the plan are kept in the vref design review, each
 
 The block will stand in three rows of cells, each cell with its own ring and well, placed by `blocks/vref/floorplan.py`: the PMOS mirror, the buffer's PMOS cells and its zero resistor under the vdd rail, the resistor array with the trim switches against its tap side, the start-up cell and the cascodes in the middle row, and the NMOS core, sink and pair over the vss rail, balanced by area to a common width. Between the rows run two channels of met3 spines, and every pin strip looks onto one of them. The middle row, which has a channel on each side, stacks the NMOS cascodes under the PMOS cascodes, each facing the channel of the devices that it cascodes. The compensation capacitor `vref_cc` and the start-up kick capacitor `cst` match nothing, so they have no dummy ring and stand over cells: `vref_cc` over the buffer's pair and sink, its capm 1.34 um clear of their pin strips and of the channels (capm.11), with the part that they cannot hold beside them, and `cst` over the start-up cell. The area of the specification is judged on the bounding box of the rows, which one function gives: the widest row times the sum of the row heights, the two channels and the two rails. `make area` prints it, the sizing refuses a box past 34 000 um2 (15 % below the limit) and names the widest row and its largest cell, and `blocks/vref/sizes.json` records it. A refused box is printed before the refusal, so its rows can be compared.
 
-Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). Devices with sizes in the sizing record but no cell yet are drawn as candidate arrays with their ring (`candidate`). The start-up devices and the cascodes stand in unmatched arrays of one-unit devices, one array for each size. An unmatched array keeps no centroid, so it has neither dummy rows nor row-end dummies. The buffer's cells are drawn from the `buffer` section of the record. The input pair, the PMOS mirror load and the sink array on `vns` are matched arrays with their dummies, and the output PMOS stands beside the load in an unmatched array of its own. The sink is drawn in three columns, so it is taller than it is wide and the compensation capacitor stands over as much of it as the bottom row holds. The sinks of ibn0 and ibn1, whose drains the circuit ties to vss until the bias outputs exist, keep drains of their own in the sink array (db0, db1) so that they hold their place. The zero resistor is a resistor array of xhigh segments in four rows, with its end dummies and ring. A missing or garbled key of the `buffer` section stops the floorplan with the name of the key. The parts that later issues size stand as estimates (`estimate`): the trim switches at the area of the plan's floorplan table, and the cascodes of the bias outputs, which the table counts with the core's cascodes, drawn at the core's cascode size. A capacitor stands as its sized cell where that fits (`cst`), or as arrays compiled for the room over each cell and beside them (`vref_cc`). Each channel holds a spine for every net with pins in two pin groups or more that look onto it, every block port that leaves along it, and vdd or vss where a cell of the middle row needs them.
+Each cell's size comes from a drawing by the compiler. A cell that exists is drawn as it is (`drawn`). Devices with sizes in the sizing record but no cell yet are drawn as candidate arrays with their ring (`candidate`). The start-up devices and the cascodes stand in unmatched arrays of one-unit devices, one array for each size. An unmatched array keeps no centroid, so it has neither dummy rows nor row-end dummies. The buffer's cells are drawn from the `buffer` section of the record. The input pair, the PMOS mirror load and the sink array on `vns` are matched arrays with their dummies, and the output PMOS stands beside the load in an unmatched array of its own. The sink is drawn in three columns, so it is taller than it is wide and the compensation capacitor stands over as much of it as the bottom row holds. The sinks of ibn0 and ibn1, whose drains the circuit ties to vss until the bias outputs exist, keep drains of their own in the sink array (db0, db1) so that they hold their place. The zero resistor is a resistor array of xhigh segments in five rows, with its end dummies and ring. A missing or garbled key of the `buffer` section stops the floorplan with the name of the key. The parts that later issues size stand as estimates (`estimate`): the trim switches at the area of the plan's floorplan table, and the cascodes of the bias outputs, which the table counts with the core's cascodes, drawn at the core's cascode size. A capacitor stands as its sized cell where that fits (`cst`), or as arrays compiled for the room over each cell and beside them (`vref_cc`). Each channel holds a spine for every net with pins in two pin groups or more that look onto it, every block port that leaves along it, and vdd or vss where a cell of the middle row needs them.
 
-The table below is the output of `make area` on 2026-12-25 on the commit that gave the cascode of `mn2` eight units, in um and um2.
+The table below is the output of `make area` on 2026-12-25 on the commit that gave the mirror's sink branch its cascode, in um and um2.
 
 | cell | row | devices | width | height | area | source |
 |---|---|---|---|---|---|---|
 | `vref_mirror` | top | mp1, mp2, mpo, mpb0, mpb1, mpsf, mpnc, two units each | 103.52 | 58.75 | 6082 | drawn |
 | `vref_pload` | top | mpl1 and mpl2, two units each, and two mpout units in an array of their own | 33.41 | 52.75 | 1762 | candidate |
-| `vref_zero` | top | rz, 15 xhigh segments in four rows | 9.21 | 42.15 | 388 | candidate |
+| `vref_zero` | top | rz, 15 xhigh segments in five rows | 7.32 | 50.41 | 369 | candidate |
 | `vref_trim` | middle | 126 pass switches and six inverters | 38.07 | 65.67 | 2500 | estimate |
 | `vref_res` | middle | R1 and R2, 135 segments | 44.49 | 65.67 | 2922 | drawn |
 | `vref_start` | middle | mnst, mnst2, mnd; the eight pull-up devices and mpd; mnsd, mnv, mnout | 37.16 | 47.84 | 1778 | candidate |
 | `vref_cst` | middle | 0.52 pF, one 16 by 16 um unit, all over `vref_start` | 0 | 0 | 0 | candidate |
 | `vref_ncasc` | middle, facing down | mnc1, eight mnc2 units | 8.37 | 26.91 | 225 | candidate |
-| `vref_pcasc` | middle, over `vref_ncasc`, facing up | mpc1, mpc2, mpco, mpcn | 11.02 | 18.17 | 200 | candidate |
+| `vref_pcasc` | middle, over `vref_ncasc`, facing up | mpc1, mpc2, mpco, mpcn, mpcs | 8.72 | 31.33 | 273 | candidate |
 | `vref_nbias` | middle, facing down | mncs, mncb0, mncb1 at the core's cascode size | 8.37 | 11.79 | 99 | estimate |
 | `vref_pbias` | middle, over `vref_nbias`, facing up | mpcb0, mpcb1 at the core's cascode size | 6.42 | 15.77 | 101 | estimate |
 | `vref_core` | bottom | mn1, eight mn2 units | 57.97 | 68.14 | 3950 | drawn |
@@ -69,9 +69,9 @@ The table below is the output of `make area` on 2026-12-25 on the commit that ga
 | `vref_pair` | bottom | mnin1, mnin2, six units each | 39.27 | 68.14 | 2676 | candidate |
 | `vref_cc` | bottom | 10.00 pF in three arrays, 8.22 pF over `vref_pair` and `vref_sink`, 1.78 pF beside them | 14.01 | 70.42 | 986 | candidate |
 
-The rows are 148.67 um (top), 144.20 um (middle) and 143.03 um (bottom) wide. The upper channel holds 20 spines in 13.90 um and the lower 21 in 14.58 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 148.67 by 228.31 um, 33 944 um2 against the 40 000 um2 limit, a margin of 15.1 %, and 56 um2 under the sizing's refusal, which is 0.25 um of the widest row.
+The rows are 146.78 um (top), 141.90 um (middle) and 143.03 um (bottom) wide. Each channel holds 21 spines in 14.58 um, and each rail takes 2.5 um, all three estimates until the tiler routes the block. The bounding box is 146.78 by 228.99 um, 33 612 um2 against the 40 000 um2 limit, a margin of 16.0 %, and 388 um2 under the sizing's refusal, which is 1.70 um of the widest row.
 
-The box came under the refusal only with the load at 5 um gates. With the load at 10/10 um units, drawn as a matched array of two rows of two with its dummy rows and row-end dummies, the top row was 158.20 um wide and the box 36 119 um2, and no order of the cells that was run on the same day, nor a sink or pair grid of other columns, brought it under (the best, a sink in four columns, gave 35 758 um2). The sizing now characterises the load at 10/5 um, whose two units a side stay within the buffer's noise share (9.93 uVrms with six pair units), and the zero resistor stands at the right end of the top row, the narrowest with that load. Beside the resistor array it gave 35 313 um2 and in the bottom row 35 046 um2. The bias outputs and the trim switches, still estimates, must fit in the same 56 um2 of slack or shrink other cells, and the `area` row stays in `signoff/pending` until the block is laid out.
+The box came under the refusal only with the load at 5 um gates. With the load at 10/10 um units, drawn as a matched array of two rows of two with its dummy rows and row-end dummies, the top row was 158.20 um wide and the box 36 119 um2, and no order of the cells that was run on the same day, nor a sink or pair grid of other columns, brought it under (the best, a sink in four columns, gave 35 758 um2). The sizing now characterises the load at 10/5 um, whose two units a side stay within the buffer's noise share (9.93 uVrms with six pair units), and the zero resistor stands at the right end of the top row, the narrowest with that load. Beside the resistor array it gave 35 313 um2 and in the bottom row 35 046 um2. The cascode of the sink branch added a spine to the upper channel and took the box to 34 045 um2 with the zero resistor in four rows, and five rows brought it back under. The bias outputs and the trim switches, still estimates, must fit in the 388 um2 of slack or shrink other cells, and the `area` row stays in `signoff/pending` until the block is laid out.
 
 ## 2 Required tools
 
