@@ -51,8 +51,7 @@ that misses a budget, naming it.
 The block is not laid out yet, so every figure below is from the schematic
 netlist. The table gives the range over the corners of each row that
 involves the buffer, from ``signoff run -j 2 signoff/vref.toml`` of
-2026-12-25 at the commit that brought the design review's rows of the
-buffer up to date.
+2026-12-25 at the commit that gave the mirror's sink branch its cascode.
 
 .. list-table::
    :header-rows: 1
@@ -63,19 +62,19 @@ buffer up to date.
      - limit
    * - ``phase``
      - 15 corners, 10 pF, −100, 0 and +100 nA, both resistor coefficients
-     - 80.0° (ff, −40 °C) to 86.3°
+     - 75.0° (sf, −40 °C) to 84.3°
      - at least 45°
    * - ``phase``
      - 15 corners, 0.1 pF, as above
-     - 95.7° (fs, −40 °C) to 99.2°
+     - 91.5° (sf, −40 °C) to 97.2°
      - at least 45°
    * - ``startup``
      - 15 corners, 1.62 V and 1.98 V, no load and 10 pF
-     - 63.7 µs to 94.5 µs (ff, 85 °C, 1.98 V)
+     - 66.4 µs to 101.1 µs (ff, 85 °C, 1.98 V)
      - at most 200 µs
    * - ``idd``
      - 15 corners, 1.62 V and 1.98 V
-     - 0.760 µA to 1.117 µA (ff, 85 °C, 1.98 V)
+     - 0.720 µA to 1.066 µA (ff, 85 °C, 1.98 V)
      - at most 2 µA
    * - ``noise``
      - tt
@@ -83,11 +82,11 @@ buffer up to date.
      - at most 60 µVrms
    * - ``psrr``
      - 15 corners, 100 Hz, 10 MΩ and 0.1 pF
-     - 44.9 dB (ss, 85 °C) to 45.5 dB
+     - 44.3 dB (fs, 85 °C) to 44.5 dB
      - at least 40 dB (stretch)
    * - ``loadreg``
      - 15 corners, −100 nA to +100 nA
-     - 0.025 % to 0.029 % (sf)
+     - 0.028 % to 0.032 % (sf)
      - at most 0.1 % (stretch)
 
 The supply current does not yet count the bias outputs, which are not built.
@@ -123,10 +122,10 @@ of the segment heads, which ngspice keeps, so they count twice.
 ``make stepcheck`` runs the ``loop`` bench and a 2 mV step of the closed
 buffer at 0.1 pF and +100 nA, and compares them through a two-pole loop of
 the measured margin and crossing frequency. Its run of 2026-12-25 on the
-commit that gave every start-up transient its initial point without the
-first Newton iteration gave the table below. At these margins the two-pole
-loop predicts no overshoot, and the measured overshoot is under 0.05 %, so
-the rise time is the sharper comparison. It is 1.27 times the predicted
+commit that gave the mirror's sink branch its cascode gave the table
+below. At these margins the two-pole
+loop predicts no overshoot, and the measured overshoot is under 0.07 %, so
+the rise time is the sharper comparison. It is 1.24 times the predicted
 one, which the check allows up to 1.5 times, while a loop gain twice or half
 as large moves it outside (``tests/test_loop.py``).
 
@@ -141,28 +140,28 @@ as large moves it outside (``tests/test_loop.py``).
      - rise, two-pole loop
    * - ss, −40 °C, 1.62 V
      - as run
-     - 104.2°
-     - 0.016 %
-     - 22.2 µs
-     - 17.4 µs
+     - 102.3°
+     - 0.024 %
+     - 23.9 µs
+     - 19.3 µs
    * - ss, −40 °C, 1.62 V
      - restored
-     - 105.0°
-     - 0.047 %
-     - 26.0 µs
-     - 20.2 µs
+     - 102.9°
+     - 0.069 %
+     - 28.1 µs
+     - 22.6 µs
    * - ff, 85 °C, 1.98 V
      - as run
-     - 104.7°
-     - 0.019 %
-     - 22.9 µs
-     - 17.9 µs
+     - 102.9°
+     - 0.029 %
+     - 24.5 µs
+     - 19.7 µs
    * - ff, 85 °C, 1.98 V
      - restored
-     - 104.0°
-     - 0.006 %
-     - 19.7 µs
-     - 15.6 µs
+     - 102.3°
+     - 0.009 %
+     - 21.1 µs
+     - 17.1 µs
 
 4.3 Supply rejection
 ~~~~~~~~~~~~~~~~~~~~
@@ -178,28 +177,31 @@ the units of one device.
      - gm
      - gds
    * - ``mnin2`` (six units)
-     - 1.159 µS
-     - 5.17 nS
+     - 1.067 µS
+     - 4.75 nS
    * - ``mpl2`` (two units)
-     - 0.753 µS
-     - 1.96 nS
+     - 0.692 µS
+     - 1.82 nS
    * - ``mpout`` (two units)
-     - 7.64 µS
-     - 7.45 nS
+     - 7.12 µS
+     - 7.00 nS
    * - ``mnosk`` (eight units)
      -
-     - 41.4 nS
+     - 38.3 nS
+   * - ``mntail`` (two units)
+     -
+     - 11.5 nS
 
-The first stage gains 163 and the second 51, 78.4 dB together, and the
-Miller capacitor puts the dominant pole at 2.2 Hz, so the loop gain at
-100 Hz is 184. At 100 Hz the capacitor's admittance (6.3 nS) is as large as
-the conductance at ``out1``, so ``out1`` no longer follows the supply as it
-does at DC, and the output PMOS passes the difference. A nodal solve of the
-closed loop with these values, the zero resistor and the capacitor gives
-vref / vdd of 5.46e-3, 45.3 dB, against 45.09 dB from the ``psrr`` bench at
-tt (``tests/test_psrr_hand.py``). Without the capacitor the same solve gives
-104 dB, and with twice the capacitor 39.2 dB, so the rejection at 100 Hz is
-the loop gain there.
+The first stage gains 163 and the second 49, 78.0 dB together, and the
+Miller capacitor puts the dominant pole at 2.1 Hz, so the loop gain at
+100 Hz is about 170. At 100 Hz the capacitor's admittance (6.3 nS) is as
+large as the conductance at ``out1``, so ``out1`` no longer follows the
+supply as it does at DC, and the output PMOS passes the difference. A nodal
+solve of the closed loop with these values, the zero resistor and the
+capacitor gives 44.5 dB, against 44.36 dB from the ``psrr`` bench at tt in
+the same sign-off (``tests/test_psrr_hand.py``). Without the capacitor the
+same solve gives 104 dB, and with twice the capacitor 38.5 dB, so the
+rejection at 100 Hz is the loop gain there.
 
 5 Review cases on this buffer
 -----------------------------
@@ -215,7 +217,7 @@ buffer.
      - on this buffer
    * - three sink units lose the margin when 100 nA is pushed into ``vref``
      - the sink has eight units of I_U / 2 at I_U(ss, −40 °C) of 64.3 nA, and
-       the ``loop`` bench gave 80.1° at ss, −40 °C with 10 pF over the three
+       the ``loop`` bench gave 75.1° at ss, −40 °C with 10 pF over the three
        load currents
    * - a loop gain that re-crosses unity
      - the ``loop`` measure fails the review's oscillating case
@@ -224,7 +226,7 @@ buffer.
        unity, which the bench failed (headroom study, section 4)
    * - the restored body coefficient of the nulling resistor
      - every ``loop`` analysis runs with the coefficient restored as well,
-       and the least margin of both was 80.0°
+       and the least margin of both was 75.0°
    * - the small pair's noise
      - six 10/5 µm pair units with two 10/5 µm load units give 9.93 µVrms in
        the characterisation, and the block 51.1 µVrms at tt

@@ -188,8 +188,8 @@ section are those of that review, and none of its runs was repeated here.
        64.3 nA, so its PMOS sources about 257 nA at ss, −40 °C and keeps
        157 nA with 100 nA pushed in (``tests/test_sizing.py``). In the
        sign-off's schematic runs of 2026-12-25 the ``loadreg`` row reads
-       0.025 % to 0.029 % over the 15 corners and ``psrr`` 44.9 dB to
-       45.5 dB, and ``phase`` holds at every corner.
+       0.028 % to 0.032 % over the 15 corners and ``psrr`` 44.3 dB to
+       44.5 dB, and ``phase`` holds at every corner.
    * - 14
      - Strap across an R1 segment passes LVS
      - medium
@@ -266,8 +266,8 @@ exist. The cases are listed in the order in which they were raised.
        ``cload`` and reports the least margin as ``pm_deg``.
      - The ``loop`` bench steps the three load currents in one deck, and
        ``tests/test_loop.py`` picks the least margin in every order. In the
-       sign-off's schematic runs of 2026-12-25 the least margin was 80.0°
-       at 10 pF and 95.7° at 0.1 pF.
+       sign-off's schematic runs of 2026-12-25 the least margin was 75.0°
+       at 10 pF and 91.5° at 0.1 pF.
    * - 17
      - Start-up leaves the PMOS cascodes off
      - high
@@ -467,7 +467,7 @@ none of its runs was repeated here.
        half-units, and the supply budget counts the units
        (``tests/test_sizing.py`` at 50 nA, 49.9 nA and 66.7 nA). On the
        project's buffer at ss, −40 °C with 100 nA pushed in and 10 pF the
-       ``loop`` bench gave 80.1°.
+       ``loop`` bench gave 75.1° over the three load currents.
    * - 26
      - A margin read at one unity crossing passes an oscillating buffer
      - high
@@ -492,7 +492,7 @@ none of its runs was repeated here.
      - ``loop`` runs every analysis with the body coefficient restored as
        well. The zero resistor sits at the geometric mean of a window from
        287 kΩ to 1081 kΩ, 542 kΩ, and the least margin with the coefficient
-       restored or not was 80.0° (headroom study, section 4).
+       restored or not was 75.0° (headroom study, section 4).
    * - 28
      - The buffer's noise share needs about 100 times the named pair's area
      - medium
@@ -513,7 +513,7 @@ none of its runs was repeated here.
      - The sign-off is budgeted on 2 cores, with later points of a bench taken
        as operating points after one transient where the method allows.
      - ``.ci/run`` prints the sign-off's wall time. ``signoff run -j 2
-       signoff/vref.toml`` with the buffer's benches took 19.8 minutes on
+       signoff/vref.toml`` with the buffer's benches took 17.4 minutes on
        2026-12-25 (README, section 5).
 
 6 Findings of the review of the core start-up change

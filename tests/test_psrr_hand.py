@@ -8,21 +8,21 @@ import pytest
 
 # Operating point of the buffer at tt, 27 C, 1.8 V with the psrr bench's load
 # (10 Mohm and 0.1 pF), read from ngspice's .op of the schematic netlist on
-# 2026-12-25: each transconductance and output conductance is the sum over
-# the units of one device. The tail conductance is not read and is taken as
-# 10 nS; the answer moves by 0.01 dB between 5 and 20 nS.
+# 2026-12-25 at the commit that gave the mirror's sink branch its cascode:
+# each transconductance and output conductance is the sum over the units of
+# one device.
 OP = {
-    "gm_pair":   1.159e-6,  "gds_pair":  5.17e-9,
-    "gm_load":   0.753e-6,  "gds_load":  1.96e-9,
-    "gm_out":    7.640e-6,  "gds_out":   7.45e-9,
-    "gds_sink":  41.40e-9,  "gds_tail":  10e-9,
+    "gm_pair":   1.067e-6,  "gds_pair":  4.746e-9,
+    "gm_load":   0.6923e-6, "gds_load":  1.815e-9,
+    "gm_out":    7.122e-6,  "gds_out":   6.998e-9,
+    "gds_sink":  38.31e-9,  "gds_tail":  11.5e-9,
 }
 LOAD_S, LOAD_F = 1e-7, 0.1e-12
 CC_F = 10e-12
 RZ_OHM = 15 * 36.11e3
 
-# psrr bench at tt on the schematic, signoff run of 2026-12-25
-SIMULATED_DB = 45.09
+# psrr bench at tt on the schematic, in the sign-off of the same commit
+SIMULATED_DB = 44.36
 
 
 def solve(matrix, right):

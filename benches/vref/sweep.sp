@@ -16,7 +16,7 @@ set wr_vecnames
 * runs at 9.5 V/s from there to 1.98 V and back, because the buffer's
 * compensation capacitor carries a current that follows the supply, and at
 * 400 V/s that current offset the output by about 3.5 mV, of opposite sign
-* up and down. At 9.5 V/s the two halves differ by about 0.17 mV. The ramp
+* up and down. At 9.5 V/s the two halves differ by about 0.18 mV. The ramp
 * ends at 1.6 V, because no figure is read below the span, and the last
 * 0.6 ms of a ramp down to 0 V took over 12 000 steps and about 8 minutes at
 * tt, 85 C.
