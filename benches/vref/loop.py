@@ -6,8 +6,6 @@
 import json
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -19,10 +17,10 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, HERE)
 
 from daptile import loopgain
-from daptile.measure import LOG, LOG_FAILURE, MeasureError
+from daptile.measure import LOG, MeasureError
 from daptile.values import parse
-from temp_restored import (TIMEOUT_S, RestoreError, find_model,
-                           logical_lines, parameters, restore_netlist)
+from temp_restored import (RestoreError, find_model, logical_lines,
+                           parameters, restore_netlist, simulate)
 
 BENCH     = os.path.join(HERE, "loop.sp")
 SEED      = os.path.join(HERE, "loop_seed.sp")
@@ -295,26 +293,6 @@ def prepare(header, netlist, folder, temperature):
         stream.write(".csparam restore_corner = {restore_corner}\n")
         stream.write(restored)
     return f"{moved} gates moved to {MOVED}, {count} xhigh bodies scaled"
-
-
-def simulate(folder, deck, log=LOG):
-    """Run ngspice on deck in folder and raise LoopError if it fails."""
-    name = os.path.basename(deck)
-    shutil.copyfile(deck, os.path.join(folder, name))
-    try:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder,
-                                capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise LoopError(f"ngspice did not run to its end ({error})")
-    text = result.stdout + result.stderr
-    with open(os.path.join(folder, log), "w") as stream:
-        stream.write(text)
-    failure = LOG_FAILURE.search(text)
-    if result.returncode or failure:
-        reason = failure.group(0).strip() if failure else \
-            f"exit code {result.returncode}"
-        raise LoopError(f"ngspice failed ({reason}), see {folder}/{log}")
 
 
 def write_nodesets(folder):

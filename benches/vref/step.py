@@ -11,7 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 # signoff runs this file as a script, so this folder is not on the path
 sys.path.insert(0, HERE)
 
-from loop import LoopError, simulate
+from temp_restored import RestoreError, simulate
 from daptile.loopgain import STEP_LOG
 
 DECK = os.path.join(HERE, "step.sp")
@@ -28,7 +28,7 @@ def main():
         return 1
     try:
         simulate(folder, DECK, STEP_LOG)
-    except (OSError, LoopError) as error:
+    except (OSError, RestoreError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -206,27 +206,33 @@ def main():
         stream.write(f".include {header}\n")
         stream.write(parameters(model))
         stream.write(restored)
-    shutil.copyfile(BENCH, os.path.join(folder, "run.sp"))
-
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+        simulate(folder, BENCH, LOG, "run.sp")
+    except RestoreError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def simulate(folder, deck, log=LOG, name=None):
+    """Copy deck into folder, as name if given, run ngspice on it there and
+    raise RestoreError if it fails."""
+    name = name or os.path.basename(deck)
+    shutil.copyfile(deck, os.path.join(folder, name))
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder,
                                 capture_output=True, text=True,
                                 timeout=TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as error:
-        print(f"error: ngspice did not run to its end ({error})",
-              file=sys.stderr)
-        return 1
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, LOG), "w") as stream:
-        stream.write(log)
-    failure = LOG_FAILURE.search(log)
+        raise RestoreError(f"ngspice did not run to its end ({error})")
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, log), "w") as stream:
+        stream.write(text)
+    failure = LOG_FAILURE.search(text)
     if result.returncode or failure:
         reason = failure.group(0).strip() if failure else \
             f"exit code {result.returncode}"
-        print(f"error: ngspice failed ({reason}), see {folder}/{LOG}",
-              file=sys.stderr)
-        return 1
-    return 0
+        raise RestoreError(f"ngspice failed ({reason}), see {folder}/{log}")
 
 
 if __name__ == "__main__":
