@@ -18,10 +18,10 @@ WINDOW_V         = (0.5, 1.0)
 TEMPERATURES     = (-40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85)
 TEMP_TOLERANCE_C = 1e-6
 LINE_SCALES      = (0.9, 1, 1.1)
-SWEEP_S          = 84e-3
 SWEEP_STEP_V     = 0.01
-SWEEP_TOP_V      = 1.98
 SWEEP_SPAN_V     = (1.62, 1.98)
+SWEEP_LEVEL_V    = 1e-6
+SWEEP_TABLES     = (("sweep_up.txt", True), ("sweep_down.txt", False))
 
 GUARD_SUPPLY_A = 10e-6
 GUARD_MARGIN_V = 0.5
@@ -38,7 +38,8 @@ STARTUP_COLUMNS = ("time", "v(vref)", "i(vsup)", "i(vst1)", "i(vst2)",
 TEMP_COLUMNS    = ("time", "v(vref)", "v(tsense)", "i(vsup)",
                    "v(vdd)") + INNER_NETS
 LINE_COLUMNS    = ("time", "v(vref)", "v(vdd)", "i(vsup)") + INNER_NETS
-SWEEP_COLUMNS   = ("time", "v(vdd)", "v(vref)", "i(vsup)") + INNER_NETS
+SWEEP_COLUMNS   = ("v-sweep", "v(vdd)", "v(vref)", "i(vsup)") + INNER_NETS + \
+                  BUFFER_NETS
 
 LOG         = "run.log"
 LOG_FAILURE = re.compile(r"^\s*(?:error|fatal)\b|timestep too small|"
@@ -285,41 +286,42 @@ def line_regulation(supplies, finals):
     return (finals[high] - finals[low]) / (step * finals[middle]) * 100
 
 
-def _at_supply(supply, output, level):
-    if abs(level - supply[-1]) <= 1e-6 * abs(level):
-        return output[-1]
-    for index in range(1, len(supply)):
-        low, high = supply[index - 1], supply[index]
-        if low <= level <= high and high > low:
-            share = (level - low) / (high - low)
-            return output[index - 1] + share * (output[index] - output[index - 1])
-    raise MeasureError(f"the sweep does not pass {level:g} V")
-
-
-def split_sweep(table, top=SWEEP_TOP_V):
-    """Return the upward and the downward half of a supply ramp, each as
-    rising supply and output lists."""
-    supply, output = table["v(vdd)"], table["v(vref)"]
-    peak = max(range(len(supply)), key=lambda index: supply[index])
-    if abs(supply[peak] - top) > 1e-6 * top:
-        raise MeasureError(f"the sweep peaks at {supply[peak]:g} V, "
-                           f"not at {top:g} V")
-    up = (supply[:peak + 1], output[:peak + 1])
-    down = (supply[peak:][::-1], output[peak:][::-1])
-    for name, (levels, _) in (("upward", up), ("downward", down)):
-        if any(later < earlier for earlier, later in zip(levels, levels[1:])):
-            raise MeasureError(f"the {name} half of the sweep is not monotonic")
-    return up, down
-
-
-def sweep_disagreement(up, down, span=SWEEP_SPAN_V, step=SWEEP_STEP_V):
-    """Return the largest difference in mV between the upward and the
-    downward sweep at every step over span."""
+def sweep_levels(span=SWEEP_SPAN_V, step=SWEEP_STEP_V):
+    """Return the supply levels of a DC sweep over span, rising."""
     count = round((span[1] - span[0]) / step)
-    levels = [span[0] + index * (span[1] - span[0]) / count
-              for index in range(count + 1)]
-    return max(abs(_at_supply(*up, level) - _at_supply(*down, level))
-               for level in levels) * 1e3
+    return [span[0] + index * (span[1] - span[0]) / count
+            for index in range(count + 1)]
+
+
+def read_sweep(path, rising):
+    """Return the output of one DC supply sweep at every level of the span,
+    in rising order, after checking that its points are the levels of the
+    span in the direction of the sweep and guarding every point."""
+    table = read_table(path, SWEEP_COLUMNS)
+    levels = sweep_levels()
+    if not rising:
+        levels = levels[::-1]
+    if len(table["v(vdd)"]) != len(levels):
+        raise MeasureError(f"{path}: has {len(table['v(vdd)'])} points, "
+                           f"the sweep {len(levels)}")
+    for number, level in enumerate(levels, start=1):
+        for name in ("v-sweep", "v(vdd)"):
+            value = table[name][number - 1]
+            if abs(value - level) > SWEEP_LEVEL_V:
+                raise MeasureError(f"{path}: point {number} has {name} at "
+                                   f"{value:g} V, not at {level:g} V")
+    guard(path, table, nets=PROBED_NETS)
+    output = table["v(vref)"]
+    return output if rising else output[::-1]
+
+
+def sweep_disagreement(up, down):
+    """Return the largest difference in mV between the upward and the
+    downward sweep, each given at the same levels."""
+    if len(up) != len(down) or not up:
+        raise MeasureError(f"the upward sweep has {len(up)} points and the "
+                           f"downward one {len(down)}")
+    return max(abs(rising - falling) for rising, falling in zip(up, down)) * 1e3
 
 
 # ----------------------------------------------------------------------------
@@ -471,13 +473,9 @@ def line(folder):
 
 def sweep(folder):
     check_log(os.path.join(folder, LOG))
-    path = os.path.join(folder, "sweep.txt")
-    table = read_transient(path, SWEEP_COLUMNS, SWEEP_S)
-    # every row of the span that the figure is read from is guarded; near
-    # 0 V the inner nets sit within a few hundred mV of the margin
-    guard(path, table, [index for index, supply in enumerate(table["v(vdd)"])
-                        if supply >= SWEEP_SPAN_V[0]])
-    return {"disagree_mv": sweep_disagreement(*split_sweep(table))}
+    up, down = (read_sweep(os.path.join(folder, name), rising)
+                for name, rising in SWEEP_TABLES)
+    return {"disagree_mv": sweep_disagreement(up, down)}
 
 
 def ratio(folder):

@@ -322,97 +322,118 @@ def test_line_bench_from_files(tmp_path):
 # Sweep disagreement
 # ----------------------------------------------------------------------------
 
-def sweep_table(changes=None, top=1.98, stop=measure.SWEEP_S, slope=0.0):
-    """A ramp to top and back in 10 mV samples, with the downward output
-    moved by changes (mV at a supply level in 10 mV steps) and by slope
-    (mV/V above 1.62 V). The output and the inner nets follow the supply
-    up to their settled values."""
+def sweep_tables(changes=None):
+    """The upward and the downward DC sweep over the span in 10 mV points,
+    with the output rising 2 mV/V over the span and the downward output
+    moved by changes (mV at a supply level in 10 mV steps)."""
     changes = changes or {}
-    count = 2 * round(top / 0.01)
-    time = [index * stop / count for index in range(count + 1)]
-    table = {name: [] for name in measure.SWEEP_COLUMNS}
-    for t in time:
-        rising = t <= stop / 2
-        supply = top * (t / (stop / 2) if rising else (stop - t) / (stop / 2))
-        output = min(0.7, supply)
+    tables = []
+    for rising in (True, False):
+        levels = measure.sweep_levels()
         if not rising:
-            output += changes.get(round(supply * 100), 0) * 1e-3
-            output += slope * 1e-3 * max(supply - 1.62, 0)
-        table["time"].append(t)
-        table["v(vdd)"].append(supply)
-        table["v(vref)"].append(output)
-        table["i(vsup)"].append(SETTLED["i(vsup)"])
-        for name in measure.INNER_NETS:
-            table[name].append(min(SETTLED[name], supply))
-    return table
+            levels = levels[::-1]
+        table = {name: [] for name in measure.SWEEP_COLUMNS}
+        for level in levels:
+            output = 0.7 + 2e-3 * (level - 1.62)
+            if not rising:
+                output += changes.get(round(level * 100), 0) * 1e-3
+            table["v-sweep"].append(level)
+            for name in measure.SWEEP_COLUMNS[1:]:
+                table[name].append(SETTLED[name])
+            table["v(vdd)"][-1] = level
+            table["v(vref)"][-1] = output
+        tables.append(table)
+    return tables
 
 
-def write_sweep(folder, table):
-    write_columns(folder / "sweep.txt", measure.SWEEP_COLUMNS, table)
+def write_sweep(folder, tables):
+    for (name, _), table in zip(measure.SWEEP_TABLES, tables):
+        write_columns(folder / name, measure.SWEEP_COLUMNS, table)
     write_log(folder)
 
 
-def disagreement(table):
-    return measure.sweep_disagreement(*measure.split_sweep(table))
+def disagreement(folder, changes=None):
+    write_sweep(folder, sweep_tables(changes))
+    return measure.sweep(str(folder))["disagree_mv"]
 
 
-def test_sweep_just_over_the_limit():
-    assert disagreement(sweep_table({170: 1.01})) == pytest.approx(1.01)
+def test_sweep_levels_span_the_row_in_10_mv_steps():
+    levels = measure.sweep_levels()
+    assert len(levels) == 37
+    assert levels[0] == 1.62 and levels[-1] == 1.98
+    assert levels[18] == pytest.approx(1.80)
+
+
+def test_sweep_just_over_the_limit(tmp_path):
+    assert disagreement(tmp_path, {170: 1.01}) == pytest.approx(1.01)
 
 
 @pytest.mark.parametrize("changes", [{165: 0.4, 190: -0.9},
                                      {165: -0.9, 190: 0.4}])
-def test_sweep_takes_the_largest_difference_in_both_orders(changes):
-    assert disagreement(sweep_table(changes)) == pytest.approx(0.9)
+def test_sweep_takes_the_largest_difference_in_both_orders(tmp_path, changes):
+    assert disagreement(tmp_path, changes) == pytest.approx(0.9)
 
 
-def test_sweep_ignores_differences_below_the_span():
-    assert disagreement(sweep_table({150: 300, 161: 20, 170: 0.2})) == \
-        pytest.approx(0.2)
+@pytest.mark.parametrize("level", [162, 198])
+def test_sweep_compares_the_span_ends(tmp_path, level):
+    # the downward sweep starts at 1.98 V and ends at 1.62 V, so its end
+    # points sit at the other ends of its table
+    assert disagreement(tmp_path, {level: -0.5}) == pytest.approx(0.5)
 
 
-def test_sweep_by_hand_at_the_span_ends():
-    assert disagreement(sweep_table({162: -0.5, 197: 0.3})) == \
-        pytest.approx(0.5)
+def test_sweep_of_equal_halves_agrees(tmp_path):
+    # the output rises 0.72 mV over the span, so a downward table read in
+    # its own order would disagree
+    assert disagreement(tmp_path) == 0
 
 
-def test_sweep_by_hand_on_a_slope():
-    # a downward output 2 mV/V above the upward one from 1.62 V differs
-    # most at 1.97 V, by 2 mV/V x 0.35 V, because both halves share the
-    # sample at the top
-    assert disagreement(sweep_table(slope=2.0)) == pytest.approx(0.70)
+def test_sweep_fails_on_unequal_halves():
+    with pytest.raises(MeasureError, match="37 points and the downward one 36"):
+        measure.sweep_disagreement([0.7] * 37, [0.7] * 36)
 
 
-def test_sweep_fails_below_its_top():
-    with pytest.raises(MeasureError, match="peaks at"):
-        disagreement(sweep_table(top=1.8))
-
-
-def test_sweep_fails_when_the_ramp_turns_back_early():
-    table = sweep_table()
-    table["v(vdd)"][50] = table["v(vdd)"][48]
-    with pytest.raises(MeasureError, match="not monotonic"):
-        disagreement(table)
-
-
-def test_sweep_fails_when_the_downward_half_stops_above_the_span():
-    table = sweep_table()
-    cut = next(index for index, supply in enumerate(table["v(vdd)"])
-               if index > 198 and supply < 1.7)
-    table = {name: values[:cut] for name, values in table.items()}
-    with pytest.raises(MeasureError, match="does not pass 1.62 V"):
-        disagreement(table)
-
-
-def test_sweep_bench_fails_on_a_short_run(tmp_path):
-    write_sweep(tmp_path, sweep_table(stop=5e-3, top=1.98))
-    with pytest.raises(MeasureError, match="ends at"):
+@pytest.mark.parametrize("index", [0, 1])
+def test_sweep_fails_when_a_table_runs_the_wrong_way(tmp_path, index):
+    tables = sweep_tables()
+    tables[index] = {name: values[::-1]
+                     for name, values in tables[index].items()}
+    write_sweep(tmp_path, tables)
+    with pytest.raises(MeasureError, match="point 1 has v-sweep at"):
         measure.sweep(str(tmp_path))
 
 
-def test_sweep_bench_from_file(tmp_path):
-    write_sweep(tmp_path, sweep_table({180: 0.25}, stop=measure.SWEEP_S))
-    assert measure.sweep(str(tmp_path))["disagree_mv"] == pytest.approx(0.25)
+@pytest.mark.parametrize("index", [0, 1])
+def test_sweep_fails_on_a_missing_point(tmp_path, index):
+    tables = sweep_tables()
+    tables[index] = {name: values[:-1]
+                     for name, values in tables[index].items()}
+    write_sweep(tmp_path, tables)
+    with pytest.raises(MeasureError, match="has 36 points, the sweep 37"):
+        measure.sweep(str(tmp_path))
+
+
+def test_sweep_fails_when_the_supply_is_not_the_swept_level(tmp_path):
+    tables = sweep_tables()
+    tables[1]["v(vdd)"][4] += 2e-6
+    write_sweep(tmp_path, tables)
+    with pytest.raises(MeasureError,
+                       match=re.escape("point 5 has v(vdd) at")):
+        measure.sweep(str(tmp_path))
+
+
+def test_sweep_takes_a_supply_within_a_microvolt(tmp_path):
+    tables = sweep_tables()
+    tables[1]["v(vdd)"][4] += 0.9e-6
+    write_sweep(tmp_path, tables)
+    assert measure.sweep(str(tmp_path))["disagree_mv"] == 0
+
+
+@pytest.mark.parametrize("name", ["sweep_up.txt", "sweep_down.txt"])
+def test_sweep_fails_without_either_table(tmp_path, name):
+    write_sweep(tmp_path, sweep_tables())
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match=re.escape(f"{name}: cannot be read")):
+        measure.sweep(str(tmp_path))
 
 
 # ----------------------------------------------------------------------------
@@ -532,27 +553,38 @@ def test_line_bench_guards_the_end_of_a_run(tmp_path):
         measure.line(str(tmp_path))
 
 
-@pytest.mark.parametrize("supply", [1.62, 1.8, 1.98])
-@pytest.mark.parametrize("rising", [True, False])
-def test_sweep_bench_guards_every_row_of_the_span(tmp_path, supply, rising):
-    table = sweep_table(stop=measure.SWEEP_S)
-    rows = [index for index, level in enumerate(table["v(vdd)"])
-            if abs(level - supply) < 1e-9]
-    row = rows[0] if rising else rows[-1]
-    table["v(xdut.r1top)"][row] = table["v(vdd)"][row] + 0.6
-    write_sweep(tmp_path, table)
+@pytest.mark.parametrize("level", [1.62, 1.8, 1.98])
+@pytest.mark.parametrize("index", [0, 1])
+def test_sweep_bench_guards_every_point(tmp_path, level, index):
+    tables = sweep_tables()
+    row = [round(value, 6) for value in tables[index]["v(vdd)"]].index(level)
+    tables[index]["v(xdut.r1top)"][row] = level + 0.6
+    write_sweep(tmp_path, tables)
+    name = measure.SWEEP_TABLES[index][0]
     with pytest.raises(MeasureError,
-                       match=re.escape("sweep.txt: v(xdut.r1top)")):
+                       match=re.escape(f"{name}: v(xdut.r1top) is")):
         measure.sweep(str(tmp_path))
 
 
-def test_sweep_bench_leaves_rows_below_the_span_unguarded(tmp_path):
-    table = sweep_table(stop=measure.SWEEP_S)
-    row = next(index for index, level in enumerate(table["v(vdd)"])
-               if abs(level - 1.61) < 1e-9)
-    table["v(xdut.pg)"][row] = -0.6
-    write_sweep(tmp_path, table)
-    assert measure.sweep(str(tmp_path))["disagree_mv"] == pytest.approx(0)
+@pytest.mark.parametrize("current, void", [(-10.1e-6, True), (-9.9e-6, False)])
+def test_sweep_bench_guards_the_supply_current(tmp_path, current, void):
+    tables = sweep_tables()
+    tables[1]["i(vsup)"][20] = current
+    write_sweep(tmp_path, tables)
+    if void:
+        with pytest.raises(MeasureError, match="in row 21, beyond"):
+            measure.sweep(str(tmp_path))
+    else:
+        assert measure.sweep(str(tmp_path))["disagree_mv"] == 0
+
+
+@pytest.mark.parametrize("net", measure.BUFFER_NETS)
+def test_sweep_bench_guards_the_buffer_nets(tmp_path, net):
+    tables = sweep_tables()
+    tables[0][net][3] = -0.6
+    write_sweep(tmp_path, tables)
+    with pytest.raises(MeasureError, match=re.escape(f"{net} is -0.6 V")):
+        measure.sweep(str(tmp_path))
 
 
 def false_state_table():
@@ -741,8 +773,8 @@ def write_bench(folder, bench):
     if bench == "line":
         write_line(folder)
         return folder / "line_0.9.txt"
-    write_sweep(folder, sweep_table())
-    return folder / "sweep.txt"
+    write_sweep(folder, sweep_tables())
+    return folder / "sweep_up.txt"
 
 
 def damage(path, kind):
