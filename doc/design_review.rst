@@ -579,14 +579,10 @@ all 30 points. The start-up devices passed at most 0.95 pA after start-up.
      - A downward ``.dc`` begins with a new operating point at 1.98 V. At sf,
        −40 °C that point had r1top at 2.3e8 V and the sweeps disagreed by
        207 mV, and with the default options fs, 85 °C disagreed by 1248 mV.
-     - The ``sweep`` bench ramps vdd from 0 to 1.98 V and back in one
-       transient of 5 ms each way, so each point starts from the one before.
-       The sign-off runs ngspice in a compatibility mode in which ``.dc``
-       started points with gmin stepping, and one ``.dc`` through a rising
-       and falling supply had not finished at most corners after 8 minutes
-       there. The ramp lags the DC values by 0.05 mV to 0.06 mV against the
-       1 mV limit (``signoff sim`` at six corners).
-     - The ``sweep`` row on the schematic at 15 corners.
+     - The ``sweep`` bench runs the two ``.dc`` sweeps over the span. The
+       sign-off's compatibility mode solves each point afresh, and optran
+       finds it as the end of a 0.5 ms transient (README, section 3).
+     - The ``sweep`` row on the schematic at 15 corners, every point guarded.
    * - 32
      - The unbuffered V_R cannot settle 10 pF within 200 µs
      - high
@@ -1044,9 +1040,8 @@ scratch decks on the schematic netlist, and none is kept here.
      - At tt, 85 °C the ramp back down to 0 V took about 12 600 steps in its
        last 0.6 ms, below 0.24 V, and the run took 470 s to 589 s in the
        sign-off, against 12 s to 61 s at the other corners.
-     - The ramp ends at 1.6 V on its way down. The row judges 1.62 V to
-       1.98 V only, so the architecture's sweep back to 0 V is cut short of
-       the span's lower end by 20 mV.
+     - The ramp is gone: the bench runs ``.dc`` sweeps over the span only
+       (finding 31), short of the architecture's sweep to 0 V.
      - ``benches/vref/sweep.sp`` and the ``sweep`` row in the sign-off.
    * - 54
      - ``vref`` overshoots towards vdd at start-up

@@ -157,24 +157,16 @@ The smaller tolerance shortens the steps that the truncation error sets, which
 are those of the ramp and the start-up transition. The settled remainder of
 the run is set by the maximum step, so the unloaded run of the case holds 529
 points in place of 1 250. The option is set in the decks, again after every
-reset, which drops it, and not in the sign-off's options, because the
-``sweep`` bench must not have it. In a ``signoff run`` of the spec group on
-2026-12-25 with a tolerance of 1 in the sign-off's options and the resistor
-dummies of section 4 in the netlist, the sweeps at fs and sf, 85 °C had not
-ended after two minutes. Copies of the fs deck, run directly in ngspice,
-showed why: with that tolerance the steps fell to 10 ns to 80 ns at the end of
-the downward ramp (vdd near 0.17 V) and the run had not ended after 200 s,
-while with the sign-off's options it ended in 7.7 s on a loaded machine. The
-``sweep`` bench keeps its slow ramp of finding 31 of the design review and its
-own step.
+reset, which drops it.
 
 A run whose every attempt ends in the false state is void. ``daptile.measure``
 checks the ngspice log for an error, and the end of every start-up transient
-and every point of the sweep from 1.62 V to 1.98 V against the same limits, so
-no figure is read from a false state. ``tests/cases/false_state_case.sp``
-holds the case of section 1.1 with the bench as it is now, and a test runs it
-and requires the true state. Another test runs the case as the bench was
-before and requires the ladder's check to find the false state.
+and every point of the two supply sweeps from 1.62 V to 1.98 V against the
+same limits, so no figure is read from a false state.
+``tests/cases/false_state_case.sp`` holds the case of section 1.1 with the
+bench as it is now, and a test runs it and requires the true state. Another
+test runs the case as the bench was before and requires the ladder's check to
+find the false state.
 
 4 Resistor dummies
 ------------------
@@ -183,10 +175,11 @@ before and requires the ladder's check to find the false state.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The runs of this section were made on 2026-12-25, on copies of the ``sweep``
-deck of the sign-off run of section 2, under the sign-off's start-up file. A
-dummy segment with both ends and its body on ``vss`` adds two cost terms. The
-first is its evaluation. Each segment is a full instance of the kit model,
-whose behavioural body is evaluated at every Newton iteration. On the
+deck of the sign-off run of section 2, then a transient ramp of the supply,
+under the sign-off's start-up file. A dummy segment with both ends and its
+body on ``vss`` adds two cost terms. The first is its evaluation. Each segment
+is a full instance of the kit model, whose behavioural body is evaluated at
+every Newton iteration. On the
 ``sweep`` deck at fs, 85 °C, 100 dummies added at the end of ``vref_res`` kept
 the same 3 280 iterations and 565 points and raised ngspice's load time from
 9.3 s to 14.5 s (8.2 s of wall time against 3.0 s, on a loaded machine).
@@ -225,9 +218,9 @@ resistor-segment check compare them. The ``sweep`` run at fs, 85 °C under the
 sign-off's settings, six runs of each pinned to one core on 2026-12-25, took
 2.85 s at best and 3.08 s at the median with the 6 dummies, against 2.81 s and
 3.08 s without them. The dummies stand first in ``vref_res``, as the compiler
-writes them, and in the spec group of 2026-12-25 every sweep run took at most
-8 s. The netlist of the extracted block will hold them in Magic's order, and
-its sweep is timed again when the block is laid out.
+writes them, and in the spec group of 2026-12-25 every run of that ramp deck
+took at most 8 s. The netlist of the extracted block will hold them in
+Magic's order, and its sweep is timed again when the block is laid out.
 
 5 Run time
 ----------
@@ -270,8 +263,9 @@ percent of noise. No attempt of these runs needed a second step.
      - 3.28
      - 3.53
 
-The sweeps are unchanged apart from the 6 dummies, and their differences here
-are within the noise of single runs (section 4.2).
+The ``sweep`` rows are of the ramp deck of that day, which the remedy left
+unchanged apart from the 6 dummies; their differences here are within the
+noise of single runs (section 4.2).
 
 The whole sign-off was timed by two runs of ``signoff run -j 2`` on the vref
 configuration, made at the same time on 2026-12-25 and each pinned with
