@@ -367,6 +367,75 @@ def test_false_state_case_ends_in_the_true_state(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Sweep false-point case
+# ----------------------------------------------------------------------------
+
+SWEEP_CASE = ROOT / "tests" / "cases" / "sweep_case.sp"
+REMEDY = ("option trtol=1", "optran 0 0 0 5u 500u 0")
+
+
+def load_sweep_case():
+    return load_module(ROOT / "tests" / "cases" / "sweep_case.py")
+
+
+def test_sweep_case_is_the_output_of_its_generator():
+    assert SWEEP_CASE.read_text() == load_sweep_case().deck(), \
+        "run tests/cases/sweep_case.py after a change of the bench"
+
+
+def test_sweep_case_runs_the_sweep_bench():
+    points = load_sweep_case().POINTS
+    bench = [points if line.startswith("dc ") else line
+             for line in control_lines((BENCHES / "sweep.sp").read_text())]
+    assert control_lines(SWEEP_CASE.read_text()) == bench
+
+
+def test_sweep_deck_runs_the_measured_levels_both_ways():
+    control = control_lines((BENCHES / "sweep.sp").read_text())
+    levels = [f"{level:g}" for level in measure.sweep_levels()]
+    step = f"{measure.SWEEP_STEP_V:g}"
+    sweeps = [line.split() for line in control if line.startswith("dc ")]
+    assert sweeps == [["dc", "vsup", levels[0], levels[-1], step],
+                      ["dc", "vsup", levels[-1], levels[0], f"-{step}"]]
+    tables = [line.split()[1] for line in control if line.startswith("wrdata")]
+    assert tables == [name for name, _ in measure.SWEEP_TABLES]
+    first = next(index for index, line in enumerate(control)
+                 if line.startswith("dc "))
+    assert all(line in control[:first] for line in REMEDY)
+
+
+def sweep_case_tables(folder):
+    tables = []
+    for name, _ in measure.SWEEP_TABLES:
+        table = measure.read_table(folder / name, measure.SWEEP_COLUMNS)
+        assert table["v(vdd)"] == pytest.approx([1.74, 1.75])
+        tables.append((folder / name, table))
+    return tables
+
+
+def test_sweep_case_holds_the_true_state(tmp_path):
+    run_case(tmp_path, SWEEP_CASE.read_text())
+    measure.check_log(tmp_path / measure.LOG)
+    for path, table in sweep_case_tables(tmp_path):
+        measure.guard(path, table, nets=measure.PROBED_NETS)
+        assert all(0.5 <= value <= 1.0 for value in table["v(vref)"])
+
+
+def test_sweep_case_without_optran_lands_in_the_false_state(tmp_path):
+    # the bench as it was before optran: the point at 1.74 V ended with vref
+    # at 0.226 V and 294 uA from the supply
+    text = SWEEP_CASE.read_text()
+    for line in REMEDY:
+        assert f"\n{line}\n" in text
+        text = text.replace(f"\n{line}\n", "\n")
+    run_case(tmp_path, text)
+    for path, table in sweep_case_tables(tmp_path):
+        with pytest.raises(measure.MeasureError,
+                           match="i\\(vsup\\) is .* in row 1, beyond"):
+            measure.guard(path, table, nets=measure.PROBED_NETS)
+
+
+# ----------------------------------------------------------------------------
 # Step ladder of the start-up transients
 # ----------------------------------------------------------------------------
 
