@@ -581,7 +581,7 @@ all 30 points. The start-up devices passed at most 0.95 pA after start-up.
        207 mV, and with the default options fs, 85 °C disagreed by 1248 mV.
      - The ``sweep`` bench runs the two ``.dc`` sweeps over the span. The
        sign-off's compatibility mode solves each point afresh, and optran
-       finds it as the end of a 0.5 ms transient (README, section 3).
+       finds it as the end of a 0.2 ms transient (README, section 3).
      - The ``sweep`` row on the schematic at 15 corners, every point
        guarded, and a test that runs a false point of tt, −40 °C with and
        without optran.

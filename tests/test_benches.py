@@ -371,7 +371,7 @@ def test_false_state_case_ends_in_the_true_state(tmp_path):
 # ----------------------------------------------------------------------------
 
 SWEEP_CASE = ROOT / "tests" / "cases" / "sweep_case.sp"
-REMEDY = ("option trtol=1", "optran 0 0 0 5u 500u 0")
+REMEDY = ("option trtol=1", "optran 0 0 0 5u 200u 0")
 
 
 def load_sweep_case():

@@ -90,7 +90,7 @@ On a fresh machine, these two commands are the whole set-up. The first creates `
 
 The generated LVS and simulation netlists and the sizing record are committed under `netlist/` and `blocks/vref/`, and the sign-off compares them with the ones just built. The benches are ngspice decks under `benches/`, and `daptile.measure` computes their figures from the tables that the decks write. The `loop` bench breaks the buffer loop at the gates of the inverting input units in a flattened copy of the block, and takes the loop gain from a voltage and a current injection into two copies in one deck (`daptile.loopgain`). ngspice runs the xhigh body without thermal noise, so the `noise` bench adds it across R1 and R2 as an ideal resistor beside a noiseless negative conductance of the same value, at the resistance that replica strings of the same segments carry at the operating point. `benches/vref/make_noise.py` writes that deck from the sizing record.
 
-The kit's res_xhigh_po model has a false state, a solution with thousands of volts across the segments of R1 and milliamperes from the supply, into which a transient can step under the sign-off's simulator settings. Every start-up transient of the `startup`, `temp`, `temp_restored`, `line`, `noise`, `psrr` and `load` benches therefore runs with a truncation-error tolerance of 1 and a maximum step of 5 us, and is run again with 1 us and then 0.2 us if it ends in that state. `daptile.measure` voids a run whose supply current passes 10 uA or whose probed nets leave -0.5 V to vdd + 0.5 V, so no figure is taken from it. The `noise` and `psrr` benches read their figures at an operating point after one start-up transient. That point is guarded in the same way, and a run whose operating point differs from the end of its transient by more than 1 mV at `vref` is void. An operating point that lands in the false state is solved again without the first Newton iteration (`noopiter`) and then without gmin stepping. Every start-up transient finds its initial point at zero supply without the first Newton iteration, because with the start-up device deleted that iteration put R1 in the false state at tt before the ramp began. The `loop` bench seeds its two-copy analyses with nodesets from the end of a one-copy start-up transient, and its measure fails unless the unloaded analysis lands on the seed within 1 mV. The `load` bench steps its load inside the transient instead, because an operating point at -100 nA, which ngspice solves afresh, put the buffer's zero resistor, whose far end carries no DC current, in the false state at two corners. The `sweep` bench runs a `.dc` of vdd from 1.62 V up to 1.98 V and one from 1.98 V down to 1.62 V, in 10 mV points. In the sign-off's compatibility mode ngspice solves every point of a `.dc` afresh as an operating point, so the bench sets `optran 0 0 0 5u 500u 0` and a truncation-error tolerance of 1: each operating point is the end of a 0.5 ms transient with steps of at most 5 us, with no first iteration and no gmin or source stepping. Other DC analyses of the block (a supply or temperature `.dc`, or a lone `.op`) can land in the false state, and their results must be checked against it. `make falsestate` runs the startup bench on 100 mismatch samples at tt and at every corner, outside CI, and counts the attempts that fell. The xhigh numerics study under `doc/` traces the state and gives the counts.
+The kit's res_xhigh_po model has a false state, a solution with thousands of volts across the segments of R1 and milliamperes from the supply, into which a transient can step under the sign-off's simulator settings. Every start-up transient of the `startup`, `temp`, `temp_restored`, `line`, `noise`, `psrr` and `load` benches therefore runs with a truncation-error tolerance of 1 and a maximum step of 5 us, and is run again with 1 us and then 0.2 us if it ends in that state. `daptile.measure` voids a run whose supply current passes 10 uA or whose probed nets leave -0.5 V to vdd + 0.5 V, so no figure is taken from it. The `noise` and `psrr` benches read their figures at an operating point after one start-up transient. That point is guarded in the same way, and a run whose operating point differs from the end of its transient by more than 1 mV at `vref` is void. An operating point that lands in the false state is solved again without the first Newton iteration (`noopiter`) and then without gmin stepping. Every start-up transient finds its initial point at zero supply without the first Newton iteration, because with the start-up device deleted that iteration put R1 in the false state at tt before the ramp began. The `loop` bench seeds its two-copy analyses with nodesets from the end of a one-copy start-up transient, and its measure fails unless the unloaded analysis lands on the seed within 1 mV. The `load` bench steps its load inside the transient instead, because an operating point at -100 nA, which ngspice solves afresh, put the buffer's zero resistor, whose far end carries no DC current, in the false state at two corners. The `sweep` bench runs a `.dc` of vdd from 1.62 V up to 1.98 V and one from 1.98 V down to 1.62 V, in 10 mV points. In the sign-off's compatibility mode ngspice solves every point of a `.dc` afresh as an operating point, so the bench sets `optran 0 0 0 5u 200u 0` and a truncation-error tolerance of 1: each operating point is the end of a 0.2 ms transient with steps of at most 5 us, with no first iteration and no gmin or source stepping. Other DC analyses of the block (a supply or temperature `.dc`, or a lone `.op`) can land in the false state, and their results must be checked against it. `make falsestate` runs the startup bench on 100 mismatch samples at tt and at every corner, outside CI, and counts the attempts that fell. The xhigh numerics study under `doc/` traces the state and gives the counts.
 
 ## 4 Building a cell
 
