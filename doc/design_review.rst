@@ -513,8 +513,8 @@ none of its runs was repeated here.
      - The sign-off is budgeted on 2 cores, with later points of a bench taken
        as operating points after one transient where the method allows.
      - ``.ci/run`` prints the sign-off's wall time. ``signoff run -j 2
-       signoff/vref.toml`` with the buffer's benches took 17.4 minutes on
-       2026-12-25 (README, section 5).
+       signoff/vref.toml`` with the buffer's benches took 26.1 minutes on
+       2026-12-26 (README, section 5).
 
 6 Findings of the review of the core start-up change
 ----------------------------------------------------

@@ -142,6 +142,6 @@ To sign off cells of your own, list them in a configuration like `signoff/arrays
 
 `make bench` times three clean builds of the cells and netlists (`make cells`: the four vref cells `vref_core`, `vref_mirror`, `vref_res` and `vref_cc` with the `vref` netlists, and the array test cells, 26 at the time of the run, without the sizing). On the 8-core x86_64 machine of this project, one `make bench` run on 2026-12-25 at the commit that kept the resistor dummies out of the circuit, with no other run on the machine, gave 2.81 s, 2.51 s and 2.80 s of wall time.
 
-The sign-off is budgeted on 2 cores, the smallest machine that CI may get. With the buffer and its `noise`, `psrr`, `load` and `loop` benches, `signoff run -j 2 signoff/vref.toml` took 1043 s (17.4 minutes) of wall time on 2026-12-25 at commit 397752b on this machine: spec 824 s with the 30 mismatch samples of the startup bench, faults 218 s with five fault entries, DRC, LVS and extraction of the four cells under a minute. One `loop` run takes about 8 s, and the 30 of them about 2 minutes of the spec on 2 cores. An earlier run, whose `sweep` ramp went back down to 0 V, took 1188 s, of which one `sweep` run at tt, 85 °C took 470 s. Before the buffer, on a fresh clone of main at the commit that kept the resistor dummies out of the circuit, after its `.ci/run` on 2026-12-25, `signoff run -j 2 signoff/arrays.toml` took 94 s of wall time (DRC 87 s), and `signoff run -j 2 signoff/vref.toml` took 1112 s (spec 689 s with the 30 mismatch samples of the startup bench, faults 423 s with five fault entries). The `.ci/run` of that clone, with every core, reported sign-off wall times of 94 s for the arrays and 548 s for vref.
+The sign-off is budgeted on 2 cores, the smallest machine that CI may get. With the `sweep` bench as two `.dc` sweeps whose operating points `optran` finds, `signoff run -j 2 signoff/vref.toml` took 1564 s (26.1 minutes) of wall time on 2026-12-26 at commit 25bf4a1 on this machine, pinned with taskset to two cores while a fresh-clone `.ci/run` used the other six: spec 1313 s with the 30 mismatch samples of the startup bench, faults 249 s with five fault entries, DRC, LVS and extraction of the four cells under a minute. One `sweep` run took 39 s to 49 s in `signoff sim` of that bench at the 15 corners on 6 cores the same day. With the buffer and its `noise`, `psrr`, `load` and `loop` benches and the `sweep` bench as a transient ramp, the same command took 1043 s (17.4 minutes) on 2026-12-25 at commit 397752b (spec 824 s, faults 218 s). One `loop` run takes about 8 s, and the 30 of them about 2 minutes of the spec on 2 cores. An earlier run, whose `sweep` ramp went back down to 0 V, took 1188 s, of which one `sweep` run at tt, 85 °C took 470 s. Before the buffer, on a fresh clone of main at the commit that kept the resistor dummies out of the circuit, after its `.ci/run` on 2026-12-25, `signoff run -j 2 signoff/arrays.toml` took 94 s of wall time (DRC 87 s), and `signoff run -j 2 signoff/vref.toml` took 1112 s (spec 689 s with the 30 mismatch samples of the startup bench, faults 423 s with five fault entries). The `.ci/run` of that clone, with every core, reported sign-off wall times of 94 s for the arrays and 548 s for vref.
 
 The step ladder of the start-up benches and the dummies at the row ends of the resistor arrays changed the vref sign-off time. On 2026-12-25 two runs of `signoff run -j 2 signoff/vref.toml` were made at the same time on this machine, each pinned with taskset to two cores of its own: one on the landed main before the change (commit 802294b) and one on the working tree of the commit that brought the ladder. The first took 687 s of wall time (spec 452 s, faults 234 s), the second 482 s (spec 328 s, faults 153 s). The xhigh numerics study gives the time of each bench before and after.
